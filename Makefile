@@ -1,0 +1,31 @@
+# fbdac4 and temper: build, sign-off and tests
+
+VENV ?= .venv
+PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+TEMPER = $(PYTHON) -m temper.cli
+SIZING = design/fbdac4.sizing.json
+
+.PHONY: all netlists layout signoff promote test clean
+
+all: netlists layout signoff
+
+# Views built from the sizing file
+netlists:
+	$(TEMPER) netlist --sizing $(SIZING) --out build/cells
+
+layout:
+	$(TEMPER) layout --sizing $(SIZING) --out build/layout
+
+# Whole sign-off; only SIGNOFF PASS, its last line, is signed off
+signoff: netlists layout
+	signoff run signoff/fbdac4.toml
+
+# Copy built views over the committed ones
+promote: netlists
+	cp build/cells/*.spice cells/
+
+test:
+	$(PYTHON) -m pytest -v tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,92 @@
+"""Sizing file of the current cell"""
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from .kit import KitError, check_kit
+
+
+class SizingError(Exception):
+    """The sizing file is missing, garbled or holds a value that cannot be a size."""
+
+
+@dataclass(frozen=True)
+class Sizing:
+    kit: str
+    provisional: bool
+    iunit_na: float
+    units: int
+    device: str
+    w_um: float
+    l_um: float
+    halves: int
+    core_rows: int
+    core_columns: int
+
+    @property
+    def half_w_um(self):
+        """Width of one half of a unit source, um."""
+        return self.w_um / self.halves
+
+
+def _field(table, key, where):
+    if not isinstance(table, dict) or key not in table:
+        raise SizingError(f"{where}: field {key!r} is missing")
+    return table[key]
+
+
+def _positive(table, key, where, kind=float):
+    value = _field(table, key, where)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SizingError(f"{where}: field {key!r} = {value!r} is not a positive number")
+    if kind is int and value != int(value):
+        raise SizingError(f"{where}: field {key!r} = {value!r} is not a whole number")
+    return kind(value)
+
+
+def load(path):
+    """Read and check design/fbdac4.sizing.json."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError as error:
+        raise SizingError(f"{path}: file is missing") from error
+    except ValueError as error:
+        raise SizingError(f"{path}: not valid JSON ({error})") from error
+    where = str(path)
+
+    # Kit and status
+    try:
+        kit = check_kit(_field(data, "kit", where))
+    except KitError as error:
+        raise SizingError(f"{where}: {error}") from error
+    provisional = _field(data, "provisional", where)
+    if not isinstance(provisional, bool):
+        raise SizingError(f"{where}: field 'provisional' = {provisional!r} is not true or false")
+
+    # Current source and array shape
+    cs = _field(data, "cs", where)
+    core = _field(data, "core", where)
+    device = _field(cs, "device", f"{where} cs")
+    if device != "sg13_hv_pmos":
+        raise SizingError(f"{where} cs: device {device!r} is not sg13_hv_pmos")
+    sizing = Sizing(
+        kit=kit,
+        provisional=provisional,
+        iunit_na=_positive(data, "iunit_na", where),
+        units=_positive(data, "units", where, int),
+        device=device,
+        w_um=_positive(cs, "w_um", f"{where} cs"),
+        l_um=_positive(cs, "l_um", f"{where} cs"),
+        halves=_positive(cs, "halves", f"{where} cs", int),
+        core_rows=_positive(core, "rows", f"{where} core", int),
+        core_columns=_positive(core, "columns", f"{where} core", int),
+    )
+
+    # Every unit and the master fill the core exactly
+    if sizing.core_rows * sizing.core_columns != (sizing.units + 1) * sizing.halves:
+        raise SizingError(f"{where}: core {sizing.core_rows} x {sizing.core_columns} does not hold "
+                          f"{sizing.units} units and the master of {sizing.halves} halves each")
+    return sizing
