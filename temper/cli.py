@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kit, netlist, sizing
+from . import kit, netlist, placement, sizing
 from .layout import magic
 
 SIZING = "design/fbdac4.sizing.json"
@@ -46,7 +46,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (sizing.SizingError, kit.KitError, magic.LayoutError) as error:
+    except (sizing.SizingError, kit.KitError, placement.PlacementError, magic.LayoutError) as error:
         print(f"temper {args.command}: error: {error}", file=sys.stderr)
         return 1
     return 0

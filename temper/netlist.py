@@ -40,8 +40,8 @@ def _unit_number(name):
 
 
 def _um(value):
-    """SPICE length with the u suffix, without float noise."""
-    return f"{value:.4g}u"
+    """SPICE length in um with the u suffix, exact to the 5 nm grid and without float noise."""
+    return f"{round(value, 4):.10g}u"
 
 
 def render(sizing, source):

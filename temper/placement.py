@@ -52,8 +52,6 @@ def place(rows, columns, units, halves=2):
         raise PlacementError(f"{halves} halves per unit: point symmetry needs exactly 2")
     if rows < 1 or columns < 1 or rows * columns != (units + 1) * halves:
         raise PlacementError(f"core {rows} x {columns} does not hold {units} units and the master as pairs")
-    if rows % 2 and columns % 2:
-        raise PlacementError(f"core {rows} x {columns} has a centre site that pairs with itself")
 
     # Master at the centre, then the units
     sites = []

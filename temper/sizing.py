@@ -85,7 +85,9 @@ def load(path):
         core_columns=_positive(core, "columns", f"{where} core", int),
     )
 
-    # Every unit and the master fill the core exactly
+    # Two halves at point-symmetric sites, filling the core exactly
+    if sizing.halves != 2:
+        raise SizingError(f"{where} cs: field 'halves' = {sizing.halves}; the common-centroid placement needs exactly 2")
     if sizing.core_rows * sizing.core_columns != (sizing.units + 1) * sizing.halves:
         raise SizingError(f"{where}: core {sizing.core_rows} x {sizing.core_columns} does not hold "
                           f"{sizing.units} units and the master of {sizing.halves} halves each")

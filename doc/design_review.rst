@@ -1,0 +1,206 @@
+Design review
+=============
+
+fbdac4 is a 4-bit unary current-steering feedback DAC on IHP SG13G2 3.3 V
+devices, and temper is the Python tool that sizes, draws and signs off its
+current cell. The table below holds the faults found in the one design-review
+round that was held on the plan before any work was filed (R1 to R10 and one
+near-miss). Three further cases (S1 to S3) come from a later reading of the
+plan, whose author simulated nothing. Figures credited to arithmetic come from
+the kit's model cards or from the procedure paper's equations, and the rest
+come from short ngspice runs of the kit's models. Equation numbers are those of
+*Mismatch and Dynamic Modeling of Current Sources in Current-Steering CMOS D/A
+Converters: An Extended Design Procedure*.
+
+Each row gives the failing case, its severity, the fix now in the plan or the
+reason for none, and the test or run that covers it. Where the covering part is
+not built yet, the row says open and names that part. The array is currently
+built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
+
+.. list-table:: Findings and their coverage
+   :header-rows: 1
+   :widths: 14 28 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1. A current source of two series segments is in triode at its
+       source end.
+     - With the CS split into two series segments of at most 10 µm, the
+       source-side segment sees a few tens of millivolts of \|V_DS\| against
+       \|vdss\| of about 0.2 V (arithmetic from the kit's model cards, tt,
+       200 nA). The sat row then reads about −160 mV in every sample, and the
+       halved-CS fault has no passing row to turn into a failing one.
+     - High
+     - The CS is one sg13_hv_pmos of the full length, drawn as two parallel
+       halves (the plan (architecture), section 2). PSP103 has no length bins,
+       short runs give vdss of 0.18 to 0.21 V at W 6 µm and L 30 µm at every
+       corner, and the datasheet will state a length beyond the fitted range as
+       a modelling assumption.
+     - Signoff LVS of fbdac4_array, in which every unit and the master are two
+       sg13_hv_pmos halves of W 3 µm and L 30 µm, and the device counts in
+       tests/test_netlist.py. The sat row itself is open: block and its
+       benches.
+   * - R2. A 20 µm cap on the length leaves σ/I too close to 0.6 % at the
+       cold corners.
+     - K' rises about 1.5 times at −40 °C, so σ/I at the cold corners is about
+       25 % above tt. With the row's ratio (unit 8 over the mean of 14, times
+       1.035) and the 11 % spread of a 40-sample σ, a 2 × 10 µm source sits at
+       the limit at ff_cold and sf_cold.
+     - High
+     - With R1 the length is no longer capped. The procedure sizes at the worst
+       of the five corners, with a σ/I target that leaves room for the
+       40-sample spread and is stated in the sizing report (the plan
+       (architecture), sections 2 and 4.5).
+     - The mc bench measures sigma_i on the extracted fbdac4_array at all five
+       corners with 40 samples each, judged by ``signoff run
+       signoff/fbdac4.toml``. Sizing at the worst corner is open: static model
+       and procedure.
+   * - R3. The Pelgrom fit as first written doubles A².
+     - Relation (1) is the variance of one source written with pair constants,
+       so fitting σ²(ΔI/I)·2WL of pair differences returns twice A². A_VT comes
+       out at 9.0 instead of 6.4 mV·µm and a 2 × 10 µm source is predicted at
+       0.64 % instead of 0.45 %, and the absolute 3 nm variation of W and L per
+       device gives a 1/W² term that (1) cannot hold.
+     - High
+     - The fit is σ²_pair(ΔI/I)·WL = A_β² + 4A_VT²/V_OD², with
+       (σ_W/W)² + (σ_L/L)² modelled as separate terms fitted per width. A
+       second estimate of A_VT from σ(ΔV_GS) of the pairs must agree within a
+       tolerance that catches a factor of √2 (the plan (architecture), section
+       4.2).
+     - Open: characterisation.
+   * - R4. The INL-yield comparison cannot pass on a correct relation.
+     - The bound of (3) was set from the sized σ while the DACs were drawn from
+       the ngspice errors. A 2 % difference in σ moves the yield at 0.9 by
+       0.0068, more than the 3-sigma binomial tolerance of 20 000 draws
+       (±0.0064), and errors taken against the nominal unit also carry the
+       master error of each sample.
+     - High
+     - Element errors are taken against the mean of the sample they belong
+       to, and the bound is set from the σ of the pool that is drawn from.
+       Predicting σ is left to predict_sigma, and the inv_norm_yield patch
+       still lands at 0.80 and 0.98 (the plan (architecture), section 4.9).
+     - Open: static model (the INL-yield comparison and the inv_norm_yield
+       fault).
+   * - R5. The saturation-yield comparison favours the planted square.
+     - Stressing one side only (vout up, or VSWON forced) lets two of the four
+       bounds fail, so ngspice counts about p². At p = 0.8 ngspice gives 0.64,
+       yield_SW⁴ gives 0.41 and the planted square 0.64. The 15 cells of a
+       sample share the bias, so 600 cells are not 600 trials, and near 0.9 a
+       square moves the prediction by only 0.05.
+     - High
+     - Both bounds are narrowed together (vout above 2.3 V, supply lowered,
+       VSWON forced to the midpoint (14) of the narrowed window) at points
+       where the predicted yield is 0.3 to 0.6. A cell counts as good only if
+       SW, SWB and CS pass at codes 0 and 15, and the tolerance comes from
+       resampling the 40 samples (the plan (architecture), section 4.9).
+     - Open: static model, and block and its benches, because the comparison
+       needs the real cell and the VSWON pin.
+   * - R6. The saturation margin is sized for one cell, but the row judges
+       2 400 bounds.
+     - S = inv_norm(yield_SW) at Y = 0.99 is 2.81, which is 0.25 % failure per
+       bound. The row judges 40 samples × 15 cells × 4 bounds = 2 400 bounds
+       at each corner, so about 6 failures are expected and the row passes
+       with a probability of 0.24 %.
+     - High
+     - For sizing, S is taken from the count the row judges,
+       S = inv_norm(1 − 0.05/2400) ≈ 4.1, and each bound is narrowed by the
+       row's 50 mV as well. Relation (22) is kept for the yield model and its
+       comparison (the plan (architecture), section 4.3).
+     - Open: static model. The sat row is open: block and its benches.
+   * - R7. The settling target was 1 % of the step, but the row asks for 1 %
+       of a unit.
+     - On the 0→15 and 15→0 events, 1 % of a unit is 1/1500 of the step. At
+       the skew that is optimal for M = 1 %, the 0→15 event settles in 97 to
+       133 ns against 76 ns at γ_X = 0 (arithmetic from (27)), so the
+       prediction is four times optimistic there and a full-scale crossing
+       bench reads a speedup of 0.68.
+     - High
+     - An n-unit event settles to M = 0.01/n of its step, and one skew, chosen
+       for the worst event, serves all 32 events. The crossing bench uses a
+       single-unit event and predict compares all 32 (the plan (architecture),
+       sections 4.4 and 4.8).
+     - Open: dynamic model. The settle and crossing rows are open: block and
+       its benches.
+   * - R8. A ``[[rebuilt]]`` check either cannot fail or always fails.
+     - ``temper netlist`` wrote cells/\*.spice in place and CI rebuilt them
+       before sign-off, so each committed file was compared with itself. The
+       views were written after sign-off, so their built copies did not exist
+       when signoff looked for them.
+     - High
+     - Every generator writes under build/, and CI builds the views before
+       ``signoff run``. Each ``[[rebuilt]]`` pairs a committed path with its
+       build/ copy, and only ``make promote`` copies built views over the
+       committed ones (the plan (architecture), section 4.10).
+     - ``[[rebuilt]]`` in signoff/fbdac4.toml, which pairs cells/\*.spice with
+       build/cells/\*.spice, and ``make promote``. The pairs for the symbol
+       and the LEF are open: hand-over views.
+   * - R9. Wildcard rows in the pending list hide regressions.
+     - ``fbdac4:drc:*`` stays on the list after fbdac4_array is clean, so a new
+       DRC error in the array passes CI as open.
+     - Medium
+     - As soon as one item of a check passes, the project's row is narrowed to
+       the items still open, and the locked list is narrowed at each review
+       (the plan (architecture), section 4.7).
+     - signoff/pending and signoff's own narrowing rule.
+   * - R10. The driver's pull-down to VSWON has little gate drive.
+     - The claim was that an hv nmos with its source near VSWON (about 1.8 V)
+       and its gate at 3.0 V loses its overdrive to body effect at sf_cold. A
+       short run (W 0.5 µm, L 0.45 µm, bulk at 0 V) gave vth of 0.93 to 1.04 V
+       and still 1.9 to 4.7 µA at every corner (3.5 µA at sf_cold), so the
+       fault is weaker than claimed but real for speed.
+     - Low to medium
+     - The settle bench runs at every corner with the real drivers, and the
+       driver test reads the gate level of the on switch and its fall time at
+       every corner. A PMOS pull-down is the fallback (the plan
+       (architecture), section 2).
+     - Open: block and its benches.
+   * - Near-miss. The units' CS length is halved.
+     - At the master's gate voltage a halved length doubles the unit current,
+       so idd fails, and raises σ/I by about √2 at equal overdrive. The
+       sigma_i row fails only if the design sits above 0.6 %/√2 = 0.42 %.
+     - Low
+     - None. The design is not weakened so that this fault fails, and if
+       halved_cs_sigma passes it is listed as a miss (the plan (architecture),
+       section 4.9).
+     - Open: block and its benches, with which the halved_cs_sigma and
+       halved_cs_sat faults are added.
+   * - S1. The settle bench can take a slowly drifting current as i(∞).
+     - Events are 1 µs apart and i(∞) has no defined source, so it reads
+       naturally as the value just before the next event. With about 9 pF of
+       gate on VBP and a master gm of about 1.5 µS (τ ≈ 6 µs before
+       decoupling), a 0→15 event that leaves VBP 0.5 mV off gives
+       15 × 1.5 µS × 0.5 mV ≈ 11 nA of output error against the 2 nA allowed,
+       yet the row passes against the 1 µs value while true settling takes
+       about 10 µs. As arithmetic from the case's own figures, with nothing
+       simulated, the 32 halves of 3 × 30 µm put 2 880 µm² of gate on VBP
+       (about 3.1 fF/µm² for 9 pF), and the dummies add nothing there because
+       the array as drawn ties their gates to VDD.
+     - High
+     - Not built yet. The rule for the part is that i(∞) of every event comes
+       from a separate DC operating point at the new code, at the same corner,
+       vout and load, with solver tolerances well below 0.01·I_u.
+     - Open: block and its benches.
+   * - S2. The D/DB skew has two readings.
+     - The skew can be read as the D edge time minus the DB edge time or as
+       turn-off minus turn-on, and on falling codes the two readings give
+       opposite crossings. The settle bench, the crossing bench and the
+       datasheet could then each apply a different sign.
+     - Medium
+     - Not built yet. The rule for the part is that the skew is the turn-off
+       input edge time minus the turn-on input edge time for both code
+       directions. The settle bench uses one fixed value at every corner, and
+       the datasheet states it with a tolerance taken from simulation.
+     - Open: block and its benches.
+   * - S3. The corner-crossing run uses a bench that a dead block passes.
+     - The run at the crossings beyond the five corners (the plan
+       (architecture), section 1) used the supply bench, which sets only an
+       upper limit on idd. A block that draws no current passes it, so the run
+       shows nothing about whether the block works at those crossings.
+     - Medium
+     - Not built yet. The rule for the part is that at each listed crossing
+       the supply, rout, sat and settle benches run once at their limiting
+       vout without mismatch, and each is judged against its row.
+     - Open: block and its benches.
