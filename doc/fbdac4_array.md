@@ -1,0 +1,82 @@
+# fbdac4_array: the unit-source array
+
+The array holds the 15 unit current sources of fbdac4 and the diode-connected master that sets
+their gate bus VBP. Every source is one sg13_hv_pmos of the full length, drawn as two parallel
+halves of W/2 at sites that are point-symmetric about the array centre, so the centroid of every
+unit and of the master falls on the centre and a linear gradient cancels. The sizing is
+provisional (W 6 µm as two halves of 3 µm, L 30 µm, I_u 200 nA) until the procedure writes
+design/fbdac4.sizing.json.
+
+## Pins
+
+| pin | function |
+|---|---|
+| VDD | sources, n-well and n-taps |
+| VSS | p-tap ring (substrate) |
+| VBP | gate bus, drain and gate of the master; the bias generator sinks IREF from it |
+| X1 to X15 | drains of the units, to the switch pairs of the block |
+
+## Layout
+
+The core is 16 × 2 sites with one ring of dummy sites, 18 × 4 sites in all. A site is one half
+device. The core shape is a parameter of the placement, and an 8 × 4 core is drawn by the same
+code. Dummies have gate, source, drain and bulk on VDD.
+
+An n-tap strip runs between every two device columns and joins the n-tap ring in Metal1. The
+strips keep every point of P+ active within the kit's latch-up distance of a well tie (rule LU.a,
+20 µm), which a ring alone cannot do for 30 µm long devices. A p-tap ring on VSS encloses the
+n-well. Every drain reaches a Metal3 lane above its column through a Metal2 stub, and each lane
+ends on a Metal2 track above the array that carries the pin label. Both halves of a unit sit in
+different columns and are joined on their track. Rule values come from the kit's KLayout rule
+table and the generator's rule set, and the devices are drawn by the kit's Magic generator.
+
+| figure | value |
+|---|---|
+| bounding box | 132.18 µm × 86.20 µm |
+| area (area_array, at most 20 000 µm²) | 11 394 µm² |
+| site pitch | 32.06 µm × 4.03 µm |
+
+## Measured results
+
+Figures from `bash .ci/run` (which runs `signoff run signoff/fbdac4.toml`) on commit b0a32ac,
+2026-12-22, on the extracted netlist of the array. The mc bench holds every drain 1.0 V below
+VDD, sinks 200 nA from VBP and reads the 15 unit currents. sigma_i is the sigma/mean of
+iunit_rel, unit 8 over the mean of the other 14, over 40 fixed-seed samples.
+
+| corner | sigma_i (at most 0.006) |
+|---|---|
+| tt | 0.00228 |
+| ss_hot | 0.00188 |
+| fs_hot | 0.00190 |
+| ff_cold | 0.00267 (worst) |
+| sf_cold | 0.00265 |
+
+The cold corners are the worst, as design review R2 expected. The stretch row dnl reads
+0.0023 to 0.0078 LSB over the 40 samples at tt (at most 0.1).
+
+## Estimate from the model cards
+
+The kit draws, for every device, a threshold shift of 4.5 mV·µm/√(WL), a mobility factor of
+0.4 %·µm/√(WL) and absolute width and length changes of 3 nm each. For a half of 3 µm × 30 µm
+at gm/I = 6.83 /V (doc/runs/unit_gm.sp, an ngspice operating point at tt) the terms are:
+
+| term | σ of the half's current |
+|---|---|
+| threshold, gm/I × 4.5 mV·µm/√90 µm² | 0.324 % |
+| mobility, 0.4 %·µm/√90 µm² | 0.042 % |
+| width, 3 nm / 3 µm | 0.100 % |
+| length, 3 nm / 30 µm | 0.010 % |
+| total, one half | 0.342 % |
+
+A unit is two halves, so σ/I = 0.242 %. The row's ratio against the mean of 14 others adds a
+factor √(1 + 1/14) = 1.035, which gives 0.250 % at tt against 0.228 % measured. A σ from 40
+samples has a relative spread of about 11 %, so the two agree. The plan's early estimate was
+about 0.28 % per unit.
+
+## 8 × 4 core
+
+A probe drew an 8 × 4 core on a copy of the project (commit b0a32ac, core changed in the sizing
+file, `signoff run signoff/fbdac4.toml --only drc,lvs,spec`, 2026-12-22). It passed DRC and LVS,
+measured 196.30 µm × 53.96 µm (10 592 µm²), and read sigma_i of 0.00244 at tt and 0.00288 at
+ff_cold. The 16 × 2 core stays the design because its aspect ratio is near square and its lanes
+are shorter. This probe is not part of CI.
