@@ -78,5 +78,4 @@ about 0.28 % per unit.
 A probe drew an 8 × 4 core on a copy of the project (commit b0a32ac, core changed in the sizing
 file, `signoff run signoff/fbdac4.toml --only drc,lvs,spec`, 2026-12-22). It passed DRC and LVS,
 measured 196.30 µm × 53.96 µm (10 592 µm²), and read sigma_i of 0.00244 at tt and 0.00288 at
-ff_cold. The 16 × 2 core stays the design because its aspect ratio is near square and its lanes
-are shorter. This probe is not part of CI.
+ff_cold. The 16 × 2 core stays the design because it is nearer to square. This probe is not part of CI.
