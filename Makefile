@@ -5,9 +5,9 @@ PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 TEMPER = $(PYTHON) -m temper.cli
 SIZING = design/fbdac4.sizing.json
 
-.PHONY: all netlists layout signoff promote test clean
+.PHONY: all netlists layout check-layout signoff promote test clean
 
-all: netlists layout signoff
+all: netlists layout check-layout signoff
 
 # Views built from the sizing file
 netlists:
@@ -15,6 +15,10 @@ netlists:
 
 layout:
 	$(TEMPER) layout --sizing $(SIZING) --out build/layout
+
+# Own check of rings, centroids and dummies
+check-layout:
+	$(TEMPER) check-layout build/gds/fbdac4_array.gds
 
 # Whole sign-off; only SIGNOFF PASS, its last line, is signed off
 signoff: netlists layout

@@ -41,8 +41,9 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        a modelling assumption.
      - Signoff LVS of fbdac4_array, in which every unit and the master are two
        sg13_hv_pmos halves of W 3 µm and L 30 µm, and the device counts in
-       tests/test_netlist.py. The sat row itself is open: block and its
-       benches.
+       tests/test_netlist.py. ``temper check-layout`` traces every drawn half
+       from VDD to its labelled drain, so a segment in series would fail it.
+       The sat row itself is open: block and its benches.
    * - R2. A 20 µm cap on the length leaves σ/I too close to 0.6 % at the
        cold corners.
      - K' rises about 1.5 times at −40 °C, so σ/I at the cold corners is about

@@ -5,6 +5,8 @@ import sys
 from pathlib import Path
 
 from . import kit, netlist, placement, sizing
+from .check import array as array_check
+from .check import extract, layers
 from .layout import magic
 
 SIZING = "design/fbdac4.sizing.json"
@@ -26,6 +28,18 @@ def _layout(args):
         print(f"temper layout: wrote {gds}")
 
 
+def _check_layout(args):
+    report = array_check.check(args.gds, tolerance_um=args.tolerance_um)
+    print(f"temper check-layout: {args.gds}: {report.devices} devices on a grid of {report.grid[0]} x {report.grid[1]} sites")
+    print(f"temper check-layout: array centre ({report.centre[0]:.3f}, {report.centre[1]:.3f}) um")
+    for net, (x, y, error) in report.centroids.items():
+        print(f"temper check-layout: {net:>4} centroid ({x:.4f}, {y:.4f}) um, {error:.4f} um from the centre")
+    for fault in report.faults:
+        print(f"temper check-layout: FAIL {fault}")
+    print(f"temper check-layout: {'PASS' if report.passed else 'FAIL'}")
+    return 0 if report.passed else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="temper", description="Sizing, drawing and hand-over of the fbdac4 current cell.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -43,13 +57,19 @@ def main(argv=None):
     command.add_argument("--script-only", action="store_true", help="write the Tcl and do not run Magic")
     command.set_defaults(run=_layout)
 
+    # Own layout check
+    command = commands.add_parser("check-layout", help="check guard rings, common centroid and dummies of the array's GDS")
+    command.add_argument("gds")
+    command.add_argument("--tolerance-um", type=float, default=0.1, help="largest centroid offset from the array centre, um")
+    command.set_defaults(run=_check_layout)
+
     args = parser.parse_args(argv)
     try:
-        args.run(args)
-    except (sizing.SizingError, kit.KitError, placement.PlacementError, magic.LayoutError) as error:
+        return args.run(args) or 0
+    except (sizing.SizingError, kit.KitError, placement.PlacementError, magic.LayoutError, extract.CheckError,
+            layers.LayerError) as error:
         print(f"temper {args.command}: error: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

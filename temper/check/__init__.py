@@ -1,0 +1,1 @@
+"""Own layout check of the unit-source array."""

@@ -34,7 +34,7 @@ writes design/fbdac4.sizing.json: W 6 µm as two halves of 3 µm, L 30 µm, I_u 
 ## Set-up and use
 
 ```
-make         # netlists, layout, then the whole sign-off
+make         # netlists, layout, the own layout check, then the whole sign-off
 make test    # the unit tests of temper
 ```
 
@@ -51,6 +51,7 @@ Other targets:
 |---|---|
 | `make netlists` | writes build/cells/fbdac4_array.spice from the sizing file |
 | `make layout` | writes build/layout/fbdac4_array.tcl and runs Magic to build/gds/fbdac4_array.gds |
+| `make check-layout` | runs `temper check-layout` on the array's GDS: closed tap rings, unit centroids at the array centre within 0.1 µm, a full ring of dummies |
 | `make promote` | copies the built netlists over the committed ones in cells/ |
 | `make signoff` | `signoff run signoff/fbdac4.toml` after building the views |
 
@@ -68,5 +69,5 @@ CI prints. No release is cut while it holds a row.
 ## CI
 
 `.ci/run` installs the Debian packages and the Python environment, runs `make test`, builds
-the netlists and the layout from source, runs `signoff run signoff/fbdac4.toml` whole, prints
+the netlists and the layout from source, runs `make check-layout`, runs `signoff run signoff/fbdac4.toml` whole, prints
 signoff/pending and the time of each stage, and fails when any stage fails.

@@ -30,6 +30,13 @@ ends on a Metal2 track above the array that carries the pin label. Both halves o
 different columns and are joined on their track. Rule values come from the kit's KLayout rule
 table and the generator's rule set, and the devices are drawn by the kit's Magic generator.
 
+Signoff does not judge the rings or the centroids, so `temper check-layout` reads the GDS that
+Magic wrote and checks them. It traces every device's drain through the drawn contacts and
+metals to the labels X1 to X15 and VBP, and fails when a unit does not have exactly two halves,
+when a unit's gate-area centroid lies more than 0.1 µm from the array centre, when a tap ring
+has a gap in its tap, contact row or Metal1, or when an edge site of the grid is not a dummy.
+Every place it reports is in µm.
+
 | figure | value |
 |---|---|
 | bounding box | 132.18 µm × 86.20 µm |
