@@ -1,0 +1,1 @@
+"""Characterisation of the kit's hv MOS devices: mismatch and technology constants."""

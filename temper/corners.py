@@ -1,0 +1,59 @@
+"""Corners of the specification"""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+LIMITS = Path("signoff/fbdac4.limits.toml")
+
+
+class CornerError(Exception):
+    """The specification's corner table is missing or garbled."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str       # tt, ss, ff, sf or fs
+    vdd: float         # V
+    temp: float        # degrees C
+
+
+def load(path=LIMITS):
+    """Corners of the locked specification, in its order."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError as error:
+        raise CornerError(f"{path}: file is missing") from error
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path}: not valid TOML ({error})") from error
+    found = []
+    for entry in table.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CornerError(f"{path}: corner {entry.get('name', '?')} lacks or garbles {error}") from error
+        if corner.process not in ("tt", "ss", "ff", "sf", "fs"):
+            raise CornerError(f"{path}: corner {corner.name} has process {corner.process!r}")
+        found.append(corner)
+    if not found:
+        raise CornerError(f"{path}: no [[corner]] entries")
+    return found
+
+
+def worst(values, sense):
+    """Name of the corner with the largest value ('max') or the least ('min') of a {corner: value} map.
+
+    Ties go to the corner listed first.
+    """
+    if not values:
+        raise CornerError("no corner values to choose from")
+    if sense not in ("max", "min"):
+        raise CornerError(f"sense {sense!r} is neither max nor min")
+    bad = [name for name, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise CornerError(f"corner {bad[0]} has no finite value")
+    pick = max if sense == "max" else min
+    return pick(values, key=values.get)

@@ -1,0 +1,120 @@
+"""ngspice runs of the tool's own decks"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+from . import kit
+
+TEMPLATES = Path(__file__).parent / "templates"
+SEEDS = tuple(range(7001, 7001 + 400))
+LIMIT_S = 1800
+
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+                   r"unable to open|could not find|undefined parameter|too (few|many) parameters|"
+                   r"singular matrix|no convergence|can't find|is not a valid", re.I)
+
+
+class SpiceError(Exception):
+    """An ngspice run failed or printed what cannot be read as a figure."""
+
+
+@dataclass(frozen=True)
+class Job:
+    """One deck to run in a folder of its own; expected lists the names it must print."""
+
+    name: str
+    deck: str
+    expected: tuple = field(default=())
+
+
+def render(template, **values):
+    """Text of a Jinja2 template of temper/templates."""
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    return environment.get_template(template).render(**values)
+
+
+def models(process, mismatch, kit_name=kit.KIT):
+    """.lib line of the kit's hv MOS models for a process corner, with or without mismatch."""
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise SpiceError(f"process corner {process!r} is not one of the kit's")
+    path = kit.kit_file("libs.tech", "ngspice", "models", "cornerMOShv.lib", kit=kit_name)
+    section = f"mos_{process}_mismatch" if mismatch else f"mos_{process}"
+    if not re.search(rf"(?im)^\.lib\s+{section}\s*$", path.read_text()):
+        raise SpiceError(f"{path} has no section {section}")
+    return f".lib {path} {section}"
+
+
+def parse(text, expected=()):
+    """Figures of an ngspice log: only 'name = number' lines count; an error line, a garbled or
+    non-finite value, a name printed twice or an expected name missing is an error."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if ERROR.search(line):
+            raise SpiceError(f"ngspice error at log line {number}: {line.strip()}")
+        match = VALUE.match(line)
+        if not match:
+            continue
+        name, text_value = match.groups()
+        try:
+            value = float(text_value)
+        except ValueError as error:
+            raise SpiceError(f"log line {number}: {name} = {text_value!r} is not a number") from error
+        if not math.isfinite(value):
+            raise SpiceError(f"log line {number}: {name} = {text_value} is not finite")
+        if name in found:
+            raise SpiceError(f"log line {number}: {name} printed twice")
+        found[name] = value
+    missing = [name for name in expected if name not in found]
+    if missing:
+        raise SpiceError(f"figures missing from the log: {', '.join(missing[:5])}" + (" ..." if len(missing) > 5 else ""))
+    return found
+
+
+def run(job, folder, kit_name=kit.KIT, limit_s=LIMIT_S):
+    """Run one job in its folder with the kit's .spiceinit and one thread; returns its figures."""
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise SpiceError("ngspice is not on PATH")
+    spiceinit = kit.kit_file("libs.tech", "ngspice", ".spiceinit", kit=kit_name)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Start-up file, one thread
+    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+    (folder / "deck.sp").write_text(job.deck)
+    environment = {**os.environ, "PDK": kit_name, "PDK_ROOT": str(kit.root(kit_name).parent)}
+    try:
+        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
+                                text=True, timeout=limit_s)
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"{job.name}: ngspice ran past {limit_s} s") from error
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise SpiceError(f"{job.name}: ngspice exited with {result.returncode}; see {folder / 'run.log'}")
+    try:
+        return parse(log, job.expected)
+    except SpiceError as error:
+        raise SpiceError(f"{job.name}: {error}") from error
+
+
+def run_all(jobs, folder, workers=None, kit_name=kit.KIT):
+    """Run jobs in parallel, one folder and one ngspice thread each; figures in the jobs' order."""
+    folder = Path(folder)
+    workers = workers or os.cpu_count() or 1
+    names = [job.name for job in jobs]
+    if len(set(names)) != len(names):
+        raise SpiceError("two jobs share a name, so they would share a folder")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run, job, folder / job.name, kit_name) for job in jobs]
+        return [future.result() for future in futures]
