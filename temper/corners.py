@@ -29,14 +29,21 @@ def load(path=LIMITS):
         raise CornerError(f"{path}: file is missing") from error
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{path}: not valid TOML ({error})") from error
+    entries = table.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise CornerError(f"{path}: corner is not a list of [[corner]] tables")
     found = []
-    for entry in table.get("corner", []):
+    for entry in entries:
         try:
             corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
         except (KeyError, TypeError, ValueError) as error:
             raise CornerError(f"{path}: corner {entry.get('name', '?')} lacks or garbles {error}") from error
         if corner.process not in ("tt", "ss", "ff", "sf", "fs"):
             raise CornerError(f"{path}: corner {corner.name} has process {corner.process!r}")
+        if not (math.isfinite(corner.vdd) and math.isfinite(corner.temp)):
+            raise CornerError(f"{path}: corner {corner.name} has no finite vdd or temp")
+        if corner.name in (other.name for other in found):
+            raise CornerError(f"{path}: corner {corner.name} is listed twice")
         found.append(corner)
     if not found:
         raise CornerError(f"{path}: no [[corner]] entries")

@@ -18,6 +18,7 @@ SEEDS = tuple(range(7001, 7001 + 400))
 LIMIT_S = 1800
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+TRAILING = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*\S+\s+\S")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
                    r"unable to open|could not find|undefined parameter|too (few|many) parameters|"
                    r"singular matrix|no convergence|can't find|is not a valid", re.I)
@@ -63,6 +64,8 @@ def parse(text, expected=()):
             raise SpiceError(f"ngspice error at log line {number}: {line.strip()}")
         match = VALUE.match(line)
         if not match:
+            if TRAILING.match(line):
+                raise SpiceError(f"log line {number}: {line.strip()!r} holds more than a number")
             continue
         name, text_value = match.groups()
         try:
@@ -101,7 +104,8 @@ def run(job, folder, kit_name=kit.KIT, limit_s=LIMIT_S):
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
-        raise SpiceError(f"{job.name}: ngspice exited with {result.returncode}; see {folder / 'run.log'}")
+        reason = next((line.strip() for line in log.splitlines() if ERROR.search(line)), "no error line")
+        raise SpiceError(f"{job.name}: ngspice exited with {result.returncode} ({reason}); see {folder / 'run.log'}")
     try:
         return parse(log, job.expected)
     except SpiceError as error:
