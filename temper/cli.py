@@ -4,12 +4,16 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kit, netlist, placement, sizing
+from . import corners, kit, netlist, placement, sizing, spice
+from .characterise import mismatch, pelgrom, record, study, technology
 from .check import array as array_check
 from .check import extract, layers
 from .layout import magic
 
 SIZING = "design/fbdac4.sizing.json"
+ERRORS = (sizing.SizingError, kit.KitError, placement.PlacementError, magic.LayoutError, extract.CheckError,
+          layers.LayerError, spice.SpiceError, corners.CornerError, mismatch.MismatchError, pelgrom.PelgromError,
+          record.RecordError, technology.TechnologyError)
 
 
 def _netlist(args):
@@ -40,6 +44,25 @@ def _check_layout(args):
     return 0 if report.passed else 1
 
 
+def _characterise(args):
+    from .characterise import plots
+
+    if args.check:
+        result = study.rerun_check(args.record, args.sizing, args.work)
+        for bias in result["biases"]:
+            print(f"temper characterise: W {result['w_um']} um L {result['l_um']} um gm/I {bias['gm_over_id_per_v']:.2f} /V: "
+                  f"var {bias['var_rel']:.3e}, interval {bias['low_var_rel']:.3e} to {bias['high_var_rel']:.3e}: "
+                  f"{'pass' if bias['passed'] else 'FAIL'}")
+        print(f"temper characterise: rerun {'PASS' if result['passed'] else 'FAIL'}")
+        return 0 if result["passed"] else 1
+
+    data = study.characterise(args.sizing, args.work)
+    print(f"temper characterise: wrote {record.write(data, args.record)}")
+    for path in plots.write_all(data, args.plots):
+        print(f"temper characterise: wrote {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="temper", description="Sizing, drawing and hand-over of the fbdac4 current cell.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -63,11 +86,19 @@ def main(argv=None):
     command.add_argument("--tolerance-um", type=float, default=0.1, help="largest centroid offset from the array centre, um")
     command.set_defaults(run=_check_layout)
 
+    # Characterisation
+    command = commands.add_parser("characterise", help="extract mismatch and technology constants from the kit's models")
+    command.add_argument("--sizing", default=SIZING)
+    command.add_argument("--record", default="data/sg13g2_hv.json")
+    command.add_argument("--plots", default="doc/characterisation")
+    command.add_argument("--work", default="build/characterise")
+    command.add_argument("--check", action="store_true", help="rerun the sized CS half with other seeds against the record")
+    command.set_defaults(run=_characterise)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args) or 0
-    except (sizing.SizingError, kit.KitError, placement.PlacementError, magic.LayoutError, extract.CheckError,
-            layers.LayerError) as error:
+    except ERRORS as error:
         print(f"temper {args.command}: error: {error}", file=sys.stderr)
         return 1
 
