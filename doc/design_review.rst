@@ -71,7 +71,10 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        second estimate of A_VT from σ(ΔV_GS) of the pairs must agree within a
        tolerance that catches a factor of √2 (the plan (architecture), section
        4.2).
-     - Open: characterisation.
+     - ``temper characterise`` on commit 61a07f0 fits pair constants with the
+       W and L terms apart (pmos A_VT 6.59 mV·µm against 6.36 from the card)
+       and its ΔV_GS check reads a ratio of 0.97. tests/test_pelgrom.py shows
+       the check refusing a value √2 too large or too small.
    * - R4. The INL-yield comparison cannot pass on a correct relation.
      - The bound of (3) was set from the sized σ while the DACs were drawn from
        the ngspice errors. A 2 % difference in σ moves the yield at 0.9 by

@@ -52,6 +52,8 @@ Other targets:
 | `make netlists` | writes build/cells/fbdac4_array.spice from the sizing file |
 | `make layout` | writes build/layout/fbdac4_array.tcl and runs Magic to build/gds/fbdac4_array.gds |
 | `make check-layout` | runs `temper check-layout` on the array's GDS: closed tap rings, unit centroids at the array centre within 0.1 µm, a full ring of dummies |
+| `make characterise` | extracts the kit's mismatch and technology constants into data/sg13g2_hv.json and doc/characterisation/ (about 30 s) |
+| `make check-characterisation` | redraws the sized CS half with other seeds and holds it to the committed constants |
 | `make promote` | copies the built netlists over the committed ones in cells/ |
 | `make signoff` | `signoff run signoff/fbdac4.toml` after building the views |
 
@@ -69,5 +71,6 @@ CI prints. No release is cut while it holds a row.
 ## CI
 
 `.ci/run` installs the Debian packages and the Python environment, runs `make test`, builds
-the netlists and the layout from source, runs `make check-layout`, runs `signoff run signoff/fbdac4.toml` whole, prints
+the netlists and the layout from source, runs `make check-layout` and
+`make check-characterisation`, runs `signoff run signoff/fbdac4.toml` whole, prints
 signoff/pending and the time of each stage, and fails when any stage fails.
