@@ -1,10 +1,10 @@
 """Sizing file of the current cell"""
 
-import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import jsonfile
 from .kit import KitError, check_kit
 
 
@@ -49,12 +49,7 @@ def _positive(table, key, where, kind=float):
 def load(path):
     """Read and check design/fbdac4.sizing.json."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError as error:
-        raise SizingError(f"{path}: file is missing") from error
-    except ValueError as error:
-        raise SizingError(f"{path}: not valid JSON ({error})") from error
+    data = jsonfile.read(path, SizingError)
     where = str(path)
 
     # Kit and status

@@ -6,7 +6,7 @@ import json
 import math
 from pathlib import Path
 
-from .. import kit
+from .. import jsonfile, kit
 
 RECORD = Path("data/sg13g2_hv.json")
 MODEL_FILES = ("cornerMOShv.lib", "sg13g2_moshv_mod.lib", "sg13g2_moshv_mod_mismatch.lib", "sg13g2_moshv_mismatch.lib",
@@ -58,12 +58,7 @@ def write(record, path=RECORD):
 def load(path=RECORD, kit_name=kit.KIT):
     """Read the record and check that it was made on this kit's models."""
     path = Path(path)
-    try:
-        record = json.loads(path.read_text())
-    except FileNotFoundError as error:
-        raise RecordError(f"{path}: file is missing") from error
-    except ValueError as error:
-        raise RecordError(f"{path}: not valid JSON ({error})") from error
+    record = jsonfile.read(path, RecordError)
     if not isinstance(record, dict) or record.get("kit") != kit_name:
         raise RecordError(f"{path}: not a record of kit {kit_name}")
     if record.get("models_sha256") != models_fingerprint(kit_name):
