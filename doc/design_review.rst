@@ -178,15 +178,17 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        decoupling), a 0→15 event that leaves VBP 0.5 mV off gives
        15 × 1.5 µS × 0.5 mV ≈ 11 nA of output error against the 2 nA allowed,
        yet the row passes against the 1 µs value while true settling takes
-       about 10 µs. As arithmetic from the case's own figures, with nothing
-       simulated, the 32 halves of 3 × 30 µm put 2 880 µm² of gate on VBP
-       (about 3.1 fF/µm² for 9 pF), and the dummies add nothing there because
-       the array as drawn ties their gates to VDD.
+       about 10 µs. The case holds for the array as drawn: an AC run on the
+       bus (doc/runs/vbp_pole.sp, schematic array at tt) gives 1/gm of
+       732 kΩ, 9.0 pF of gate and τ = 6.6 µs. The dummies add nothing there,
+       because their gates are tied to VDD.
      - High
      - Not built yet. The rule for the part is that i(∞) of every event comes
        from a separate DC operating point at the new code, at the same corner,
-       vout and load, with solver tolerances well below 0.01·I_u.
-     - Open: block and its benches.
+       vout and load, with solver tolerances well below 0.01·I_u. The rule
+       stands in the reason of the settle row of signoff/pending.
+     - doc/runs/vbp_pole.sp for the bus pole. The settle row is open: block
+       and its benches.
    * - S2. The D/DB skew has two readings.
      - The skew can be read as the D edge time minus the DB edge time or as
        turn-off minus turn-on, and on falling codes the two readings give
