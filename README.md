@@ -21,6 +21,15 @@ The array's pins are VDD, VSS, VBP and X1 to X15, labelled on metal in the top c
 gate bus, set by the diode-connected master. The sizing is provisional until the procedure
 writes design/fbdac4.sizing.json: W 6 µm as two halves of 3 µm, L 30 µm, I_u 200 nA.
 
+## The tool
+
+| command | what it does |
+|---|---|
+| `temper netlist` | writes the array's schematic netlist from design/fbdac4.sizing.json |
+| `temper layout` | writes the array's Magic Tcl from the placement and runs Magic to GDS |
+| `temper check-layout GDS` | checks the tap rings, the unit centroids and the dummies of the drawn array |
+| `temper characterise` | extracts mismatch and technology constants of the kit's hv devices into data/sg13g2_hv.json (doc/characterisation.md) |
+
 ## Tools you need
 
 - ngspice (45 or later), Magic, netgen and KLayout on PATH.
