@@ -45,6 +45,7 @@ def _check_layout(args):
 
 
 def _characterise(args):
+    # Import matplotlib only where plots are written, not for the rerun check
     from .characterise import plots
 
     if args.check:

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 LIMITS = Path("signoff/fbdac4.limits.toml")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
 class CornerError(Exception):
@@ -38,7 +39,7 @@ def load(path=LIMITS):
             corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
         except (KeyError, TypeError, ValueError) as error:
             raise CornerError(f"{path}: corner {entry.get('name', '?')} lacks or garbles {error}") from error
-        if corner.process not in ("tt", "ss", "ff", "sf", "fs"):
+        if corner.process not in PROCESSES:
             raise CornerError(f"{path}: corner {corner.name} has process {corner.process!r}")
         if not (math.isfinite(corner.vdd) and math.isfinite(corner.temp)):
             raise CornerError(f"{path}: corner {corner.name} has no finite vdd or temp")

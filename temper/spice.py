@@ -12,6 +12,7 @@ from pathlib import Path
 import jinja2
 
 from . import kit
+from .corners import PROCESSES
 
 TEMPLATES = Path(__file__).parent / "templates"
 SEEDS = tuple(range(7001, 7001 + 400))
@@ -46,7 +47,7 @@ def render(template, **values):
 
 def models(process, mismatch, kit_name=kit.KIT):
     """.lib line of the kit's hv MOS models for a process corner, with or without mismatch."""
-    if process not in ("tt", "ss", "ff", "sf", "fs"):
+    if process not in PROCESSES:
         raise SpiceError(f"process corner {process!r} is not one of the kit's")
     path = kit.kit_file("libs.tech", "ngspice", "models", "cornerMOShv.lib", kit=kit_name)
     section = f"mos_{process}_mismatch" if mismatch else f"mos_{process}"

@@ -78,13 +78,8 @@ class Extraction:
         return net.expanded_name() if net else None
 
 
-def devices(layout, cell, table):
-    """PMOS devices of the cell with the labelled names of their terminal nets."""
-    return extraction(layout, cell, table).devices
-
-
 def extraction(layout, cell, table):
-    """Devices of the cell and a probe of its tap nets."""
+    """PMOS devices of the cell with the labelled names of their terminal nets, and a probe of its tap nets."""
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     drawn = {name: extractor.make_polygon_layer(layout.layer(*table[name]), name) for name in POLYGON_LAYERS}
     texts = {name: extractor.make_text_layer(layout.layer(*table[name]), name) for name in TEXT_LAYERS}

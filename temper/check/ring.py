@@ -7,7 +7,7 @@ import klayout.db as db
 
 @dataclass(frozen=True)
 class Ring:
-    """Outer box of a ring and what is wrong with it; boxes in um."""
+    """Outer box of a ring in database units, and what is wrong with it."""
 
     name: str
     outer: object
@@ -25,7 +25,7 @@ def _frame(box, inset, width):
     return db.Region(outer) - db.Region(inner)
 
 
-def check(name, tap, contacts, metal, enclosed, width, contact, contact_space, dbu, supply=None, net_at=None):
+def check(name, tap, contacts, metal, enclosed, width, contact, contact_space, dbu, supply, net_at):
     """A ring of tap, contacts and Metal1 of the given width along the outline of the tap shapes, on its supply net.
 
     tap, contacts and metal are merged regions; enclosed is the box the ring must hold inside;
@@ -54,10 +54,9 @@ def check(name, tap, contacts, metal, enclosed, width, contact, contact_space, d
         faults.append(f"{name}: Metal1 missing at {_um(gap.bbox(), dbu)}")
 
     # Labelled net of the band, probed at the middle of its bottom side
-    if net_at is not None:
-        net = net_at((outer.left + outer.right) / 2 * dbu, (outer.bottom + width / 2) * dbu)
-        if net not in (None, supply):
-            faults.append(f"{name}: on net {net}, not {supply}")
+    net = net_at((outer.left + outer.right) / 2 * dbu, (outer.bottom + width / 2) * dbu)
+    if net not in (None, supply):
+        faults.append(f"{name}: on net {net}, not {supply}")
 
     # Everything it must enclose lies inside the band
     hole = outer.enlarged(-width, -width)

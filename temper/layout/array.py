@@ -134,8 +134,9 @@ def build(sites, dev, frame):
 
     # Straps, lanes and tracks
     lanes = {}
+    lane_nets = {column: _lane_nets(sites, column) for column in range(1, columns - 1)}
     for site in sites:
-        _strap(plan, site, lanes)
+        _strap(plan, site, lanes, lane_nets.get(site.column))
     nets = ["VBP", *sorted({site.net for site in sites if site.role == "unit"}, key=lambda net: int(net[1:]))]
     _tracks(plan, nets, lanes, ptap[3])
 
@@ -151,8 +152,8 @@ def _drain_side(column):
     return -1 if (column - 1) % 2 == 0 else 1
 
 
-def _strap(plan, site, lanes):
-    """Connections of one device to taps, lanes and its own gate."""
+def _strap(plan, site, lanes, nets):
+    """Connections of one device to taps, lanes and its own gate; nets are the lanes of its column."""
     dev, frame = plan.device, plan.frame
     x, y = plan.x[site.column], plan.y[site.row]
     gate_y = y + dev.gate_centre_y
@@ -171,7 +172,6 @@ def _strap(plan, site, lanes):
 
     # Drain stub to its lane, gate to the VBP lane
     side = _drain_side(site.column)
-    nets = _lane_nets_cached(plan, site.column)
     drain_lane = x + side * (dev.sd_x - frame.lane_offset - nets.index(site.net) * frame.lane_pitch)
     gate_lane = x + side * (dev.sd_x - frame.lane_offset)
     reach = frame.stub_width / 2
@@ -181,13 +181,6 @@ def _strap(plan, site, lanes):
     plan.paint("via2", gate_lane - via / 2, gate_via_y - via / 2, gate_lane + via / 2, gate_via_y + via / 2)
     lanes.setdefault((site.net, drain_lane), []).append(gate_y)
     lanes.setdefault(("VBP", gate_lane), []).append(gate_via_y)
-
-
-def _lane_nets_cached(plan, column):
-    cache = plan.__dict__.setdefault("_lane_nets", {})
-    if column not in cache:
-        cache[column] = _lane_nets([instance.site for instance in plan.instances], column)
-    return cache[column]
 
 
 def _tracks(plan, nets, lanes, ptap_top):
