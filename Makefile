@@ -1,4 +1,4 @@
-# fbdac4 and temper: build, sign-off and tests
+# Build of fbdac4
 
 VENV ?= .venv
 PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
@@ -9,25 +9,26 @@ SIZING = design/fbdac4.sizing.json
 
 all: netlists layout check-layout signoff
 
-# Views built from the sizing file
+# Build the views from the sizing file
 netlists:
 	$(TEMPER) netlist --sizing $(SIZING) --out build/cells
 
 layout:
 	$(TEMPER) layout --sizing $(SIZING) --out build/layout
 
-# Own check of rings, centroids and dummies
+# Check rings, centroids and dummies of the drawn array
 check-layout:
 	$(TEMPER) check-layout build/gds/fbdac4_array.gds
 
-# Kit constants: the full run rewrites data/sg13g2_hv.json and its plots; the check reruns one geometry
+# Extract the kit constants. The full run rewrites data/sg13g2_hv.json and its plots, and the
+# check reruns one geometry.
 characterise:
 	$(TEMPER) characterise --sizing $(SIZING)
 
 check-characterisation:
 	$(TEMPER) characterise --check --sizing $(SIZING)
 
-# Whole sign-off; only SIGNOFF PASS, its last line, is signed off
+# Run the whole sign-off. Only a last line of SIGNOFF PASS counts as signed off.
 signoff: netlists layout
 	signoff run signoff/fbdac4.toml
 

@@ -2,18 +2,20 @@ Design review
 =============
 
 fbdac4 is a 4-bit unary current-steering feedback DAC on IHP SG13G2 3.3 V
-devices, and temper is the Python tool that sizes, draws and signs off its
-current cell. The table below holds the faults found in the one design-review
-round that was held on the plan before any work was filed (R1 to R10 and one
-near-miss). Three further cases (S1 to S3) come from a later reading of the
-plan, whose author simulated nothing. Figures credited to arithmetic come from
-the kit's model cards or from the procedure paper's equations, and the rest
-come from short ngspice runs of the kit's models. Equation numbers are those of
-*Mismatch and Dynamic Modeling of Current Sources in Current-Steering CMOS D/A
-Converters: An Extended Design Procedure*.
+devices. temper is the Python tool that characterises the kit's devices and
+writes, draws and checks its unit-source array. It does not size the cell yet,
+because the array is drawn from a provisional sizing file. The table below holds
+the faults found in the one design-review round that was held on the design
+before any part was built (R1 to R10 and one near-miss). Three further cases
+(S1 to S3) come from a second reading of the design, made without simulation.
+Figures credited to arithmetic come from the kit's model cards or from the
+procedure paper's equations, and the rest come from short ngspice runs of the
+kit's models. Equation numbers are those of *Mismatch and Dynamic Modeling of
+Current Sources in Current-Steering CMOS D/A Converters: An Extended Design
+Procedure*.
 
-Each row gives the failing case, its severity, the fix now in the plan or the
-reason for none, and the test or run that covers it. Where the covering part is
+Each row gives the failing case, its severity, the fix adopted or the reason
+for none, and the test or run that covers it. Where the covering part is
 not built yet, the row says open and names that part. The array is currently
 built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
 
@@ -35,10 +37,11 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        halved-CS fault has no passing row to turn into a failing one.
      - High
      - The CS is one sg13_hv_pmos of the full length, drawn as two parallel
-       halves (the plan (architecture), section 2). PSP103 has no length bins,
-       short runs give vdss of 0.18 to 0.21 V at W 6 µm and L 30 µm at every
-       corner, and the datasheet will state a length beyond the fitted range as
-       a modelling assumption.
+       halves. PSP103 has no length bins, and the CS half (W 3 µm, L 30 µm,
+       100 nA) reads vdss of 0.18 to 0.21 V at tt and the cold corners and
+       0.26 V at ss_hot and fs_hot (``temper characterise`` on commit
+       61a07f0, doc/characterisation.md). The datasheet will state a length
+       beyond the fitted range as a modelling assumption.
      - Signoff LVS of fbdac4_array, in which every unit and the master are two
        sg13_hv_pmos halves of W 3 µm and L 30 µm, and the device counts in
        tests/test_netlist.py. ``temper check-layout`` traces every drawn half
@@ -46,15 +49,17 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        The sat row itself is open: block and its benches.
    * - R2. A 20 µm cap on the length leaves σ/I too close to 0.6 % at the
        cold corners.
-     - K' rises about 1.5 times at −40 °C, so σ/I at the cold corners is about
-       25 % above tt. With the row's ratio (unit 8 over the mean of 14, times
-       1.035) and the 11 % spread of a 40-sample σ, a 2 × 10 µm source sits at
-       the limit at ff_cold and sf_cold.
+     - K' rises 1.37 to 1.41 times from tt to the cold corners, so σ/I at the
+       cold corners is about 17 % above tt (``temper characterise`` on commit
+       61a07f0, and signoff's mc bench on the array, doc/fbdac4_array.md). The
+       review's own estimate was 1.5 times and 25 %. With the row's ratio
+       (unit 8 over the mean of 14, times 1.035) and the 11 % spread of a
+       40-sample σ, a 2 × 10 µm source sits near the limit at ff_cold and
+       sf_cold.
      - High
-     - With R1 the length is no longer capped. The procedure sizes at the worst
-       of the five corners, with a σ/I target that leaves room for the
-       40-sample spread and is stated in the sizing report (the plan
-       (architecture), sections 2 and 4.5).
+     - With R1 the length is no longer capped. The procedure is to size at the
+       worst of the five corners, with a σ/I target that leaves room for the
+       40-sample spread and is stated in the sizing report.
      - The mc bench measures sigma_i on the extracted fbdac4_array at all five
        corners with 40 samples each, judged by ``signoff run
        signoff/fbdac4.toml``. Sizing at the worst corner is open: static model
@@ -69,8 +74,7 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
      - The fit is σ²_pair(ΔI/I)·WL = A_β² + 4A_VT²/V_OD², with
        (σ_W/W)² + (σ_L/L)² modelled as separate terms fitted per width. A
        second estimate of A_VT from σ(ΔV_GS) of the pairs must agree within a
-       tolerance that catches a factor of √2 (the plan (architecture), section
-       4.2).
+       tolerance that catches a factor of √2.
      - ``temper characterise`` on commit 61a07f0 fits pair constants with the
        W and L terms apart (pmos A_VT 6.59 mV·µm against 6.36 from the card)
        and its ΔV_GS check reads a ratio of 0.97. tests/test_pelgrom.py shows
@@ -85,7 +89,7 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
      - Element errors are taken against the mean of the sample they belong
        to, and the bound is set from the σ of the pool that is drawn from.
        Predicting σ is left to predict_sigma, and the inv_norm_yield patch
-       still lands at 0.80 and 0.98 (the plan (architecture), section 4.9).
+       still lands at 0.80 and 0.98.
      - Open: static model (the INL-yield comparison and the inv_norm_yield
        fault).
    * - R5. The saturation-yield comparison favours the planted square.
@@ -99,7 +103,7 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        VSWON forced to the midpoint (14) of the narrowed window) at points
        where the predicted yield is 0.3 to 0.6. A cell counts as good only if
        SW, SWB and CS pass at codes 0 and 15, and the tolerance comes from
-       resampling the 40 samples (the plan (architecture), section 4.9).
+       resampling the 40 samples.
      - Open: static model, and block and its benches, because the comparison
        needs the real cell and the VSWON pin.
    * - R6. The saturation margin is sized for one cell, but the row judges
@@ -112,7 +116,7 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
      - For sizing, S is taken from the count the row judges,
        S = inv_norm(1 − 0.05/2400) ≈ 4.1, and each bound is narrowed by the
        row's 50 mV as well. Relation (22) is kept for the yield model and its
-       comparison (the plan (architecture), section 4.3).
+       comparison.
      - Open: static model. The sat row is open: block and its benches.
    * - R7. The settling target was 1 % of the step, but the row asks for 1 %
        of a unit.
@@ -124,8 +128,7 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
      - High
      - An n-unit event settles to M = 0.01/n of its step, and one skew, chosen
        for the worst event, serves all 32 events. The crossing bench uses a
-       single-unit event and predict compares all 32 (the plan (architecture),
-       sections 4.4 and 4.8).
+       single-unit event and predict compares all 32.
      - Open: dynamic model. The settle and crossing rows are open: block and
        its benches.
    * - R8. A ``[[rebuilt]]`` check either cannot fail or always fails.
@@ -137,7 +140,7 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
      - Every generator writes under build/, and CI builds the views before
        ``signoff run``. Each ``[[rebuilt]]`` pairs a committed path with its
        build/ copy, and only ``make promote`` copies built views over the
-       committed ones (the plan (architecture), section 4.10).
+       committed ones.
      - ``[[rebuilt]]`` in signoff/fbdac4.toml, which pairs cells/\*.spice with
        build/cells/\*.spice, and ``make promote``. The pairs for the symbol
        and the LEF are open: hand-over views.
@@ -146,8 +149,7 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        DRC error in the array passes CI as open.
      - Medium
      - As soon as one item of a check passes, the project's row is narrowed to
-       the items still open, and the locked list is narrowed at each review
-       (the plan (architecture), section 4.7).
+       the items still open, and the locked list is narrowed at each review.
      - signoff/pending and signoff's own narrowing rule.
    * - R10. The driver's pull-down to VSWON has little gate drive.
      - The claim was that an hv nmos with its source near VSWON (about 1.8 V)
@@ -158,8 +160,7 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
      - Low to medium
      - The settle bench runs at every corner with the real drivers, and the
        driver test reads the gate level of the on switch and its fall time at
-       every corner. A PMOS pull-down is the fallback (the plan
-       (architecture), section 2).
+       every corner. A PMOS pull-down is the fallback.
      - Open: block and its benches.
    * - Near-miss. The units' CS length is halved.
      - At the master's gate voltage a halved length doubles the unit current,
@@ -167,8 +168,7 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        sigma_i row fails only if the design sits above 0.6 %/√2 = 0.42 %.
      - Low
      - None. The design is not weakened so that this fault fails, and if
-       halved_cs_sigma passes it is listed as a miss (the plan (architecture),
-       section 4.9).
+       halved_cs_sigma passes it is listed as a miss.
      - Open: block and its benches, with which the halved_cs_sigma and
        halved_cs_sat faults are added.
    * - S1. The settle bench can take a slowly drifting current as i(∞).
@@ -201,8 +201,9 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        the datasheet states it with a tolerance taken from simulation.
      - Open: block and its benches.
    * - S3. The corner-crossing run uses a bench that a dead block passes.
-     - The run at the crossings beyond the five corners (the plan
-       (architecture), section 1) used the supply bench, which sets only an
+     - The run at the crossings beyond the five corners (ss at −40 °C, ff at
+       125 °C and 3.0 V, and the res/cap corners crossed with the opposite
+       transistor corners) used the supply bench, which sets only an
        upper limit on idd. A block that draws no current passes it, so the run
        shows nothing about whether the block works at those crossings.
      - Medium

@@ -6,9 +6,8 @@ from pathlib import Path
 
 from . import corners, kit, netlist, placement, sizing, spice
 from .characterise import mismatch, pelgrom, record, study, technology
-from .check import array as array_check
-from .check import extract, layers
-from .layout import magic
+from .check import extract, layers, matching
+from .layout import array, magic
 
 SIZING = "design/fbdac4.sizing.json"
 ERRORS = (sizing.SizingError, kit.KitError, placement.PlacementError, magic.LayoutError, extract.CheckError,
@@ -24,8 +23,8 @@ def _netlist(args):
 
 def _layout(args):
     design = sizing.load(args.sizing)
-    plan = magic.plan_for(design)
-    script, gds = magic.write_script(plan, args.sizing, args.out, design.units)
+    plan = array.plan_for(design)
+    script, gds = magic.write_script(plan, args.sizing, args.out)
     print(f"temper layout: wrote {script}")
     if not args.script_only:
         magic.run(script, gds, design.kit)
@@ -33,7 +32,7 @@ def _layout(args):
 
 
 def _check_layout(args):
-    report = array_check.check(args.gds, tolerance_um=args.tolerance_um)
+    report = matching.check(args.gds, tolerance_um=args.tolerance_um)
     print(f"temper check-layout: {args.gds}: {report.devices} devices on a grid of {report.grid[0]} x {report.grid[1]} sites")
     print(f"temper check-layout: array centre ({report.centre[0]:.3f}, {report.centre[1]:.3f}) um")
     for net, (x, y, error) in report.centroids.items():
@@ -68,26 +67,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="temper", description="Sizing, drawing and hand-over of the fbdac4 current cell.")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    # Netlist
+    # Add the netlist command
     command = commands.add_parser("netlist", help="write the array's schematic netlist from the sizing file")
     command.add_argument("--sizing", default=SIZING)
     command.add_argument("--out", default="build/cells")
     command.set_defaults(run=_netlist)
 
-    # Layout
+    # Add the layout command
     command = commands.add_parser("layout", help="write the array's Magic script and run it to GDS")
     command.add_argument("--sizing", default=SIZING)
     command.add_argument("--out", default="build/layout")
     command.add_argument("--script-only", action="store_true", help="write the Tcl and do not run Magic")
     command.set_defaults(run=_layout)
 
-    # Own layout check
+    # Add the layout check
     command = commands.add_parser("check-layout", help="check guard rings, common centroid and dummies of the array's GDS")
     command.add_argument("gds")
     command.add_argument("--tolerance-um", type=float, default=0.1, help="largest centroid offset from the array centre, um")
     command.set_defaults(run=_check_layout)
 
-    # Characterisation
+    # Add the characterisation
     command = commands.add_parser("characterise", help="extract mismatch and technology constants from the kit's models")
     command.add_argument("--sizing", default=SIZING)
     command.add_argument("--record", default="data/sg13g2_hv.json")

@@ -50,18 +50,3 @@ def load(path=LIMITS):
         raise CornerError(f"{path}: no [[corner]] entries")
     return found
 
-
-def worst(values, sense):
-    """Name of the corner with the largest value ('max') or the least ('min') of a {corner: value} map.
-
-    Ties go to the corner listed first.
-    """
-    if not values:
-        raise CornerError("no corner values to choose from")
-    if sense not in ("max", "min"):
-        raise CornerError(f"sense {sense!r} is neither max nor min")
-    bad = [name for name, value in values.items() if not math.isfinite(value)]
-    if bad:
-        raise CornerError(f"corner {bad[0]} has no finite value")
-    pick = max if sense == "max" else min
-    return pick(values, key=values.get)

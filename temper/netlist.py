@@ -3,11 +3,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
-from . import placement
-
-TEMPLATES = Path(__file__).parent / "templates"
+from . import placement, template
 
 
 @dataclass(frozen=True)
@@ -48,9 +44,8 @@ def render(sizing, source):
     """Text of the fbdac4_array subcircuit."""
     sites = placement.place(sizing.core_rows, sizing.core_columns, sizing.units, sizing.halves)
     listed = devices(sites)
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True)
-    return environment.get_template("fbdac4_array.spice.j2").render(
+    return template.render(
+        "fbdac4_array.spice.j2",
         source=source,
         ports=ports(sizing.units),
         devices=listed,

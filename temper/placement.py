@@ -53,14 +53,14 @@ def place(rows, columns, units, halves=2):
     if rows < 1 or columns < 1 or rows * columns != (units + 1) * halves:
         raise PlacementError(f"core {rows} x {columns} does not hold {units} units and the master as pairs")
 
-    # Master at the centre, then the units
+    # Put the master at the centre, then the units
     sites = []
     for index, pair in enumerate(_pairs(rows, columns)):
         role, unit = ("master", MASTER) if index == 0 else ("unit", index)
         for half, (row, column) in enumerate(pair):
             sites.append(Site(row + 1, column + 1, role, unit, half))
 
-    # Dummy ring
+    # Fill the dummy ring
     for row in range(rows + 2):
         for column in range(columns + 2):
             if row in (0, rows + 1) or column in (0, columns + 1):
@@ -72,11 +72,3 @@ def grid_shape(sites):
     """Rows and columns of the full grid."""
     return max(site.row for site in sites) + 1, max(site.column for site in sites) + 1
 
-
-def centroid(sites, role, unit, positions):
-    """Mean position of a unit's halves; positions maps a site to its (x, y)."""
-    members = [site for site in sites if site.role == role and site.unit == unit]
-    if not members:
-        raise PlacementError(f"no site holds {role} {unit}")
-    points = [positions(site) for site in members]
-    return (sum(point[0] for point in points) / len(points), sum(point[1] for point in points) / len(points))

@@ -1,4 +1,4 @@
-"""ngspice runs of the tool's own decks"""
+"""ngspice runs"""
 
 import math
 import os
@@ -9,12 +9,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import jinja2
-
 from . import kit
 from .corners import PROCESSES
 
-TEMPLATES = Path(__file__).parent / "templates"
 SEEDS = tuple(range(7001, 7001 + 400))
 LIMIT_S = 1800
 
@@ -36,13 +33,6 @@ class Job:
     name: str
     deck: str
     expected: tuple = field(default=())
-
-
-def render(template, **values):
-    """Text of a Jinja2 template of temper/templates."""
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-    return environment.get_template(template).render(**values)
 
 
 def models(process, mismatch, kit_name=kit.KIT):
@@ -93,7 +83,7 @@ def run(job, folder, kit_name=kit.KIT, limit_s=LIMIT_S):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Start-up file, one thread
+    # Write the start-up file for one thread, and the deck
     (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
     (folder / "deck.sp").write_text(job.deck)
     environment = {**os.environ, "PDK": kit_name, "PDK_ROOT": str(kit.root(kit_name).parent)}

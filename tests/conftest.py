@@ -1,6 +1,8 @@
 """Shared test fixtures"""
 
 import json
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from temper import sizing  # noqa: E402
 
 SIZING = ROOT / "design" / "fbdac4.sizing.json"
+TEMPER_LIMIT_S = 120
 
 
 @pytest.fixture
@@ -41,3 +44,25 @@ def write_sizing(tmp_path):
         return path
 
     return write
+
+
+@pytest.fixture
+def run_temper():
+    """Runner of `python -m temper.cli` in the project's top folder; env adds to the environment, limit_s in s."""
+    def run(*args, env=None, limit_s=TEMPER_LIMIT_S):
+        return subprocess.run([sys.executable, "-m", "temper.cli", *args], cwd=ROOT, env={**os.environ, **(env or {})},
+                              capture_output=True, text=True, timeout=limit_s)
+
+    return run
+
+
+@pytest.fixture
+def centroid():
+    """Mean position of the halves of a role and unit; positions maps a site to its (x, y)."""
+    def mean(sites, role, unit, positions):
+        members = [site for site in sites if site.role == role and site.unit == unit]
+        assert members, f"no site holds {role} {unit}"
+        points = [positions(site) for site in members]
+        return (sum(point[0] for point in points) / len(points), sum(point[1] for point in points) / len(points))
+
+    return mean

@@ -1,32 +1,24 @@
 """Tests of `temper check-layout` on synthetic arrays and on the drawn array"""
 
-import os
 import re
-import subprocess
-import sys
 
 import pytest
 
 from cases import array_gds
 from temper import kit, sizing
-from temper.check import array, extract
-from temper.layout import magic
+from temper.check import extract, matching
+from temper.layout import array
 
 PLACE = re.compile(r"\((-?[\d.]+), (-?[\d.]+)\) to \((-?[\d.]+), (-?[\d.]+)\) um")
-
-
-def temper(root, *args, env=None):
-    """Run `python -m temper.cli` from the project's top folder."""
-    return subprocess.run([sys.executable, "-m", "temper.cli", *args], cwd=root, env={**os.environ, **(env or {})},
-                          capture_output=True, text=True, timeout=300)
+TEMPER_LIMIT_S = 300
 
 
 def check(tmp_path, **defects):
-    return array.check(array_gds.write(tmp_path / "case.gds", **defects))
+    return matching.check(array_gds.write(tmp_path / "case.gds", **defects))
 
 
-def test_closed_rings_pass_through_cli(root, tmp_path):
-    result = temper(root, "check-layout", str(array_gds.write(tmp_path / "case.gds")))
+def test_closed_rings_pass_through_cli(run_temper, tmp_path):
+    result = run_temper("check-layout", str(array_gds.write(tmp_path / "case.gds")), limit_s=TEMPER_LIMIT_S)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.splitlines()[-1] == "temper check-layout: PASS"
 
@@ -52,7 +44,7 @@ def test_ring_gap_fails_at_its_place(tmp_path):
 
 
 def test_shifted_ring_segment_fails(tmp_path):
-    # Moved no further than the band width, the segment still meets both corners and the ring stays closed
+    # Move the n-tap ring's left segment out by more than the band width, which opens a gap at both its corners
     report = check(tmp_path, shift_segment_um=0.5)
     assert not report.passed
     assert all(fault.startswith("n-tap ring: ") for fault in report.faults), report.faults
@@ -139,43 +131,43 @@ def no_labels(tmp_path):
     (no_devices, "no devices in fbdac4_array"),
     (no_labels, "labels missing in fbdac4_array"),
 ])
-def test_unusable_input_is_an_error(root, tmp_path, make, says):
+def test_unusable_input_is_an_error(run_temper, tmp_path, make, says):
     path = make(tmp_path)
     with pytest.raises(extract.CheckError, match=says):
-        array.check(path)
+        matching.check(path)
 
-    result = temper(root, "check-layout", str(path))
+    result = run_temper("check-layout", str(path), limit_s=TEMPER_LIMIT_S)
     assert result.returncode == 1
     assert "error:" in result.stderr and says in result.stderr and "Traceback" not in result.stderr
 
 
-def test_kit_without_layers_is_an_error(root, tmp_path):
+def test_kit_without_layers_is_an_error(run_temper, tmp_path):
     table = tmp_path / "pdk" / kit.KIT / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
     table.parent.mkdir(parents=True)
     table.write_text("<layer-properties/>\n")
     path = array_gds.write(tmp_path / "case.gds")
 
-    result = temper(root, "check-layout", str(path), env={"PDK_ROOT": str(tmp_path / "pdk")})
+    result = run_temper("check-layout", str(path), env={"PDK_ROOT": str(tmp_path / "pdk")}, limit_s=TEMPER_LIMIT_S)
     assert result.returncode == 1
     assert "error:" in result.stderr and "Traceback" not in result.stderr
 
 
-def drawn_array(root, tmp_path):
+def drawn_array(run_temper, root, tmp_path):
     """The built array GDS, or a fresh one from Magic."""
     built = root / "build" / "gds" / "fbdac4_array.gds"
     if built.is_file():
         return built
-    result = temper(root, "layout", "--out", str(tmp_path / "layout"))
+    result = run_temper("layout", "--out", str(tmp_path / "layout"), limit_s=TEMPER_LIMIT_S)
     assert result.returncode == 0, result.stderr
     return tmp_path / "gds" / "fbdac4_array.gds"
 
 
-def test_drawn_array_centroids_match_placement(root, tmp_path):
-    report = array.check(drawn_array(root, tmp_path))
-    plan = magic.plan_for(sizing.load(root / "design" / "fbdac4.sizing.json"))
+def test_drawn_array_centroids_match_placement(run_temper, root, tmp_path):
+    report = matching.check(drawn_array(run_temper, root, tmp_path))
+    plan = array.plan_for(sizing.load(root / "design" / "fbdac4.sizing.json"))
     lift = plan.device.gate_centre_y
 
-    # Gate centres of every unit's instances
+    # Collect the gate centres of every unit's instances
     members = {}
     for instance in plan.instances:
         if instance.site.role != "dummy":
@@ -185,7 +177,7 @@ def test_drawn_array_centroids_match_placement(root, tmp_path):
         mean = (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
         assert report.centroids[net][:2] == pytest.approx(mean, abs=0.005), net
 
-    # Centre of the first and last sites
+    # Compare with the centre of the first and last sites
     first, last = plan.instances[0], plan.instances[-1]
     assert report.centre[0] == pytest.approx((first.x + last.x) / 2, abs=0.005)
     assert report.centre[1] == pytest.approx((first.y + last.y) / 2 + lift, abs=0.005)

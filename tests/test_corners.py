@@ -84,36 +84,3 @@ def test_load_corner_listed_twice_raises(write_limits):
     with pytest.raises(corners.CornerError, match="listed twice"):
         corners.load(write_limits(text))
 
-
-# worst
-
-@pytest.mark.parametrize("values", [{"tt": 1.0, "ss_hot": 2.0}, {"ss_hot": 2.0, "tt": 1.0}],
-                         ids=["largest_last", "largest_first"])
-def test_worst_max_picks_largest(values):
-    assert corners.worst(values, "max") == "ss_hot"
-
-
-@pytest.mark.parametrize("values", [{"tt": 1.0, "ff_cold": -2.0}, {"ff_cold": -2.0, "tt": 1.0}],
-                         ids=["least_last", "least_first"])
-def test_worst_min_picks_least(values):
-    assert corners.worst(values, "min") == "ff_cold"
-
-
-@pytest.mark.parametrize("sense", ["max", "min"])
-def test_worst_tie_goes_to_corner_listed_first(sense):
-    assert corners.worst({"fs_hot": 1.0, "tt": 1.0, "sf_cold": 1.0}, sense) == "fs_hot"
-
-
-def test_worst_nan_raises():
-    with pytest.raises(corners.CornerError, match="corner ss_hot has no finite value"):
-        corners.worst({"tt": 1.0, "ss_hot": float("nan")}, "max")
-
-
-def test_worst_empty_map_raises():
-    with pytest.raises(corners.CornerError, match="no corner values"):
-        corners.worst({}, "max")
-
-
-def test_worst_other_sense_raises():
-    with pytest.raises(corners.CornerError, match="neither max nor min"):
-        corners.worst({"tt": 1.0}, "mean")

@@ -15,21 +15,21 @@ def grid_position(site):
     return (site.column, site.row)
 
 
-def off_centre(sites, rows, columns):
+def off_centre(sites, rows, columns, centroid):
     """Units, and the master as 0, whose halves do not centre on the grid of a rows x columns core."""
     centre = ((columns + 1) / 2, (rows + 1) / 2)
     missed = []
     for unit in range(UNITS + 1):
         role = "master" if unit == placement.MASTER else "unit"
-        if placement.centroid(sites, role, unit, grid_position) != centre:
+        if centroid(sites, role, unit, grid_position) != centre:
             missed.append(unit)
     return missed
 
 
 @pytest.mark.parametrize("rows, columns", SHAPES)
-def test_every_centroid_at_centre(rows, columns):
+def test_every_centroid_at_centre(centroid, rows, columns):
     sites = placement.place(rows, columns, UNITS)
-    assert off_centre(sites, rows, columns) == []
+    assert off_centre(sites, rows, columns, centroid) == []
 
 
 @pytest.mark.parametrize("rows, columns", SHAPES)
@@ -54,7 +54,7 @@ def test_dummies_fill_the_ring(rows, columns):
     sites = placement.place(rows, columns, UNITS)
     dummies = {(site.row, site.column) for site in sites if site.role == "dummy"}
 
-    # Full rows 0 and rows+1, full columns 0 and columns+1
+    # Expect full rows 0 and rows+1, and full columns 0 and columns+1
     ring = {(row, column) for row in (0, rows + 1) for column in range(columns + 2)}
     ring |= {(row, column) for row in range(rows + 2) for column in (0, columns + 1)}
     assert dummies == ring
@@ -69,11 +69,11 @@ def test_each_unit_has_two_halves(rows, columns):
     assert halves == expected
 
 
-def test_moved_half_is_off_centre():
+def test_moved_half_is_off_centre(centroid):
     sites = placement.place(16, 2, UNITS)
     index = next(i for i, site in enumerate(sites) if site.role == "unit" and site.unit == 7 and site.half == 0)
     sites[index] = replace(sites[index], row=sites[index].row + 1)
-    assert off_centre(sites, 16, 2) == [7]
+    assert off_centre(sites, 16, 2, centroid) == [7]
 
 
 @pytest.mark.parametrize("rows, columns", [(15, 2), (5, 7), (3, 3), (0, 32), (-16, -2)])

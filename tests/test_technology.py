@@ -191,36 +191,6 @@ def test_output_deck_without_a_threshold_raises(table):
         technology.output_deck(NMOS, table["tt"], {1.0: 0.6})
 
 
-# Worst corner
-
-@pytest.mark.parametrize("values, sense, expected", [
-    ({"tt": 25.0, "ff_cold": 35.0}, "max", "ff_cold"),
-    ({"tt": 35.0, "ff_cold": 25.0}, "max", "tt"),
-    ({"tt": 0.64, "sf_cold": 0.70}, "min", "tt"),
-    ({"tt": 0.70, "sf_cold": 0.64}, "min", "sf_cold"),
-])
-def test_worst_corner_by_key(values, sense, expected):
-    constants = {PMOS: {name: {"kprime_ua_per_v2": value} for name, value in values.items()}}
-    assert technology.worst_corner(constants, PMOS, "kprime_ua_per_v2", sense) == expected
-
-
-@pytest.mark.parametrize("first, second, expected", [((3.3, 0.64), (3.0, 0.70), "ss_hot"),
-                                                     ((3.0, 0.70), (3.3, 0.64), "tt")])
-def test_worst_corner_by_function(first, second, expected):
-    constants = {PMOS: {"tt": {"vdd_v": first[0], "vt_v": first[1]}, "ss_hot": {"vdd_v": second[0], "vt_v": second[1]}}}
-    assert technology.worst_corner(constants, PMOS, lambda entry: entry["vdd_v"] - entry["vt_v"], "min") == expected
-
-
-def test_worst_corner_missing_figure_raises():
-    with pytest.raises(TechnologyError, match="no figure vt_v"):
-        technology.worst_corner({PMOS: {"tt": {"kprime_ua_per_v2": 25.0}}}, PMOS, "vt_v", "min")
-
-
-def test_worst_corner_nan_raises():
-    with pytest.raises(corners.CornerError, match="no finite value"):
-        technology.worst_corner({PMOS: {"tt": {"vt_v": math.nan}}}, PMOS, "vt_v", "min")
-
-
 # ngspice
 
 def test_tt_pmos_run(table, committed, tmp_path):

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .. import sizing, spice
+from .. import sizing, spice, template
 from . import pelgrom
 
 DEVICES = ("sg13_hv_pmos", "sg13_hv_nmos")
@@ -18,11 +18,11 @@ PAIRS = 200
 PROCESS = "tt"
 TEMPERATURE_C = 27
 
-# Diode current of the VGS decks per square (W/L = 1); gm/I comes out at 3.8-4.5 /V over the grid,
-# so 2 I/gm is 0.44-0.53 V
+# Diode current of the VGS decks per square (W/L = 1). It gives gm/I of 3.8-4.5 /V over the grid and
+# 2 I/gm of 0.44-0.53 V.
 CURRENT_PER_SQUARE_A = {"sg13_hv_pmos": 3.5e-6, "sg13_hv_nmos": 12e-6}
 
-# Blocks of spice.SEEDS: first index of the pairs and the VGS decks of each purpose
+# First index in spice.SEEDS of the pairs and the VGS decks of each purpose
 SEED_BLOCKS = {"fit": (0, 100), "rerun": (200, 300)}
 SEED_STRIDE = 50
 
@@ -109,10 +109,10 @@ def jobs(decks):
         polarity = POLARITY[deck.device]
         common = {"device": deck.device, "w_um": f"{deck.w_um:g}", "l_um": f"{deck.l_um:g}", "pairs": deck.pairs,
                   "models": models, "temperature_c": TEMPERATURE_C}
-        pairs_deck = spice.render("mismatch_pairs.sp.j2", seed=deck.pairs_seed,
+        pairs_deck = template.render("mismatch_pairs.sp.j2", seed=deck.pairs_seed,
                                   gate_v=[f"{polarity * bias:g}" for bias in GATE_BIASES_V],
                                   drain_v=f"{polarity * DRAIN_BIAS_V:g}", **common)
-        vgs_deck = spice.render("mismatch_vgs.sp.j2", seed=deck.vgs_seed, polarity=polarity,
+        vgs_deck = template.render("mismatch_vgs.sp.j2", seed=deck.vgs_seed, polarity=polarity,
                                 current_a=f"{deck.current_a:.6g}", **common)
         found.append(spice.Job(f"{deck.name}_pairs", pairs_deck, pairs_names(deck.pairs)))
         found.append(spice.Job(f"{deck.name}_vgs", vgs_deck, vgs_names(deck.pairs)))
@@ -135,7 +135,7 @@ def _observation(deck, pairs_figures, vgs_figures):
     where = deck.name
     count = 2 * deck.pairs
 
-    # Pair currents and the nominal device at each gate bias
+    # Read pair currents and the nominal device at each gate bias
     biases, first, second = [], [], []
     for index, gate_v in enumerate(GATE_BIASES_V, 1):
         currents = np.array([_positive(pairs_figures, f"b{index}_i{n}", where) for n in range(1, count + 1)])
@@ -152,7 +152,7 @@ def _observation(deck, pairs_figures, vgs_figures):
     for bias, variance in zip(biases, statistics["var_rel"]):
         bias["var_rel"] = variance
 
-    # Pair differences of VGS at constant current
+    # Take pair differences of VGS at constant current
     voltages = np.array([_positive(vgs_figures, f"v{n}", where) for n in range(1, count + 1)])
     variance = float(np.var(voltages[0::2] - voltages[1::2], ddof=1))
     nominal = _positive(vgs_figures, "nom_ids", where)

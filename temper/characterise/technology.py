@@ -6,12 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import corners, spice
+from .. import spice, template
 
 PMOS, NMOS = "sg13_hv_pmos", "sg13_hv_nmos"
 DEVICES = (PMOS, NMOS)
 
-# Square law (2): wide long device, V_OD window above the fitted V_T; the long device is one of LENGTHS_UM
+# Square law (2) of a wide long device over a V_OD window above the fitted V_T. The long device is one of
+# LENGTHS_UM.
 WIDTH_UM = 10.0
 LONG_UM = 10.0
 TRANSFER_VDS_V = 1.0
@@ -22,27 +23,28 @@ GATE_POINTS = 181
 WINDOW_ITERATIONS = 50
 WINDOW_POINTS = 5
 
-# Body effect: reverse source-to-bulk bias of the long device
+# Reverse source-to-bulk biases of the long device for the body effect
 SOURCE_BULK_V = (0.0, 0.25, 0.5, 0.75, 1.0)
 TWO_PHI_GRID_V = np.linspace(0.1, 3.0, 291)
 GOLDEN_STEPS = 80
 
-# Output conductance (7): every length at V_OD above its own V_T
+# Output conductance (7) of every length at V_OD above the V_T of that length
 LENGTHS_UM = (1.0, 2.0, 5.0, 10.0, 30.0)
 OVERDRIVE_V = 0.2
 DRAIN_START_V = 0.4
 DRAIN_STEP_V = 0.1
 DRAIN_POINTS = 17
 
-# Capacitances on the long device at the operating point before the sweep: |VGS| 1 V, |VDS| = |VDB| = TRANSFER_VDS_V
+# Capacitances of the long device at the operating point before the sweep, with |VGS| 1 V and
+# |VDS| = |VDB| = TRANSFER_VDS_V
 CAPACITANCE_VGS_V = 1.0
 
-# CS half at its current and |VDS|; its gate starts from a guess of |VGS|
+# CS half at its current and |VDS|, with its gate started from a guess of |VGS|
 HALF_VDS_V = 1.0
 HALF_VGS_GUESS_V = 1.0
 HALF_LOOP_GAIN = 1e5
 
-# Read-back of the biases
+# Tolerances of the read-back biases
 BIAS_TOLERANCE_V = 1e-3
 HALF_CURRENT_TOLERANCE = 1e-2
 
@@ -113,7 +115,7 @@ def transfer_deck(device, corner, half=None):
     if half is not None:
         half_values = {**half, "drain_node": _node(device, corner, HALF_VDS_V),
                        "gate_guess_node": _node(device, corner, HALF_VGS_GUESS_V), "loop_gain": HALF_LOOP_GAIN}
-    deck = spice.render("tech_transfer.sp.j2", device=device, corner=corner.name,
+    deck = template.render("tech_transfer.sp.j2", device=device, corner=corner.name,
                         models=spice.models(corner.process, False), temperature_c=corner.temp, w_um=WIDTH_UM,
                         drain_v=TRANSFER_VDS_V, points=GATE_POINTS, nodes=nodes, probes=probes,
                         capacitance=f"l{_tag(LONG_UM)}", half=half_values)
@@ -141,7 +143,7 @@ def output_deck(device, corner, thresholds):
         "drain_stop": _node(device, corner, drain_stop_v),
         "drain_step": round(-DRAIN_STEP_V if device == PMOS else DRAIN_STEP_V, 9),
     }
-    deck = spice.render("tech_output.sp.j2", device=device, corner=corner.name,
+    deck = template.render("tech_output.sp.j2", device=device, corner=corner.name,
                         models=spice.models(corner.process, False), temperature_c=corner.temp, w_um=WIDTH_UM,
                         overdrive_v=OVERDRIVE_V, points=DRAIN_POINTS, nodes=nodes, probes=probes)
     expected = ["points"]
@@ -177,11 +179,11 @@ def run(corner_list, design, folder, workers=None, devices=DEVICES):
     folder = Path(folder)
     workers = workers or os.cpu_count() or 1
 
-    # Gate sweeps
+    # Run the gate sweeps
     first = transfer_jobs(corner_list, design, devices)
     figures = dict(zip([job.name for job in first], spice.run_all(first, folder, workers)))
 
-    # Drain sweeps at V_T + V_OD
+    # Run the drain sweeps at V_T + V_OD
     thresholds = {device: {corner.name: lengths_vt(figures[transfer_name(device, corner.name)])
                            for corner in corner_list} for device in devices}
     second = output_jobs(corner_list, thresholds, devices)
@@ -216,14 +218,14 @@ def fit_square_law(vgs_v, ids_a, w_um, l_um, window_v=WINDOW_V):
     low, high = window_v
     root = np.sqrt(ids)
 
-    # Start: steepest point of sqrt(I) extrapolated to zero current
+    # Start from the steepest point of sqrt(I), extrapolated to zero current
     slope = np.gradient(root, vgs)
     steepest = int(np.argmax(slope))
     if slope[steepest] <= 0:
         raise TechnologyError("sqrt(I) does not rise with |VGS|")
     vt = vgs[steepest] - root[steepest] / slope[steepest]
 
-    # Window follows V_T until it holds the same points twice
+    # Move the window with V_T until it holds the same points twice
     seen = []
     for _ in range(WINDOW_ITERATIONS):
         if vgs[-1] < vt + high - 1e-9:
@@ -263,7 +265,7 @@ def fit_body_effect(vsb_v, vt_v):
     if np.any(vsb < 0):
         raise TechnologyError("a source-bulk bias is forward, not reverse")
 
-    # Coarse grid of 2 phi_F, then golden section about its best point
+    # Search a coarse grid of 2 phi_F, then a golden section about its best point
     errors = [_body_residual(two_phi, vsb, vt)[0] for two_phi in TWO_PHI_GRID_V]
     best = int(np.argmin(errors))
     if best in (0, len(TWO_PHI_GRID_V) - 1):
@@ -373,7 +375,7 @@ def reduce_transfer(figures, half=None):
     table = [[probe["source_bulk_v"], fits[probe["name"]][1]] for probe in long_probes]
     vt0, gamma, two_phi, body_residual = fit_body_effect(*zip(*table))
 
-    # Capacitances per um of width
+    # Scale the capacitances to one um of width
     _bias(figures, "cap_vgs", CAPACITANCE_VGS_V)
     _bias(figures, "cap_vds", TRANSFER_VDS_V)
     cjd, cgdol = _figure(figures, "cjd"), _figure(figures, "cgdol")
@@ -394,7 +396,7 @@ def reduce_transfer(figures, half=None):
                        "vt_v": fits[probe["name"]][1]} for probe in output_probes()],
     }
 
-    # CS half at its current
+    # Read the CS half at its current
     if half is not None:
         _bias(figures, "half_vds", HALF_VDS_V)
         ids = _figure(figures, "half_ids")
@@ -476,18 +478,3 @@ def conditions(design):
         "cs_half": {**half_bias(design), "vds_v": HALF_VDS_V},
     }
 
-
-def worst_corner(constants, device, figure, sense):
-    """Corner with the largest ('max') or least ('min') value of a figure of one device; figure is a key of the
-    corner entries or a function of an entry, e.g. lambda entry: entry["vdd_v"] - entry["vt_v"]."""
-    try:
-        entries = constants[device]
-    except KeyError as error:
-        raise TechnologyError(f"no constants of {device}") from error
-    values = {}
-    for name, entry in entries.items():
-        try:
-            values[name] = float(figure(entry) if callable(figure) else entry[figure])
-        except KeyError as error:
-            raise TechnologyError(f"{device} at {name}: no figure {error.args[0]}") from error
-    return corners.worst(values, sense)

@@ -1,15 +1,16 @@
-"""Shapes of the unit-source array"""
+"""Plan of the unit-source array"""
 
 from dataclasses import dataclass, field
 
-from .. import placement
+from .. import kit, netlist, placement
+from . import geometry
 from .geometry import snap
-
-HALF_CELL = "cs_half"
 
 
 @dataclass(frozen=True)
 class Box:
+    """Rectangle of one Magic layer, um."""
+
     layer: str
     x1: float
     y1: float
@@ -24,6 +25,8 @@ class Box:
 
 @dataclass(frozen=True)
 class Instance:
+    """Half-unit device placed with its origin at (x, y), um."""
+
     name: str
     x: float
     y: float
@@ -32,21 +35,37 @@ class Instance:
 
 @dataclass(frozen=True)
 class Label:
+    """Pin text on a metal layer over a box."""
+
     text: str
     layer: str
     box: Box
 
 
-@dataclass
+@dataclass(frozen=True)
 class Plan:
-    """Everything the Magic script paints and places, in um."""
+    """Everything the Magic script places and paints; lengths in um, outlines as (x1, y1, x2, y2)."""
 
-    device: object
-    frame: object
-    instances: list = field(default_factory=list)
+    device: geometry.Device    # half-unit device the kit's generator draws
+    frame: geometry.Frame      # pitches and clearances
+    x: tuple                   # centre of each grid column
+    y: tuple                   # centre of each grid row
+    nwell: tuple               # NWell outline
+    ntap: tuple                # outer edge of the n-tap ring
+    ptap: tuple                # outer edge of the p-tap ring
+    instances: tuple           # one Instance per site, in site order
+    boxes: tuple               # painted Boxes, in painting order
+    labels: tuple              # pin Labels in the schematic's port order
+    ring: dict                 # ring segments by ring and side, e.g. ring["ntap_metal"]["bottom"]
+
+
+@dataclass
+class _Sketch:
+    """Boxes, ring segments and labels while the plan is drawn."""
+
     boxes: list = field(default_factory=list)
-    labels: list = field(default_factory=list)
     ring: dict = field(default_factory=dict)
+    labels: list = field(default_factory=list)
 
     def paint(self, layer, xa, ya, xb, yb):
         box = Box.of(layer, xa, ya, xb, yb)
@@ -54,7 +73,16 @@ class Plan:
         return box
 
 
-def _annulus(plan, layer, outer, width, name):
+def plan_for(sizing):
+    """Placement and shapes of the array for a sizing."""
+    sites = placement.place(sizing.core_rows, sizing.core_columns, sizing.units, sizing.halves)
+    generator = kit.generator_rules(sizing.kit)
+    device = geometry.device(sizing.half_w_um, sizing.l_um, generator)
+    frame = geometry.frame(device, kit.drc_rules(sizing.kit), generator)
+    return build(sites, device, frame, sizing.units)
+
+
+def _annulus(sketch, layer, outer, width, name):
     """Four segments of a ring of the given width inside the outer rectangle."""
     x1, y1, x2, y2 = outer
     segments = {
@@ -64,17 +92,16 @@ def _annulus(plan, layer, outer, width, name):
         "right": (x2 - width, y1, x2, y2),
     }
     for side, rect in segments.items():
-        plan.ring.setdefault(name, {})[side] = plan.paint(layer, *rect)
+        sketch.ring.setdefault(name, {})[side] = sketch.paint(layer, *rect)
 
 
-def _tap_ring(plan, outer, diffusion, contact, name):
+def _tap_ring(sketch, frame, outer, diffusion, contact, name):
     """Ring of tap diffusion with a contact row and Metal1 along its middle."""
-    frame = plan.frame
-    _annulus(plan, diffusion, outer, frame.tap_width, name)
+    _annulus(sketch, diffusion, outer, frame.tap_width, name)
     inset = (frame.tap_width - frame.contact) / 2
-    _annulus(plan, contact, _grown(outer, -inset), frame.contact, f"{name}_contact")
+    _annulus(sketch, contact, _grown(outer, -inset), frame.contact, f"{name}_contact")
     inset = (frame.tap_width - frame.tap_metal) / 2
-    _annulus(plan, "metal1", _grown(outer, -inset), frame.tap_metal, f"{name}_metal")
+    _annulus(sketch, "metal1", _grown(outer, -inset), frame.tap_metal, f"{name}_metal")
 
 
 def _grown(rect, amount):
@@ -82,17 +109,16 @@ def _grown(rect, amount):
     return (x1 - amount, y1 - amount, x2 + amount, y2 + amount)
 
 
-def _tap_strip(plan, x, y1, y2):
+def _tap_strip(sketch, frame, x, y1, y2):
     """Vertical n-tap between two device columns, joined to the ring by Metal1 only."""
-    frame = plan.frame
     low, high = y1 + frame.tap_width + frame.active_space, y2 - frame.tap_width - frame.active_space
-    plan.paint("hvnsd", x - frame.tap_width / 2, low, x + frame.tap_width / 2, high)
+    sketch.paint("hvnsd", x - frame.tap_width / 2, low, x + frame.tap_width / 2, high)
     inset = (frame.tap_width - frame.contact) / 2
-    plan.paint("hvnsc", x - frame.contact / 2, low + inset, x + frame.contact / 2, high - inset)
+    sketch.paint("hvnsc", x - frame.contact / 2, low + inset, x + frame.contact / 2, high - inset)
 
-    # Metal1 abuts the ring's metal; crossing the ring's contact row moves Magic's cuts
+    # Stop the Metal1 where it abuts the ring's metal, because crossing the ring's contact row moves Magic's cuts
     inset = (frame.tap_width + frame.tap_metal) / 2
-    plan.paint("metal1", x - frame.tap_metal / 2, y1 + inset, x + frame.tap_metal / 2, y2 - inset)
+    sketch.paint("metal1", x - frame.tap_metal / 2, y1 + inset, x + frame.tap_metal / 2, y2 - inset)
 
 
 def _lane_nets(sites, column):
@@ -101,50 +127,51 @@ def _lane_nets(sites, column):
     return ["VBP", *(f"X{unit}" for unit in units)]
 
 
-def build(sites, dev, frame):
-    """Plan of the whole array: devices, taps, rings, straps, lanes, tracks and labels."""
-    plan = Plan(dev, frame)
+def build(sites, device, frame, units):
+    """Plan of the whole array: devices, taps, rings, straps, lanes, tracks and pin labels."""
+    sketch = _Sketch()
     rows, columns = placement.grid_shape(sites)
     width = frame.tap_width
 
-    # Ring and column origins
+    # Set ring and column origins
     ptap_outer = 0.0
     ntap_outer = ptap_outer + width + frame.nwell_to_ptap + frame.nwell_over_tap
     x0 = ntap_outer + width / 2 + frame.pitch_x / 2
-    y0 = ntap_outer + width + frame.clearance + dev.height / 2
-    plan.x = [snap(x0 + j * frame.pitch_x) for j in range(columns)]
-    plan.y = [snap(y0 + i * frame.pitch_y) for i in range(rows)]
-    ntap_right = plan.x[-1] + frame.pitch_x / 2 + width / 2
-    ntap_top = plan.y[-1] + dev.height / 2 + frame.clearance + width
+    y0 = ntap_outer + width + frame.clearance + device.height / 2
+    x = tuple(snap(x0 + j * frame.pitch_x) for j in range(columns))
+    y = tuple(snap(y0 + i * frame.pitch_y) for i in range(rows))
+    ntap_right = x[-1] + frame.pitch_x / 2 + width / 2
+    ntap_top = y[-1] + device.height / 2 + frame.clearance + width
     ntap = (ntap_outer, ntap_outer, ntap_right, ntap_top)
     nwell = _grown(ntap, frame.nwell_over_tap)
     ptap = _grown(nwell, frame.nwell_to_ptap + width)
 
-    # Wells and rings
-    plan.paint("nwell", *nwell)
-    _tap_ring(plan, ntap, "hvnsd", "hvnsc", "ntap")
-    _tap_ring(plan, ptap, "hvpsd", "hvpsc", "ptap")
-    plan.ntap, plan.ptap, plan.nwell = ntap, ptap, nwell
+    # Paint wells, rings and tap strips
+    sketch.paint("nwell", *nwell)
+    _tap_ring(sketch, frame, ntap, "hvnsd", "hvnsc", "ntap")
+    _tap_ring(sketch, frame, ptap, "hvpsd", "hvpsc", "ptap")
     for j in range(1, columns):
-        _tap_strip(plan, plan.x[j] - frame.pitch_x / 2, ntap[1], ntap[3])
+        _tap_strip(sketch, frame, x[j] - frame.pitch_x / 2, ntap[1], ntap[3])
 
-    # Devices
-    for site in sites:
-        plan.instances.append(Instance(f"R{site.row}C{site.column}", plan.x[site.column], plan.y[site.row], site))
+    # Place devices
+    instances = tuple(Instance(f"R{site.row}C{site.column}", x[site.column], y[site.row], site) for site in sites)
 
-    # Straps, lanes and tracks
+    # Paint straps, lanes and tracks
     lanes = {}
     lane_nets = {column: _lane_nets(sites, column) for column in range(1, columns - 1)}
     for site in sites:
-        _strap(plan, site, lanes, lane_nets.get(site.column))
+        _strap(sketch, device, frame, x[site.column], y[site.row], site, lanes, lane_nets.get(site.column))
     nets = ["VBP", *sorted({site.net for site in sites if site.role == "unit"}, key=lambda net: int(net[1:]))]
-    _tracks(plan, nets, lanes, ptap[3])
+    _tracks(sketch, device, frame, nets, lanes, ptap[3])
 
-    # Supply labels
-    bottom = plan.ring["ntap_metal"]["bottom"]
-    plan.labels.append(Label("VDD", "metal1", bottom))
-    plan.labels.append(Label("VSS", "metal1", plan.ring["ptap_metal"]["bottom"]))
-    return plan
+    # Label supplies and sort every pin into the schematic's port order
+    sketch.labels.append(Label("VDD", "metal1", sketch.ring["ntap_metal"]["bottom"]))
+    sketch.labels.append(Label("VSS", "metal1", sketch.ring["ptap_metal"]["bottom"]))
+    order = {port: index for index, port in enumerate(netlist.ports(units))}
+    labels = tuple(sorted(sketch.labels, key=lambda label: order[label.text]))
+
+    return Plan(device=device, frame=frame, x=x, y=y, nwell=nwell, ntap=ntap, ptap=ptap, instances=instances,
+                boxes=tuple(sketch.boxes), labels=labels, ring=sketch.ring)
 
 
 def _drain_side(column):
@@ -152,47 +179,49 @@ def _drain_side(column):
     return -1 if (column - 1) % 2 == 0 else 1
 
 
-def _strap(plan, site, lanes, nets):
-    """Connections of one device to taps, lanes and its own gate; nets are the lanes of its column."""
-    dev, frame = plan.device, plan.frame
-    x, y = plan.x[site.column], plan.y[site.row]
-    gate_y = y + dev.gate_centre_y
-    bridge_half = dev.w / 4
-    via = dev.via
+def _strap(sketch, device, frame, x, y, site, lanes, nets):
+    """Connections of the device at (x, y) to taps, lanes and its gate; nets are the lanes of its column."""
+    gate_y = y + device.gate_centre_y
+    bridge_half = device.w / 4
+    via = device.via
 
-    # Source, or both sides of a dummy, to the neighbouring n-tap
+    # Join the source, or both sides of a dummy, to the neighbouring n-tap
     sides = (-1, 1) if site.role == "dummy" else (-_drain_side(site.column),)
     for side in sides:
-        plan.paint("metal1", x + side * dev.sd_x, gate_y - bridge_half, x + side * frame.pitch_x / 2, gate_y + bridge_half)
+        sketch.paint("metal1", x + side * device.sd_x, gate_y - bridge_half, x + side * frame.pitch_x / 2,
+                     gate_y + bridge_half)
     if site.role == "dummy":
         for side in (-1, 1):
-            plan.paint("metal2", x + side * (dev.l / 2 - 2 * via), y + dev.gate_top - via,
-                       x + side * (dev.sd_x + via / 2), y + dev.poly_contact_y + via / 2)
+            sketch.paint("metal2", x + side * (device.l / 2 - 2 * via), y + device.gate_top - via,
+                         x + side * (device.sd_x + via / 2), y + device.poly_contact_y + via / 2)
         return
 
-    # Drain stub to its lane, gate to the VBP lane
+    # Run the drain stub to its lane and the gate to the VBP lane
     side = _drain_side(site.column)
-    drain_lane = x + side * (dev.sd_x - frame.lane_offset - nets.index(site.net) * frame.lane_pitch)
-    gate_lane = x + side * (dev.sd_x - frame.lane_offset)
+    drain_lane = x + side * (device.sd_x - frame.lane_offset - nets.index(site.net) * frame.lane_pitch)
+    gate_lane = x + side * (device.sd_x - frame.lane_offset)
     reach = frame.stub_width / 2
-    plan.paint("metal2", x + side * (dev.sd_x + via / 2), gate_y - reach, drain_lane - side * reach, gate_y + reach)
-    plan.paint("via2", drain_lane - via / 2, gate_y - via / 2, drain_lane + via / 2, gate_y + via / 2)
-    gate_via_y = y + dev.poly_contact_y
-    plan.paint("via2", gate_lane - via / 2, gate_via_y - via / 2, gate_lane + via / 2, gate_via_y + via / 2)
+    sketch.paint("metal2", x + side * (device.sd_x + via / 2), gate_y - reach, drain_lane - side * reach,
+                 gate_y + reach)
+    sketch.paint("via2", drain_lane - via / 2, gate_y - via / 2, drain_lane + via / 2, gate_y + via / 2)
+    gate_via_y = y + device.poly_contact_y
+    sketch.paint("via2", gate_lane - via / 2, gate_via_y - via / 2, gate_lane + via / 2, gate_via_y + via / 2)
     lanes.setdefault((site.net, drain_lane), []).append(gate_y)
     lanes.setdefault(("VBP", gate_lane), []).append(gate_via_y)
 
 
-def _tracks(plan, nets, lanes, ptap_top):
+def _tracks(sketch, device, frame, nets, lanes, ptap_top):
     """Metal3 lanes up to one Metal2 track per net above the p-tap ring, with its pin label."""
-    frame, via = plan.frame, plan.device.via
+    via = device.via
     reach = frame.stub_width / 2
     for index, net in enumerate(nets):
         track_y = ptap_top + frame.track_clearance + frame.track_width / 2 + index * frame.track_pitch
         xs = sorted(x for (name, x) in lanes if name == net)
         for x in xs:
             low = min(lanes[(net, x)])
-            plan.paint("metal3", x - frame.lane_width / 2, low - reach, x + frame.lane_width / 2, track_y + reach)
-            plan.paint("via2", x - via / 2, track_y - via / 2, x + via / 2, track_y + via / 2)
-        track = plan.paint("metal2", xs[0] - reach, track_y - frame.track_width / 2, xs[-1] + reach, track_y + frame.track_width / 2)
-        plan.labels.append(Label(net, "metal2", Box.of("metal2", track.x1, track.y1, track.x1 + frame.track_width, track.y2)))
+            sketch.paint("metal3", x - frame.lane_width / 2, low - reach, x + frame.lane_width / 2, track_y + reach)
+            sketch.paint("via2", x - via / 2, track_y - via / 2, x + via / 2, track_y + via / 2)
+        track = sketch.paint("metal2", xs[0] - reach, track_y - frame.track_width / 2, xs[-1] + reach,
+                             track_y + frame.track_width / 2)
+        sketch.labels.append(Label(net, "metal2", Box.of("metal2", track.x1, track.y1, track.x1 + frame.track_width,
+                                                         track.y2)))

@@ -1,9 +1,4 @@
-"""Synthetic array layouts for the tests of `temper check-layout`
-
-Test input only, not the product's layout (temper.layout draws that). write() draws a flat
-fbdac4_array: a 16 x 2 core of PMOS halves in point-symmetric pairs, a ring of dummies, an n-tap
-ring inside the NWell and a p-tap ring outside it. Each keyword option plants one defect.
-"""
+"""Synthetic array layouts"""
 
 import math
 

@@ -37,7 +37,7 @@ def members(devices, units):
     for device in devices:
         if is_dummy(device):
             continue
-        # Exactly one diffusion and the bulk on the supply
+        # Require exactly one diffusion and the bulk on the supply
         ends = [device.source, device.drain]
         if device.bulk != SUPPLY or ends.count(SUPPLY) != 1:
             faults.append(f"device at {device.place}: source or bulk not on {SUPPLY} (nets {device.source}, {device.drain}, {device.bulk})")
@@ -54,7 +54,7 @@ def members(devices, units):
             places = ", ".join(half.place for half in halves) or "none"
             faults.append(f"{net}: {len(halves)} halves, not 2 ({places})")
 
-    # Every half of the same size
+    # Compare the sizes of every half
     sizes = {(round(half.w, 6), round(half.l, 6)) for halves in groups.values() for half in halves}
     if len(sizes) > 1:
         listed = ", ".join(f"W {w} L {l}" for w, l in sorted(sizes))
@@ -131,10 +131,10 @@ def check(path, units=15, tolerance_um=0.1, kit_name=kit.KIT, cell_name=CELL):
         raise extract.CheckError(f"{path}: labels missing in {cell_name}: {', '.join(sorted(missing, key=_label_order))}")
     report = Report(devices=len(devices))
 
-    # Rings
+    # Check rings
     report.faults += ring_faults(layout, cell, table, extraction, kit.drc_rules(kit_name))
 
-    # Unit membership and centroids
+    # Group the units and find their centroids
     groups, faults = members(devices, units)
     report.faults += faults
     report.centre = centre_of(devices)
@@ -148,7 +148,7 @@ def check(path, units=15, tolerance_um=0.1, kit_name=kit.KIT, cell_name=CELL):
     for error, net in off:
         report.faults.append(f"{net}: centroid {error:.3f} um from the array centre (at most {tolerance_um} um)")
 
-    # Dummies
+    # Check dummies
     report.grid, faults = dummy_faults(devices)
     report.faults += faults
     return report
@@ -168,12 +168,12 @@ def ring_faults(layout, cell, table, extraction, rules):
     contacts = extract.region(layout, cell, table["Cont.drawing"])
     metal = extract.region(layout, cell, table["Metal1.drawing"])
 
-    # Sizes from the kit's rules, in database units
+    # Take sizes from the kit's rules, in database units
     contact = round(rules["Cnt_a"] / dbu)
     width = round((rules["Cnt_a"] + 2 * rules["Cnt_c"]) / dbu)
     space = round(rules["Cnt_b"] / dbu)
 
-    # Gate outlines the n-tap ring must hold
+    # Collect the gate outlines the n-tap ring must hold
     gates = db.Box()
     for device in devices:
         gates += db.DBox(device.x - device.l / 2, device.y - device.w / 2, device.x + device.l / 2, device.y + device.w / 2).to_itype(dbu)

@@ -5,10 +5,12 @@ delta-sigma modulator, drawn on the 3.3 V devices of IHP SG13G2. Fifteen unit PM
 sources of about 200 nA each are steered by switch pairs into the two integrator inputs, so the
 differential output current is (2k − 15)·I_u for thermometer code k.
 
-temper is the Python tool that sizes the unit current cell, writes its netlist and layout and
-hands it over. It follows the extended procedure of *Mismatch and Dynamic Modeling of Current
-Sources in Current-Steering CMOS D/A Converters: An Extended Design Procedure* (Albiol,
-González, Alarcón).
+temper is the Python tool for the unit current cell. It is built to size the cell by the
+extended procedure of *Mismatch and Dynamic Modeling of Current Sources in Current-Steering CMOS
+D/A Converters: An Extended Design Procedure* (Albiol, González, Alarcón), draw it and hand it
+over. Today it characterises the kit's hv devices, writes the unit-source array's netlist and
+Magic layout from a provisional sizing file, and checks the drawn array. It does not size the
+cell yet.
 
 ## What is built
 

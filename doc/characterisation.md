@@ -1,8 +1,9 @@
 # Characterisation of the hv MOS devices
 
-`temper characterise` (also `make characterise`) extracts from the kit's own ngspice models the
-mismatch constants and the technology constants that the sizing procedure uses. It writes
-data/sg13g2_hv.json and the plots in doc/characterisation/. The figures below come from that
+`temper characterise` extracts from the kit's ngspice models the mismatch constants and the
+technology constants that the sizing procedure uses. It writes data/sg13g2_hv.json and the
+plots in doc/characterisation/. You can rerun it with `make characterise` after a change of the
+kit. The figures below come from that
 command on commit 61a07f0, 2026-12-22, which took 28 s on 8 cores. The record states the date,
 the kit, a SHA-256 of the kit's hv model files, every deck's seed and the sample counts.
 
@@ -24,16 +25,20 @@ equation (1) of the procedure paper. The last two terms hold the kit's absolute 
 and L per device, which (1) cannot hold. They are an extension of the paper. The intervals are
 95 % intervals that include the correlation of the four biases of one geometry.
 
-| constant | sg13_hv_pmos | sg13_hv_nmos | model card, as a pair |
+| constant | sg13_hv_pmos | sg13_hv_nmos | model card (pmos, nmos) |
 |---|---|---|---|
-| A_VT (mV·µm) | 6.59 (6.46 to 6.72) | 10.05 (9.81 to 10.29) | 6.36, 9.90 |
-| A_β (%·µm) | 0.56 (0.39 to 0.69) | 0.59 (0.18 to 0.82) | 0.57, 0.71 |
-| σ_W (nm) | 2.67 (2.46 to 2.87) | 2.98 (2.61 to 3.31) | 3, 3 |
-| σ_L (nm) | 3.63 (3.00 to 4.17) | 3.54 (2.38 to 4.41) | 3, 3 |
+| A_VT, pair (mV·µm) | 6.59 (6.46 to 6.72) | 10.05 (9.81 to 10.29) | 6.36, 9.90 |
+| A_β, pair (%·µm) | 0.56 (0.39 to 0.69) | 0.59 (0.18 to 0.82) | 0.57, 0.71 |
+| σ_W, per device (nm) | 2.67 (2.46 to 2.87) | 2.98 (2.61 to 3.31) | 3, 3 |
+| σ_L, per device (nm) | 3.63 (3.00 to 4.17) | 3.54 (2.38 to 4.41) | 3, 3 |
 
-The model-card column is √2 times the per-device values of the kit's mismatch file (delvto
-4.5 and 7 mV·µm, factuo 0.4 and 0.5 %·µm, dw and dl 3 nm). The pmos A_VT lies 3.6 % above the
-card. A second full run with the rerun seeds gave 6.39 mV·µm, so the difference is sampling.
+A_VT and A_β are pair constants, so their model-card values are √2 times the per-device
+parameters of the kit's sg13g2_moshv_mismatch.lib (sg13g2_hv_pmos_delvto_mm 4.5 mV·µm and
+sg13g2_hv_nmos_delvto_mm 7 mV·µm, sg13g2_hv_pmos_factuo_mm 0.4 %·µm and
+sg13g2_hv_nmos_factuo_mm 0.5 %·µm). σ_W and σ_L enter the fit per device, so their card value
+is the kit's 3 nm as it stands. The pmos A_VT lies 3.6 % above the card, and the card value lies
+just below the fit's 95 % interval. Only one full run is recorded, so this note does not say
+whether the difference is sampling or a bias of the fit.
 
 A_VT per width (pmos, mV·µm): 6.41 at 0.5 µm, 6.62 at 1 µm, 6.61 at 2 µm and 6.65 at 5 µm, each
 about ±0.26.
@@ -66,9 +71,17 @@ L 10 µm. K_ds and φ_o come from equation (7), fitted to r_ds over L 1 to 30 µ
 | ff_cold | 35.3 | 0.670 | 0.97 | 139.5 | 0.617 | 0.178 | 8.10 |
 | sf_cold | 34.5 | 0.695 | 0.98 | 125.2 | 0.683 | 0.179 | 8.02 |
 
-The CS half is read at 100 nA and |V_DS| 1.0 V. The square-law constants reproduce its current
-within 3 % at the measured |V_GS|. The plan's K' of about 40 µA/V² came from PSP's own threshold,
-which sits about 50 mV above the threshold of (2).
+The CS half is read at 100 nA and |V_DS| 1.0 V. With the constants of L 10 µm above, the square
+law reproduces its current within 2.1 % at the measured |V_GS| at every corner (arithmetic on
+the record of commit 61a07f0). With the
+constants fitted at the half's own length of 30 µm (the record's by_length entries), which the
+sizing uses, it reads 3.0 % low at tt and 4.1 % and 4.3 % low at ff_cold and sf_cold.
+
+K' depends on the threshold it is read against. PSP's own threshold (the operating-point value
+vth) of both the W 10 µm L 10 µm device and the CS half is 0.690 V at tt, 49 mV above the V_T
+of (2), and read against it the CS half gives K' of about 37 µA/V². The threshold comes from
+doc/runs/psp_vth.sp, an ngspice operating point at tt (`PDK=ihp-sg13g2 ngspice -b psp_vth.sp`,
+ngspice-45, 2026-12-22).
 
 Equation (7) fits the pmos badly. λ does not fall as 1/L, so K_ds rises about three times from
 L 2 µm to L 30 µm, and φ_o comes out negative at every corner (−0.14 to −0.16 V). The pooled fit
@@ -77,7 +90,8 @@ must use those at its own length, with the rout bench as the judge.
 
 Junction capacitance of the kit's default drain is 0.24 to 0.30 fF per µm of width, and overlap
 capacitance 0.16 to 0.18 fF/µm (pmos). The length of 30 µm lies past the kit's stated range
-of 0.4 to 10 µm, so every figure at that length is an extrapolation of the model.
+of 0.4 to 10 µm (pmosHV_minL and pmosHV_maxL in the kit's sg13g2_tech.json of its KLayout
+device library), so every figure at that length is an extrapolation of the model.
 
 ## Predicted spread of the unit
 

@@ -31,7 +31,7 @@ different columns and are joined on their track. Rule values come from the kit's
 table and the generator's rule set, and the devices are drawn by the kit's Magic generator.
 
 Signoff does not judge the rings or the centroids, so `temper check-layout` reads the GDS that
-Magic wrote and checks them. It traces every device's drain through the drawn contacts and
+Magic wrote and checks them. You can run it with `make check-layout`. It traces every device's drain through the drawn contacts and
 metals to the labels X1 to X15 and VBP, and fails when a unit does not have exactly two halves,
 when a unit's gate-area centroid lies more than 0.1 µm from the array centre, when a tap ring
 has a gap in its tap, contact row or Metal1, or when an edge site of the grid is not a dummy.
@@ -45,10 +45,12 @@ Every place it reports is in µm.
 
 ## Measured results
 
-Figures from `bash .ci/run` (which runs `signoff run signoff/fbdac4.toml`) on commit b0a32ac,
-2026-12-22, on the extracted netlist of the array. The mc bench holds every drain 1.0 V below
-VDD, sinks 200 nA from VBP and reads the 15 unit currents. sigma_i is the sigma/mean of
-iunit_rel, unit 8 over the mean of the other 14, over 40 fixed-seed samples.
+Figures from `make netlists layout` and `signoff run signoff/fbdac4.toml` on a clean clone of
+commit 4925c81, 2026-12-22, on the extracted netlist of the array. To the digits given here they
+equal the earlier run on commit b0a32ac, before the layout code was reorganised. The mc bench
+holds every drain 1.0 V below VDD, sinks 200 nA from VBP and reads the 15 unit currents.
+sigma_i is the sigma/mean of iunit_rel, unit 8 over the mean of the other 14, over 40
+fixed-seed samples.
 
 | corner | sigma_i (at most 0.006) |
 |---|---|
@@ -77,8 +79,7 @@ at gm/I = 6.83 /V (doc/runs/unit_gm.sp, an ngspice operating point at tt) the te
 
 A unit is two halves, so σ/I = 0.242 %. The row's ratio against the mean of 14 others adds a
 factor √(1 + 1/14) = 1.035, which gives 0.250 % at tt against 0.228 % measured. A σ from 40
-samples has a relative spread of about 11 %, so the two agree. The plan's early estimate was
-about 0.28 % per unit.
+samples has a relative spread of about 11 %, so the two agree.
 
 ## 8 × 4 core
 
