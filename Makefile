@@ -5,7 +5,8 @@ PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 TEMPER = $(PYTHON) -m temper.cli
 SIZING = design/fbdac4.sizing.json
 
-.PHONY: all netlists layout check-layout characterise check-characterisation signoff promote test clean
+.PHONY: all netlists layout check-layout characterise check-characterisation static compare-inl compare-cell \
+	signoff promote test clean
 
 all: netlists layout check-layout signoff
 
@@ -27,6 +28,16 @@ characterise:
 
 check-characterisation:
 	$(TEMPER) characterise --check --sizing $(SIZING)
+
+# Evaluate the static model of the design, and hold it against ngspice
+static:
+	$(TEMPER) static --json build/static/fbdac4.json
+
+compare-inl:
+	$(TEMPER) compare-inl --work build/compare/inl
+
+compare-cell:
+	$(TEMPER) compare-cell --work build/compare/cell
 
 # Run the whole sign-off. Only a last line of SIGNOFF PASS counts as signed off.
 signoff: netlists layout

@@ -90,8 +90,15 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        to, and the bound is set from the σ of the pool that is drawn from.
        Predicting σ is left to predict_sigma, and the inv_norm_yield patch
        still lands at 0.80 and 0.98.
-     - Open: static model (the INL-yield comparison and the inv_norm_yield
-       fault).
+     - ``make compare-inl`` (``temper compare-inl``, a CI stage) draws 40
+       ngspice Monte Carlo samples of the array schematic at tt, pools the
+       600 errors against their own sample's mean and sets the bound of (3)
+       from the pool's σ. Its 20 000 Gaussian and resampled DACs land within
+       three binomial sigmas at Y = 0.9 and 0.99 (doc/static-model.md).
+       The inv_norm_yield fault of signoff/fbdac4.toml plants inv_norm(Y),
+       which gives 0.80 and 0.98 and fails the comparison.
+       tests/test_inl_compare.py holds the judge just either side of its
+       tolerance.
    * - R5. The saturation-yield comparison favours the planted square.
      - Stressing one side only (vout up, or VSWON forced) lets two of the four
        bounds fail, so ngspice counts about p². At p = 0.8 ngspice gives 0.64,
@@ -117,7 +124,10 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        S = inv_norm(1 − 0.05/2400) ≈ 4.1, and each bound is narrowed by the
        row's 50 mV as well. Relation (22) is kept for the yield model and its
        comparison.
-     - Open: static model. The sat row is open: block and its benches.
+     - Open: the saturation windows of the static model, which take S from
+       the count of 2 400 bounds, are not built yet. The first part of the
+       static model (temper/static/) holds only the relations up to (11).
+       The sat row is open: block and its benches.
    * - R7. The settling target was 1 % of the step, but the row asks for 1 %
        of a unit.
      - On the 0→15 and 15→0 events, 1 % of a unit is 1/1500 of the step. At

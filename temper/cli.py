@@ -8,17 +8,20 @@ from . import corners, kit, netlist, placement, sizing, spice
 from .characterise import mismatch, pelgrom, record, study, technology
 from .check import extract, layers, matching
 from .layout import array, magic
+from .static import case, compare_cell, inl, inl_compare, report
+from .static.device import ModelError
 
 SIZING = "design/fbdac4.sizing.json"
 ERRORS = (sizing.SizingError, kit.KitError, placement.PlacementError, magic.LayoutError, extract.CheckError,
           layers.LayerError, spice.SpiceError, corners.CornerError, mismatch.MismatchError, pelgrom.PelgromError,
-          record.RecordError, technology.TechnologyError)
+          record.RecordError, technology.TechnologyError, case.CaseError, ModelError, inl.InlError,
+          compare_cell.CompareError)
 
 
 def _netlist(args):
     design = sizing.load(args.sizing)
-    path = netlist.write(design, args.sizing, Path(args.out) / "fbdac4_array.spice")
-    print(f"temper netlist: wrote {path}")
+    for path in netlist.write_all(design, args.sizing, Path(args.out)):
+        print(f"temper netlist: wrote {path}")
 
 
 def _layout(args):
@@ -63,12 +66,33 @@ def _characterise(args):
     return 0
 
 
+def _static(args):
+    if args.case:
+        results = report.case_results(args.case)
+    else:
+        paths = {"sizing": args.sizing, "record": args.record, "limits": args.limits, "spec": args.spec}
+        results = report.design_results(paths)
+    for line in report.lines(results):
+        print(line)
+    if args.json:
+        print(f"temper static: wrote {report.write_json(results, args.json)}")
+    return 0
+
+
+def _compare_inl(args):
+    return inl_compare.main(["--work", args.work])
+
+
+def _compare_cell(args):
+    return compare_cell.main(["--work", args.work])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="temper", description="Sizing, drawing and hand-over of the fbdac4 current cell.")
     commands = parser.add_subparsers(dest="command", required=True)
 
     # Add the netlist command
-    command = commands.add_parser("netlist", help="write the array's schematic netlist from the sizing file")
+    command = commands.add_parser("netlist", help="write the schematic netlists of the array and unit cells from the sizing file")
     command.add_argument("--sizing", default=SIZING)
     command.add_argument("--out", default="build/cells")
     command.set_defaults(run=_netlist)
@@ -94,6 +118,24 @@ def main(argv=None):
     command.add_argument("--work", default="build/characterise")
     command.add_argument("--check", action="store_true", help="rerun the sized CS half with other seeds against the record")
     command.set_defaults(run=_characterise)
+
+    # Add the static model
+    command = commands.add_parser("static", help="evaluate the static model of both cells at every corner, or a case file")
+    command.add_argument("--case", help="TOML case file giving every input of the model")
+    command.add_argument("--sizing", default=SIZING)
+    command.add_argument("--record", default="data/sg13g2_hv.json")
+    command.add_argument("--limits", default="signoff/fbdac4.limits.toml")
+    command.add_argument("--spec", default="spec/fbdac4.toml")
+    command.add_argument("--json", help="also write the figures to this JSON file")
+    command.set_defaults(run=_static)
+
+    # Add the comparisons of the static model with ngspice
+    command = commands.add_parser("compare-inl", help="Monte Carlo INL yield of the array against relation (3)")
+    command.add_argument("--work", default="build/compare/inl")
+    command.set_defaults(run=_compare_inl)
+    command = commands.add_parser("compare-cell", help="output resistance and optimum SW bias against ngspice at tt")
+    command.add_argument("--work", default="build/compare/cell")
+    command.set_defaults(run=_compare_cell)
 
     args = parser.parse_args(argv)
     try:

@@ -1,4 +1,4 @@
-"""Schematic netlist of the unit-source array"""
+"""Schematic netlists of the array and unit cells"""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +11,29 @@ class Device:
     name: str
     drain: str
     gate: str
+
+
+@dataclass(frozen=True)
+class Instance:
+    """One device of a unit cell, lengths as SPICE values."""
+
+    name: str
+    drain: str
+    gate: str
+    source: str
+    model: str
+    w: str
+    l: str
+
+
+# Subcircuit names and their port orders
+UNIT = "fbdac4_unit"
+UNIT_CASCODED = "fbdac4_unit_cascoded"
+UNIT_PORTS = {
+    UNIT: ["VDD", "VBP", "VGP", "VGN", "OUTP", "OUTN"],
+    UNIT_CASCODED: ["VDD", "VBP", "VBC", "VGP", "VGN", "OUTP", "OUTN"],
+}
+ARRAY_FILE = "fbdac4_array.spice"
 
 
 def ports(units):
@@ -59,8 +82,48 @@ def render(sizing, source):
     )
 
 
+def unit_instances(sizing, cascoded):
+    """Devices of a unit cell: the source halves in parallel, the cascode if asked for, then the switch pair."""
+    drain = "Y" if cascoded else "X"
+    found = [Instance(f"CS_{chr(ord('A') + half)}", drain, "VBP", "VDD", sizing.device, _um(sizing.half_w_um),
+                      _um(sizing.l_um)) for half in range(sizing.halves)]
+    if cascoded:
+        found.append(Instance("CAS", "X", "VBC", "Y", *_sizes(sizing.cas)))
+    found.append(Instance("SW", "OUTP", "VGP", "X", *_sizes(sizing.sw)))
+    found.append(Instance("SWB", "OUTN", "VGN", "X", *_sizes(sizing.sw)))
+    return found
+
+
+def _sizes(transistor):
+    return transistor.device, _um(transistor.w_um), _um(transistor.l_um)
+
+
+def render_unit(sizing, source, cascoded=False):
+    """Text of the fbdac4_unit subcircuit, or of fbdac4_unit_cascoded."""
+    name = UNIT_CASCODED if cascoded else UNIT
+    return template.render(
+        "fbdac4_unit.spice.j2",
+        source=source,
+        cell=name,
+        title="cascoded unit current cell" if cascoded else "unit current cell",
+        ports=UNIT_PORTS[name],
+        devices=unit_instances(sizing, cascoded),
+    )
+
+
 def write(sizing, source, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(render(sizing, source))
     return path
+
+
+def write_all(sizing, source, folder):
+    """Write the array and both unit cells into folder; returns their paths."""
+    folder = Path(folder)
+    paths = [write(sizing, source, folder / ARRAY_FILE)]
+    for cascoded in (False, True):
+        path = folder / f"{UNIT_CASCODED if cascoded else UNIT}.spice"
+        path.write_text(render_unit(sizing, source, cascoded))
+        paths.append(path)
+    return paths

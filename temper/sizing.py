@@ -8,8 +8,20 @@ from . import jsonfile
 from .kit import KitError, check_kit
 
 
+DEVICE = "sg13_hv_pmos"
+
+
 class SizingError(Exception):
     """The sizing file is missing, garbled or holds a value that cannot be a size."""
+
+
+@dataclass(frozen=True)
+class Transistor:
+    """One device of the unit cell, sizes in um."""
+
+    device: str
+    w_um: float
+    l_um: float
 
 
 @dataclass(frozen=True)
@@ -24,6 +36,8 @@ class Sizing:
     halves: int
     core_rows: int
     core_columns: int
+    sw: Transistor
+    cas: Transistor
 
     @property
     def half_w_um(self):
@@ -46,13 +60,22 @@ def _positive(table, key, where, kind=float):
     return kind(value)
 
 
+def _transistor(data, key, where):
+    table = _field(data, key, where)
+    where = f"{where} {key}"
+    device = _field(table, "device", where)
+    if device != DEVICE:
+        raise SizingError(f"{where}: device {device!r} is not {DEVICE}")
+    return Transistor(device=device, w_um=_positive(table, "w_um", where), l_um=_positive(table, "l_um", where))
+
+
 def load(path):
     """Read and check design/fbdac4.sizing.json."""
     path = Path(path)
     data = jsonfile.read(path, SizingError)
     where = str(path)
 
-    # Kit and status
+    # Check the kit and status
     try:
         kit = check_kit(_field(data, "kit", where))
     except KitError as error:
@@ -61,26 +84,25 @@ def load(path):
     if not isinstance(provisional, bool):
         raise SizingError(f"{where}: field 'provisional' = {provisional!r} is not true or false")
 
-    # Current source and array shape
-    cs = _field(data, "cs", where)
+    # Read the current source, switches, cascode and array shape
+    cs = _transistor(data, "cs", where)
     core = _field(data, "core", where)
-    device = _field(cs, "device", f"{where} cs")
-    if device != "sg13_hv_pmos":
-        raise SizingError(f"{where} cs: device {device!r} is not sg13_hv_pmos")
     sizing = Sizing(
         kit=kit,
         provisional=provisional,
         iunit_na=_positive(data, "iunit_na", where),
         units=_positive(data, "units", where, int),
-        device=device,
-        w_um=_positive(cs, "w_um", f"{where} cs"),
-        l_um=_positive(cs, "l_um", f"{where} cs"),
-        halves=_positive(cs, "halves", f"{where} cs", int),
+        device=cs.device,
+        w_um=cs.w_um,
+        l_um=cs.l_um,
+        halves=_positive(data["cs"], "halves", f"{where} cs", int),
         core_rows=_positive(core, "rows", f"{where} core", int),
         core_columns=_positive(core, "columns", f"{where} core", int),
+        sw=_transistor(data, "sw", where),
+        cas=_transistor(data, "cas", where),
     )
 
-    # Two halves at point-symmetric sites, filling the core exactly
+    # Check for two halves at point-symmetric sites, filling the core exactly
     if sizing.halves != 2:
         raise SizingError(f"{where} cs: field 'halves' = {sizing.halves}; the common-centroid placement needs exactly 2")
     if sizing.core_rows * sizing.core_columns != (sizing.units + 1) * sizing.halves:

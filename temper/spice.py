@@ -12,7 +12,7 @@ from pathlib import Path
 from . import kit
 from .corners import PROCESSES
 
-SEEDS = tuple(range(7001, 7001 + 400))
+SEEDS = tuple(range(7001, 7001 + 440))
 LIMIT_S = 1800
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")

@@ -6,7 +6,7 @@ from temper import kit, sizing
 
 # Section of the sizing file and the size fields it holds
 FIELDS = [(None, "iunit_na"), (None, "units"), ("cs", "w_um"), ("cs", "l_um"), ("cs", "halves"),
-          ("core", "rows"), ("core", "columns")]
+          ("sw", "w_um"), ("sw", "l_um"), ("cas", "w_um"), ("cas", "l_um"), ("core", "rows"), ("core", "columns")]
 
 
 def section(table, name):
@@ -24,6 +24,8 @@ def test_committed_file_loads(committed):
     assert committed.l_um == 30
     assert committed.halves == 2
     assert committed.provisional is True
+    assert committed.sw == sizing.Transistor("sg13_hv_pmos", 1.0, 1.0)
+    assert committed.cas == sizing.Transistor("sg13_hv_pmos", 1.0, 2.0)
 
 
 def test_missing_file(tmp_path):
@@ -63,10 +65,36 @@ def test_count_not_whole(sizing_table, write_sizing, name, key, value):
     assert key in message and "whole" in message
 
 
-def test_wrong_device(sizing_table, write_sizing):
-    sizing_table["cs"]["device"] = "sg13_lv_pmos"
+@pytest.mark.parametrize("name", ["cs", "sw", "cas"])
+def test_wrong_device(sizing_table, write_sizing, name):
+    sizing_table[name]["device"] = "sg13_lv_pmos"
     message = load_error(write_sizing(sizing_table))
-    assert "device" in message and "sg13_lv_pmos" in message
+    assert f" {name}: device" in message and "sg13_lv_pmos" in message
+
+
+@pytest.mark.parametrize("name", ["sw", "cas"])
+def test_missing_device_section(sizing_table, write_sizing, name):
+    del sizing_table[name]
+    message = load_error(write_sizing(sizing_table))
+    assert repr(name) in message and "missing" in message
+
+
+@pytest.mark.parametrize("name", ["sw", "cas"])
+def test_missing_device_name(sizing_table, write_sizing, name):
+    del sizing_table[name]["device"]
+    message = load_error(write_sizing(sizing_table))
+    assert f" {name}: field 'device' is missing" in message
+
+
+def test_garbled_cascode_width(sizing_table, write_sizing):
+    sizing_table["cas"]["w_um"] = "1 um"
+    message = load_error(write_sizing(sizing_table))
+    assert " cas: field 'w_um'" in message and "positive" in message
+
+
+def test_section_not_a_table(sizing_table, write_sizing):
+    sizing_table["sw"] = 1.0
+    assert "sw: field 'device' is missing" in load_error(write_sizing(sizing_table))
 
 
 def test_core_too_small(sizing_table, write_sizing):

@@ -4,7 +4,7 @@ import math
 from pathlib import Path
 
 from .. import corners, sizing
-from . import mismatch, pelgrom, record, technology
+from . import cell_devices, mismatch, pelgrom, record, technology
 
 # Unit 8 against the mean of the other 14: the mc bench's ratio widens sigma by sqrt(1 + 1/14)
 RATIO_FACTOR = math.sqrt(1 + 1 / 14)
@@ -34,6 +34,11 @@ def characterise(sizing_path, work, workers=None):
     figures = technology.run(corner_list, design, work / "technology", workers)
     constants = technology.reduce(corner_list, figures, design)
 
+    # Cell devices at their own geometry and current
+    cells = cell_devices.run(corner_list, design, work / "cell_devices", workers)
+    for name, found in cell_devices.reduce(corner_list, cells, design).items():
+        constants[technology.PMOS][name]["cell_devices"] = found
+
     return {
         **record.header("temper characterise"),
         "pairs": mismatch.PAIRS,
@@ -41,7 +46,7 @@ def characterise(sizing_path, work, workers=None):
                                 "gate_biases_v": list(mismatch.GATE_BIASES_V), "drain_bias_v": mismatch.DRAIN_BIAS_V,
                                 "widths_um": list(mismatch.WIDTHS_UM), "lengths_um": list(mismatch.LENGTHS_UM)},
         "mismatch": fits,
-        "technology_conditions": technology.conditions(design),
+        "technology_conditions": {**technology.conditions(design), "cell_devices": cell_devices.conditions(design)},
         "technology": constants,
         "predicted_unit": predicted_unit(fits[technology.PMOS]["fit"], constants[technology.PMOS], design),
     }

@@ -1,0 +1,186 @@
+"""Output resistance and optimum bias against ngspice"""
+
+import math
+from pathlib import Path
+
+from .. import corners, sizing, spice, template
+from . import design, evaluate
+from .case import CaseError, at_output
+
+CORNER = "tt"
+# A model within 1.5 times of ngspice passes, so a factor of 2 in either direction fails
+ROUT_RATIO = 1.5
+# The margins of (10) use the square-law V_OD where ngspice reads PSP's vdss. At tt they differ by
+# 0.281 - 0.210 V on the CS and 0.115 - 0.135 V on the SW, which moves the equal-margin gate by about
+# 1.3 * 0.091 / 2 = 0.059 V (1.3 being the gate-to-source slope with body effect). The tolerance
+# allows that and 40 mV more for the thresholds. A swapped PMOS frame moves the gate by about 0.2 V.
+BIAS_TOLERANCE_V = 0.100
+OUTPUTS_V = (1.0, 1.65, 2.3)
+BIAS_OUTPUTS_V = (1.65, 2.3)
+GATE_STEP_V = 0.002
+FREQUENCY_HZ = 1e-3
+CELL_FILES = {"simple": "cells/fbdac4_unit.spice", "cascoded": "cells/fbdac4_unit_cascoded.spice"}
+
+# Points that fail and stay in, each with its reason; they are printed as misses and do not fail
+MISSES = {}
+
+
+class CompareError(Exception):
+    """A comparison could not be made: an input, a run or a figure is missing or out of range."""
+
+
+def _inputs(paths, cell):
+    """The tt case of the design, its figures and the corner."""
+    try:
+        case = next(case for case in design.cases(paths["sizing"], paths["record"], paths["limits"],
+                                                  paths["spec"], cell=cell) if case.name == CORNER)
+    except StopIteration as error:
+        raise CompareError(f"the specification has no corner {CORNER}") from error
+    figures, unavailable = evaluate.figures(case)
+    corner = next(corner for corner in corners.load(paths["limits"]) if corner.name == CORNER)
+    return case, figures, unavailable, corner
+
+
+def _common(case, corner, paths):
+    design_sizing = sizing.load(paths["sizing"])
+    return {
+        "models": spice.models(corner.process, False),
+        "corner": corner.name,
+        "temperature_c": corner.temp,
+        "vdd_v": case.vdd_v,
+        "iunit_na": case.iunit_na,
+        "halves": design_sizing.halves,
+        "device": design_sizing.device,
+        "half_w_um": design_sizing.half_w_um,
+        "l_um": design_sizing.l_um,
+        "vbp_guess_v": case.vdd_v - case.cs.vt_v - 0.3,
+    }
+
+
+def rout_jobs(paths, cell):
+    """One AC job an output, at the biases of the model's optimum; and the model's R_out of each."""
+    case, figures, unavailable, corner = _inputs(paths, cell)
+    common = _common(case, corner, paths)
+    jobs, predicted = [], {}
+    for vout in OUTPUTS_V:
+        name = f"rout_{cell}_{evaluate._vout_name(vout)}"
+        deck = template.render("static_rout.sp.j2", **common, cell=cell,
+                               cell_file=Path(CELL_FILES[cell]).resolve(), vout_v=vout,
+                               vout_other_v=(case.vout_min_v + case.vout_max_v) / 2,
+                               vswon_v=figures["vswon_v"], vbc_v=figures.get("vbc_v"), frequency_hz=FREQUENCY_HZ)
+        jobs.append(spice.Job(name, deck, ("iout_na", "rout_ohm")))
+        figure = f"rout_{evaluate._vout_name(vout)}_mohm"
+        predicted[name] = figures[figure] * 1e6 if figure in figures else unavailable.get(figure, "not evaluated")
+    return jobs, predicted, case
+
+
+def judge_rout(predicted_ohm, measured_ohm, ratio=ROUT_RATIO):
+    """(passed, model over ngspice) of one point; a model that gives no value fails."""
+    if isinstance(predicted_ohm, str):
+        return False, None
+    if not (measured_ohm > 0 and math.isfinite(measured_ohm)):
+        raise CompareError(f"ngspice R_out {measured_ohm!r} ohm is not a positive number")
+    quotient = predicted_ohm / measured_ohm
+    return 1 / ratio <= quotient <= ratio, quotient
+
+
+def bias_job(paths, vout_v):
+    """DC sweep of the SW gate at an output; and the model's optimum of (10) there."""
+    case, _, _, corner = _inputs(paths, "simple")
+    shifted = at_output(case, vout_v)
+    figures, _ = evaluate.figures(shifted)
+    common = _common(case, corner, paths)
+    deck = template.render("static_bias.sp.j2", **common, cell_file=Path(CELL_FILES["simple"]).resolve(),
+                           vout_v=vout_v, gate_start_v=round(vout_v - 1.2, 3), gate_stop_v=round(case.vdd_v - 0.9, 3),
+                           gate_step_v=GATE_STEP_V)
+    name = f"bias_{evaluate._vout_name(vout_v)}"
+    return spice.Job(name, deck, ("points",)), figures["vswon_opt_v"]
+
+
+def equal_margin_gate_v(figures):
+    """SW gate voltage where the CS and SW margins of a sweep are equal, by linear interpolation.
+
+    The difference margin_cs - margin_sw rises with the gate voltage (X follows the gate up), so
+    exactly one sign change is expected; none or more than one is an error.
+    """
+    try:
+        points = int(figures["points"])
+        gate = [figures[f"gate_{k}"] for k in range(points)]
+        difference = [figures[f"margin_cs_{k}"] - figures[f"margin_sw_{k}"] for k in range(points)]
+    except KeyError as error:
+        raise CompareError(f"the sweep lacks the figure {error}") from error
+    if points < 2:
+        raise CompareError("the sweep has fewer than two points")
+    crossings = [k for k in range(points - 1) if (difference[k] < 0) != (difference[k + 1] < 0)]
+    if len(crossings) != 1:
+        raise CompareError(f"the margins cross {len(crossings)} times in the sweep, not once")
+    k = crossings[0]
+    share = difference[k] / (difference[k] - difference[k + 1])
+    return gate[k] + share * (gate[k + 1] - gate[k])
+
+
+def judge_bias(predicted_v, measured_v, tolerance_v=BIAS_TOLERANCE_V):
+    """(passed, model minus ngspice in V)."""
+    error = predicted_v - measured_v
+    return abs(error) <= tolerance_v, error
+
+
+PATHS = {"sizing": "design/fbdac4.sizing.json", "record": "data/sg13g2_hv.json",
+         "limits": "signoff/fbdac4.limits.toml", "spec": "spec/fbdac4.toml"}
+
+
+def run(work, paths=PATHS, workers=None):
+    """Every comparison point: (name, model, ngspice, passed, quotient or error) rows, in order."""
+    rout = {cell: rout_jobs(paths, cell) for cell in CELL_FILES}
+    biases = [bias_job(paths, vout) for vout in BIAS_OUTPUTS_V]
+    jobs = [job for cell in CELL_FILES for job in rout[cell][0]] + [job for job, _ in biases]
+    results = dict(zip([job.name for job in jobs], spice.run_all(jobs, Path(work), workers)))
+    rows = []
+    for cell in CELL_FILES:
+        jobs_of_cell, predicted, _ = rout[cell]
+        for job in jobs_of_cell:
+            measured = results[job.name]["rout_ohm"]
+            passed, quotient = judge_rout(predicted[job.name], measured)
+            rows.append((job.name, predicted[job.name], measured, passed, quotient))
+    for job, predicted_v in biases:
+        measured_v = equal_margin_gate_v(results[job.name])
+        passed, error = judge_bias(predicted_v, measured_v)
+        rows.append((job.name, predicted_v, measured_v, passed, error))
+    return rows
+
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(prog="temper compare-cell")
+    parser.add_argument("--work", default="build/compare/cell")
+    args = parser.parse_args(argv)
+    print(f"temper compare-cell: R_out within {ROUT_RATIO} times and the SW bias within "
+          f"{BIAS_TOLERANCE_V * 1e3:.0f} mV of ngspice at {CORNER}", flush=True)
+    try:
+        rows = run(args.work)
+    except (CompareError, spice.SpiceError, CaseError) as error:
+        print(f"ERROR compare-cell: {error}")
+        return 2
+    print("\n".join(report(rows)))
+    return 1 if any(not passed and name not in MISSES for name, _, _, passed, _ in rows) else 0
+
+
+def report(rows, misses=MISSES):
+    """Lines of every point: model, ngspice, their ratio or difference, and the verdict."""
+    found = []
+    for name, model, measured, passed, quotient in rows:
+        found.append(f"{name}_model = {model:.6g}" if not isinstance(model, str) else f"{name}_model: no value ({model})")
+        found.append(f"{name}_ngspice = {measured:.6g}")
+        if quotient is not None:
+            found.append(f"{name}_{'ratio' if name.startswith('rout') else 'error_v'} = {quotient:.4g}")
+        if passed:
+            found.append(f"PASS {name}" + (" (listed as a miss, now passing: take it off the list)" if name in misses else ""))
+        elif name in misses:
+            found.append(f"MISS {name}: {misses[name]}")
+        else:
+            found.append(f"FAIL {name}")
+    return found
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

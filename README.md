@@ -8,9 +8,9 @@ differential output current is (2k − 15)·I_u for thermometer code k.
 temper is the Python tool for the unit current cell. It is built to size the cell by the
 extended procedure of *Mismatch and Dynamic Modeling of Current Sources in Current-Steering CMOS
 D/A Converters: An Extended Design Procedure* (Albiol, González, Alarcón), draw it and hand it
-over. Today it characterises the kit's hv devices, writes the unit-source array's netlist and
-Magic layout from a provisional sizing file, and checks the drawn array. It does not size the
-cell yet.
+over. Today it characterises the kit's hv devices, evaluates the static model of the cell,
+writes the unit-source array's netlist and Magic layout from a provisional sizing file, and
+checks the drawn array. It does not size the cell yet.
 
 ## What is built
 
@@ -27,10 +27,36 @@ writes design/fbdac4.sizing.json: W 6 µm as two halves of 3 µm, L 30 µm, I_u 
 
 | command | what it does |
 |---|---|
-| `temper netlist` | writes the array's schematic netlist from design/fbdac4.sizing.json |
+| `temper netlist` | writes the schematic netlists of the array and of the two unit cells (for the tool's own decks, not signed off) from design/fbdac4.sizing.json |
 | `temper layout` | writes the array's Magic Tcl from the placement and runs Magic to GDS |
 | `temper check-layout GDS` | checks the tap rings, the unit centroids and the dummies of the drawn array |
 | `temper characterise` | extracts mismatch and technology constants of the kit's hv devices into data/sg13g2_hv.json (doc/characterisation.md) |
+| `temper static [--case FILE] [--json FILE]` | evaluates the static model of the simple and the cascoded cell at every corner of the specification, or one case file (doc/static-model.md) |
+| `temper compare-inl` | holds relation (3) against the INL yield of 20 000 DACs drawn from an ngspice Monte Carlo of the array |
+| `temper compare-cell` | holds the output resistance and the optimum switch bias of the model against ngspice runs of the unit cells at tt |
+
+### Case files of `temper static`
+
+Without `--case`, the command reads the design where it lies: the sizing file, the record
+data/sg13g2_hv.json, the corners, the output range of the sat row and the sigma_i limit of
+signoff/fbdac4.limits.toml, and the targets in spec/fbdac4.toml. A case file gives every input
+itself, in TOML (tests/cases/static_simple.toml and static_cascoded.toml are examples):
+
+| key | meaning |
+|---|---|
+| `kit` | must be `ihp-sg13g2` |
+| `cell` | `simple` (CS+SW) or `cascoded` (CS+CAS+SW) |
+| `bits`, `inl_lsb`, `yield` | resolution, INL bound in LSB and its yield, strictly between 0 and 1 |
+| `sigma_target_rel` | wanted σ_I/I of a unit for the inverse of (1); the INL bound is used where it is tighter |
+| `iunit_na` | unit current, nA |
+| `vdd_v`, `vout_min_v`, `vout_max_v` | supply and output range, V |
+| `[body]` `gamma_sqrt_v`, `two_phi_f_v` | body-effect constants of the switch and cascode threshold |
+| `[mismatch]` `a_vt_mv_um`, `a_beta_pct_um`, `sigma_w_nm`, `sigma_l_nm` | pair constants A_VT and A_β, per-device σ of W and L |
+| `[cs]`, `[sw]`, `[cas]` `w_um`, `l_um`, `kprime_ua_per_v2`, `vt_v`, `kds_um_per_sqrt_v`, `phi_o_v` | each device's size and its constants of (2) and (7); `[cs]` also `halves`; `[cas]` only for the cascoded cell |
+| `[bias]` `vswon_v`, `vbc_v` | switch gate voltage when on and cascode gate voltage (the latter only for the cascoded cell), V from ground |
+
+Every figure is printed as `corner.cell.name = value` with its unit in the name. A figure that
+the model cannot give at a corner is printed with the reason instead of a value.
 
 ## Tools you need
 
@@ -60,11 +86,14 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make netlists` | writes build/cells/fbdac4_array.spice from the sizing file |
+| `make netlists` | writes build/cells/fbdac4_array.spice and the unit cells fbdac4_unit.spice and fbdac4_unit_cascoded.spice from the sizing file |
 | `make layout` | writes build/layout/fbdac4_array.tcl and runs Magic to build/gds/fbdac4_array.gds |
 | `make check-layout` | runs `temper check-layout` on the array's GDS: closed tap rings, unit centroids at the array centre within 0.1 µm, a full ring of dummies |
 | `make characterise` | extracts the kit's mismatch and technology constants into data/sg13g2_hv.json and doc/characterisation/ (about 30 s) |
 | `make check-characterisation` | redraws the sized CS half with other seeds and holds it to the committed constants |
+| `make static` | prints the static model of the design and writes build/static/fbdac4.json |
+| `make compare-inl` | runs `temper compare-inl` (about 2 s on 8 cores) |
+| `make compare-cell` | runs `temper compare-cell` (about 1 s) |
 | `make promote` | copies the built netlists over the committed ones in cells/ |
 | `make signoff` | `signoff run signoff/fbdac4.toml` after building the views |
 
@@ -82,6 +111,6 @@ CI prints. No release is cut while it holds a row.
 ## CI
 
 `.ci/run` installs the Debian packages and the Python environment, runs `make test`, builds
-the netlists and the layout from source, runs `make check-layout` and
-`make check-characterisation`, runs `signoff run signoff/fbdac4.toml` whole, prints
+the netlists and the layout from source, runs `make check-layout`,
+`make check-characterisation`, `make compare-inl` and `make compare-cell`, runs `signoff run signoff/fbdac4.toml` whole, prints
 signoff/pending and the time of each stage, and fails when any stage fails.

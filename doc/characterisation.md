@@ -93,6 +93,95 @@ capacitance 0.16 to 0.18 fF/µm (pmos). The length of 30 µm lies past the kit's
 of 0.4 to 10 µm (pmosHV_minL and pmosHV_maxL in the kit's sg13g2_tech.json of its KLayout
 device library), so every figure at that length is an extrapolation of the model.
 
+### Cell devices at their own geometry
+
+The constants above come from W 10 µm devices, which overstate r_ds of the narrow switch. Each
+device of the unit cell is therefore characterised again at its drawn W and L and at its own
+current, with the bulk on the source. These are one CS half (3 µm × 30 µm at 100 nA), the switch
+(1 µm × 1 µm at 200 nA) and the cascode (1 µm × 2 µm at 200 nA). K' and V_T come from the same
+fit of (2) at |V_DS| 1.0 V, and V_OD is the square-law overdrive at the device's current. For
+the drain sweep, a replica of the same size carries the current, and a servo sets its gate so
+that it sits at |V_DS| 1.0 V. The swept device shares that gate, so it carries the current
+within 1 % at |V_DS| 1.0 V. The sweep runs in 50 mV steps from the first step at or above
+V_OD + 50 mV up to 2.0 V, and (7) is fitted over the whole sweep with λ = gds/I_DS. The record
+holds the results under cell_devices of each pmos corner. The figures below come from
+`make characterise` on commit 44faa8a with uncommitted changes, 2026-12-22, which took 31 s on
+8 cores.
+
+| corner | device | K_ds (µm/V^½) | φ_o (V) | V_OD (V) | fitted \|V_DS\| (V) | rms residual |
+|---|---|---|---|---|---|---|
+| tt | switch | 0.0336 | -0.067 | 0.115 | 0.20 to 2.0 | 20 % |
+| tt | cascode | 0.0216 | -0.068 | 0.168 | 0.25 to 2.0 | 11 % |
+| tt | CS half | 0.0647 | -0.053 | 0.281 | 0.35 to 2.0 | 31 % |
+| ss_hot | switch | 0.0311 | -0.051 | 0.146 | 0.20 to 2.0 | 33 % |
+| ss_hot | cascode | 0.0196 | -0.073 | 0.214 | 0.30 to 2.0 | 12 % |
+| ss_hot | CS half | 0.0617 | -0.058 | 0.355 | 0.45 to 2.0 | 21 % |
+| fs_hot | switch | 0.0311 | -0.053 | 0.144 | 0.20 to 2.0 | 32 % |
+| fs_hot | cascode | 0.0196 | -0.075 | 0.211 | 0.30 to 2.0 | 12 % |
+| fs_hot | CS half | 0.0617 | -0.062 | 0.351 | 0.45 to 2.0 | 21 % |
+| ff_cold | switch | 0.0392 | -0.045 | 0.097 | 0.15 to 2.0 | 22 % |
+| ff_cold | cascode | 0.0238 | -0.050 | 0.141 | 0.20 to 2.0 | 13 % |
+| ff_cold | CS half | 0.0685 | -0.052 | 0.236 | 0.30 to 2.0 | 35 % |
+| sf_cold | switch | 0.0390 | -0.044 | 0.098 | 0.15 to 2.0 | 22 % |
+| sf_cold | cascode | 0.0238 | -0.049 | 0.142 | 0.20 to 2.0 | 13 % |
+| sf_cold | CS half | 0.0686 | -0.050 | 0.239 | 0.30 to 2.0 | 35 % |
+
+Equation (7) follows λ of these devices only roughly over the sweep, with an rms residual of 11
+to 35 %. The fit is closest near the middle of the range and errs at the ends. At tt, r_ds of
+the switch from its own constants is 0.82, 0.93 and 1.16 times ngspice's 1/gds at |V_DS| 0.4,
+1.0 and 2.0 V. The W 10 µm constants at L 1 µm give 1.21, 1.46 and 1.83 times at the same
+points. Over every device and corner, the ratio lies between 0.86 and 1.06 at |V_DS| 1.0 V and
+between 0.70 and 1.20 at 0.4 and 2.0 V, where the CS half reads lowest (0.70 to 0.82 at 2.0 V).
+You should use the cell_devices constants for the cell's own devices and allow for an error of
+up to 30 % from (7) away from |V_DS| 1.0 V.
+
+A second check of r_ds of the switch at tt was done by hand. The deck doc/runs/sw_rds.sp
+(`PDK=ihp-sg13g2 ngspice -b sw_rds.sp`, ngspice-45, 2026-12-22) biases the switch from a
+diode-connected replica at 200 nA, so it carries 201.1 nA at |V_DS| 1.0 V. There gds is
+3.483 nS, and a difference of I_DS over |V_DS| 0.99 to 1.01 V agrees within 0.01 %, which gives
+1/gds = 287.1 MΩ. From the record, λ = 0.03359 / (2 × 1 µm × √(1.0 − 0.1154 − 0.0666)) =
+0.01857 /V, and r_ds = 1/(λ × 201.1 nA) = 267.8 MΩ. That is 6.7 % below ngspice, inside the
+10 % allowed for this check.
+
+### Switch and cascode with the bulk above the source
+
+In the cell, the switch and the cascode share the n-well at VDD while their sources sit 0.4 to
+0.7 V below it, and this reverse bias raises λ. Both devices are therefore swept again with the
+bulk held |V_SB| 0.25, 0.5, 0.75 and 1.0 V above the source, at the same W, L, current, V_OD and
+drain range as with the bulk on the source. The replica shares the bulk, so the gate still sets
+the device's current at |V_DS| 1.0 V. The servo starts from V_T + V_OD, with V_T read from a
+gate sweep at the same bias. The record holds the constants as a by_vsb list under each of the
+two devices, and its entry at V_SB 0 is the sweep with the bulk on the source. The figures come
+from `make characterise` on commit 44faa8a with uncommitted changes, 2026-12-22, which took
+26 s on 8 cores.
+
+| corner | device | constant | \|V_SB\| 0 V | 0.25 V | 0.5 V | 0.75 V | 1.0 V |
+|---|---|---|---|---|---|---|---|
+| tt | switch | K_ds (µm/V^½) | 0.0336 | 0.0398 | 0.0460 | 0.0523 | 0.0585 |
+| tt | switch | φ_o (V) | -0.067 | -0.061 | -0.055 | -0.049 | -0.042 |
+| tt | cascode | K_ds (µm/V^½) | 0.0216 | 0.0232 | 0.0248 | 0.0264 | 0.0280 |
+| tt | cascode | φ_o (V) | -0.068 | -0.067 | -0.066 | -0.066 | -0.065 |
+| ss_hot | switch | K_ds (µm/V^½) | 0.0311 | 0.0353 | 0.0397 | 0.0443 | 0.0489 |
+| ss_hot | switch | φ_o (V) | -0.051 | -0.051 | -0.050 | -0.049 | -0.048 |
+| ss_hot | cascode | K_ds (µm/V^½) | 0.0196 | 0.0209 | 0.0223 | 0.0236 | 0.0249 |
+| ss_hot | cascode | φ_o (V) | -0.073 | -0.073 | -0.072 | -0.072 | -0.072 |
+
+K_ds rises almost linearly with |V_SB| at every corner while φ_o hardly moves, so r_ds falls
+about as 1/K_ds. At tt and |V_SB| 0.5 V, the switch keeps 0.73 to 0.75 times and the cascode
+0.87 times its r_ds with the bulk on the source, over |V_DS| 0.4 to 2.0 V. The rms residual of (7) is 23 to 32 % for the switch
+and 4 to 9 % for the cascode with the bulk biased. You should take K_ds and φ_o of the switch
+and the cascode at their own |V_SB| in the cell, interpolating linearly between entries.
+
+The deck doc/runs/sw_rds_vsb.sp (`PDK=ihp-sg13g2 ngspice -b sw_rds_vsb.sp`, ngspice-45,
+2026-12-22) checks this at tt. As in the cell, the bulk sits at VDD and the source 0.5 V below
+it, and a diode-connected replica at 200 nA on the same source and bulk sets the gate. At
+|V_DS| 1.7 V the switch carries 203.3 nA with gds 4.155 nS, which a difference of I_DS over
+1.69 to 1.71 V confirms, so 1/gds = 240.7 MΩ. From the record, λ = 0.04600 / (2 × 1 µm ×
+√(1.7 − 0.1154 − 0.0550)) = 0.01860 /V, and r_ds = 1/(λ × 203.3 nA) = 264.5 MΩ. That is 1.10
+times ngspice, against 1.50 times (360.8 MΩ) from the constants with the bulk on the source.
+The drain sweep of the record gives the same 1.10 at its own point of 1.7 V, so the 10 % is the
+error of (7) near the end of its range and not one of the bias.
+
 ## Predicted spread of the unit
 
 From the pmos constants and the CS half's gm/I at each corner, one unit of two halves has the

@@ -1,0 +1,216 @@
+# Static model of the current cell
+
+`temper static` evaluates section II of *Mismatch and Dynamic Modeling of Current Sources in
+Current-Steering CMOS D/A Converters: An Extended Design Procedure* for the two cells that the
+tool compares: the simple cell (CS+SW) and the cascoded cell (CS+CAS+SW). It gives the accuracy
+of a unit, the INL bound, the output resistance and the optimum gate biases at every corner of
+the specification. Equation numbers below are the paper's. The saturation windows and their
+yield, relations (12) to (25), are not part of this model yet.
+
+You run it on the design with
+
+```
+make static                  # or: temper static --json build/static/fbdac4.json
+```
+
+which reads the sizing file, the characterisation record data/sg13g2_hv.json, the corners, the
+output range of the sat row and the sigma_i limit of signoff/fbdac4.limits.toml, and the targets of
+spec/fbdac4.toml (4 bits, INL 0.5 LSB at a yield of 0.99). To try other numbers, you write a case
+file with every input (README lists its keys) and run `temper static --case FILE`.
+
+## The PMOS frame
+
+The cell hangs from VDD, so every voltage is taken from VDD down, V' = VDD − V, and the paper's
+NMOS relations then hold as printed. The least output headroom V'_o^min = VDD − vout_max is
+1.0 V at tt, 0.7 V at the 3.0 V corners and 1.3 V at ff_cold. A gate bias that the model
+prints is converted back to a node voltage from ground. The mapping is written once, in
+temper/static/frame.py.
+
+## Relations
+
+| relation | what the tool evaluates |
+|---|---|
+| (2) | V_OD = √(2·I·L/(K'·W)) of each device at the unit current, with K' of that device |
+| (1) | σ²_I/I² = (A_β² + 4A_VT²/V_OD²)/(2WL), with the pair constants of the record |
+| extension of (1) | the kit's absolute spread of W and L: (σ_W/W_h)² + (σ_L/L)² per half, and a unit of two halves has half the variance of one half |
+| inverse of (1), (2) | W and L that give a wanted σ_I/I at the present V_OD (aspect ratio from (2), area by bisection), and the V_OD that gives it at the present area by (1) alone |
+| (3) | σ_I/I ≤ INL/(inv_norm(0.5 + Y/2)·√(2^(N−1))); the end-point-fitted form with k(n−k)/n in place of 2^(N−1) is printed beside it |
+| (6) | g_m = 2I/V_OD |
+| (7) | r_ds = 1/(λI), λ = K_ds/(2L·√(V_DS − V_OD + φ_o)) |
+| (4), (8) | R_out = g_mSW·r_dsSW·r_dsCS |
+| (5), (9) | R_out = g_mSW·g_mCAS·r_dsSW·r_dsCAS·r_dsCS |
+| (10) | V'_gSW = V_T^SW + (V'_o^min + V_OD^CS + V_OD^SW)/2 |
+| (11) | V'_gCAS = V_T^CAS + (V'_o^min + 2V_OD^CS + 2V_OD^CAS − V_OD^SW)/3 and V'_gSW = V_T^SW + (2V'_o^min + V_OD^CS + V_OD^CAS + V_OD^SW)/3 |
+| (13) | window_v = V'_o^min − ΣV_OD, which must not be negative |
+
+The constants of every device come from the record at that device's own drawn size and current
+(doc/characterisation.md, cell devices): K' and V_T from (2), and K_ds and φ_o of (7). The
+switch and the cascode have their bulk on VDD, so their threshold carries body effect,
+V_T = V_T0 + γ(√(2φ_F + V'_S) − √(2φ_F)), with V'_S their source voltage from VDD down. At the
+optimum of (10) that source voltage follows without iteration, because both devices then have
+the same margin, V'_X = (V'_o^min + V_OD^CS − V_OD^SW)/2. At any other bias the tool solves
+V'_S = V'_g − V_T(V'_S) − V_OD by fixed-point iteration with a bounded count. K_ds and φ_o of the
+switch and the cascode are interpolated in the record's table at that source-to-bulk voltage.
+
+### Where the reading differs from the print
+
+- (3) is printed with σ² on the left. The right-hand side scales as 1/√(2^(N−1)), which is the
+  scaling of a standard deviation, and the σ² reading would allow σ_I/I of 26 % at 4 bits. The
+  tool uses σ. INL here is the mid-code error of 2^(N−1) unit errors against the nominal unit,
+  the definition that gives the variance 2^(N−1)σ². The paper's words ("free of offset and gain
+  errors") fit the end-point INL, whose mid-code variance is k(n−k)/n·σ² = 3.73σ² at 4 bits, so
+  that figure is printed beside it.
+- (8) and (9) are printed with "=", but they follow from (4), (5) and (7), which are
+  approximations, so they hold as "≈". The paper and the tool leave out the body transconductance
+  of the switch and the cascode, whose bulks sit at VDD. At tt g_mb of the switch is about 0.4 of
+  its g_m (ngspice), so the exact leading term would be about 1.4 times larger.
+- φ_o of (7) is the built-in potential in the paper, about 0.6 to 0.9 V. The fit to the kit's
+  PSP models gives a small negative φ_o for every pmos length and bias. (7) then has no value
+  where a device's margin V_DS − V_OD is below −φ_o, and the tool reports such a figure as
+  missing, with the reason, and never as a number.
+
+The other relations used here reconstruct as printed.
+
+## Figures of the provisional sizing
+
+The figures below come from `temper static` on the tree that was committed with this document
+(parent commit 44faa8a), 2026-12-22, at the provisional sizing: the CS W 6 µm as two halves of
+3 µm, L 30 µm, the switches W 1 µm L 1 µm and the cascode W 1 µm L 2 µm, all at 200 nA. The
+biases are the optimum of (10) or (11) at the least headroom of each corner (vout 2.3 V).
+
+| figure, simple cell | tt | ss_hot | fs_hot | ff_cold | sf_cold |
+|---|---|---|---|---|---|
+| V_OD of the CS (V) | 0.281 | 0.355 | 0.351 | 0.236 | 0.239 |
+| V_OD of the SW (V) | 0.115 | 0.146 | 0.144 | 0.097 | 0.098 |
+| σ_I/I of a unit, (1) with W and L terms (%) | 0.257 | 0.208 | 0.210 | 0.302 | 0.299 |
+| σ_I/I by (1) alone (%) | 0.249 | 0.198 | 0.200 | 0.295 | 0.292 |
+| mid-code INL at Y = 0.99 (LSB) | 0.0187 | 0.0151 | 0.0153 | 0.0220 | 0.0218 |
+| end-point INL at Y = 0.99 (LSB) | 0.0128 | 0.0103 | 0.0105 | 0.0150 | 0.0149 |
+| V'_o^min (V) | 1.00 | 0.70 | 0.70 | 1.30 | 0.70 |
+| window of (13) (mV) | 604 | 199 | 205 | 966 | 362 |
+| VSWON of (10) (V) | 1.731 | 1.644 | 1.676 | 1.861 | 1.639 |
+| margin of CS and SW at (10) (mV) | 302 | 99 | 103 | 483 | 181 |
+| R_out at vout 1.0 V (GΩ) | 2077 | 806 | 804 | 2611 | 1519 |
+| R_out at vout 1.65 V (GΩ) | 1582 | 580 | 579 | 2068 | 1126 |
+| R_out at vout 2.3 V (GΩ) | 833 | 154 | 156 | 1318 | 475 |
+
+| figure, cascoded cell | tt | ss_hot | fs_hot | ff_cold | sf_cold |
+|---|---|---|---|---|---|
+| V_OD of the CAS (V) | 0.168 | 0.214 | 0.211 | 0.141 | 0.142 |
+| window of (13) (mV) | 436 | -15 | -6 | 826 | 220 |
+| VBC of (11) (V) | 1.886 | 1.723 | 1.753 | 2.086 | 1.731 |
+| VSWON of (11) (V) | 1.515 | 1.494 | 1.527 | 1.583 | 1.490 |
+| margin of each device at (11) (mV) | 145 | -5 | -2 | 275 | 73 |
+| R_out at vout 1.0 V (TΩ) | 611 | no value | no value | 1570 | 198 |
+| R_out at vout 1.65 V (TΩ) | 447 | no value | no value | 1193 | 142 |
+| R_out at vout 2.3 V (TΩ) | 161 | no value | no value | 618 | 31 |
+
+The worst σ_I/I is 0.302 % at ff_cold, half the 0.6 % of the sigma_i row, and (3) allows
+6.86 % at 4 bits, INL 0.5 LSB and Y = 0.99 (10.0 % for the end-point INL). The INL bound is
+therefore far from binding, and sigma_i decides the CS area. The inverse of (1) and (2) at the
+present V_OD gives the area that just meets sigma_i (0.6 %/√(1 + 1/14) = 0.580 % for the row's
+ratio): 48.9 µm² (W 3.13 µm, L 15.6 µm) at ff_cold, against the 180 µm² drawn. That figure
+leaves no room for the spread of a 40-sample σ, which the procedure will add.
+
+The simple cell keeps R_out of at least 154 GΩ (ss_hot, vout 2.3 V) against the 500 MΩ of
+the rout row. Its window of (13) is narrowest at ss_hot, 199 mV, which leaves 99 mV to each
+device before mismatch. With the provisional sizes the cascoded cell does not fit at ss_hot
+and fs_hot: the three overdrives add up to 15 and 6 mV more than the 0.7 V of headroom there,
+and (7) then has no value for its output resistance.
+
+## Comparisons with ngspice
+
+### INL yield
+
+`make compare-inl` (`temper compare-inl`) runs 40 ngspice operating points of the array
+schematic cells/fbdac4_array.spice at tt with the kit's mismatch models, fixed seeds 7401 to
+7440, every drain held 1.0 V below VDD and 200 nA sunk from VBP. Each unit current is taken
+against the mean of its own sample, and the 600 errors form one pool. The INL bound is set by
+(3) from the pool's σ, so that the comparison tests the relation and not the prediction of σ.
+20 000 DACs are then drawn twice, once with Gaussian unit errors of that σ and once by drawing
+each of the 8 mid-code units from the pool with replacement. A yield passes when it lies within
+three binomial sigmas of its target.
+
+| Y | INL bound (LSB) | Gaussian | resampled | tolerance |
+|---|---|---|---|---|
+| 0.90 | 0.01085 | 0.9048 | 0.9012 | ±0.0064 |
+| 0.99 | 0.01698 | 0.9906 | 0.9910 | ±0.0021 |
+
+The pool's σ is 0.233 %. Taken against each sample's own mean it is about √(14/15) of the
+unit's own σ, so it is not a prediction of sigma_i. The run takes about 2 s on 8 cores
+(`make compare-inl` on the tree of this document, 2026-12-22). With the inv_norm_yield fault
+planted, inv_norm(Y) in place of inv_norm(0.5 + Y/2), the yields fall to 0.804 and 0.981
+(Gaussian) and the comparison fails, which signoff's fault check requires.
+
+### Output resistance
+
+`make compare-cell` (`temper compare-cell`) runs the unit cells cells/fbdac4_unit.spice and
+cells/fbdac4_unit_cascoded.spice at tt with a master of two halves at 200 nA, the gate biases at
+the model's optimum, the off switch's gate at VDD and OUTN at 1.65 V. An AC source of 1 V at
+1 mHz on OUTP gives R_out = 1/|i|. The frequency is low enough that no capacitance of the cell
+counts at these impedances. A point passes when the model lies within 1.5 times of ngspice,
+so a factor of 2 either way fails.
+
+| cell | vout (V) | model (TΩ) | ngspice (TΩ) | model/ngspice |
+|---|---|---|---|---|
+| simple | 1.0 | 2.08 | 1.75 | 1.18 |
+| simple | 1.65 | 1.58 | 1.61 | 0.98 |
+| simple | 2.3 | 0.833 | 1.05 | 0.79 |
+| cascoded | 1.0 | 612 | 428 | 1.43 |
+| cascoded | 1.65 | 447 | 532 | 0.84 |
+| cascoded | 2.3 | 161 | 192 | 0.84 |
+
+Worked by hand for the simple cell at vout 2.3 V (constants of the record at tt):
+
+- V_OD^CS = √(2 · 200 nA · 30 µm / (25.35 µA/V² · 6 µm)) = 0.2809 V, and
+  V_OD^SW = √(2 · 200 nA · 1 µm / (30.05 µA/V² · 1 µm)) = 0.1154 V.
+- At the optimum both margins are (1.0 − 0.2809 − 0.1154)/2 = 0.3019 V.
+- g_mSW = 400 nA / 0.1154 V = 3.467 µS.
+- CS: √(0.3019 − 0.0527) = 0.4992, λ = 0.06472/(60 · 0.4992) = 2.161·10⁻³ /V, so
+  r_dsCS = 1/(2.161·10⁻³ · 200 nA) = 2.314 GΩ.
+- SW: its source sits 0.583 V below VDD, where the record's table gives K_ds 0.04807 µm/V^½ and
+  φ_o −0.0529 V. √(0.3019 − 0.0529) = 0.4990, λ = 0.04807/(2 · 0.4990) = 0.04817 /V, so
+  r_dsSW = 103.8 MΩ.
+- R_out = 3.467 µS · 103.8 MΩ · 2.314 GΩ = 0.833 TΩ, as the tool prints, against 1.05 TΩ from
+  ngspice. An ngspice operating point of the same cell with the switch's gate at 1.725 V (a
+  probe run by hand) gives the switch g_m 2.74 µS and g_mb 1.09 µS. The square-law g_m is 27 %
+  high, and the left-out g_mb makes up for part of it.
+
+The constants of the switch and the cascode must be taken at their source-to-bulk voltage. With
+the bulk-on-source constants the simple cell read 1.69 times ngspice at vout 1.0 V and the
+cascoded cell 2.46 times, which failed. That run was made on the same tree before the
+record held its by_vsb tables.
+
+### Optimum switch bias
+
+The same command sweeps the SW gate of the simple cell in 2 mV steps at tt, reads the margins
+|vds| − |vdss| of a CS half and of the switch from PSP at each point, and finds where they are
+equal. That gate voltage is compared with (10) at the same output.
+
+| vout (V) | (10) (V) | ngspice equal margins (V) | difference (mV) |
+|---|---|---|---|
+| 1.65 | 1.286 | 1.360 | −74 |
+| 2.3 | 1.731 | 1.809 | −77 |
+
+The tolerance is 100 mV. The model's margins use the square-law V_OD, and ngspice's use PSP's
+vdss. At tt these differ by 0.281 − 0.210 V on the CS and by 0.115 − 0.135 V on the switch,
+which moves the equal-margin gate by about 1.3 · 0.091/2 = 59 mV, where 1.3 is the slope of the
+gate against the switch's source with body effect. The tolerance allows that and 40 mV more for
+the thresholds. A PMOS frame taken the wrong way round would move the gate by about 0.2 V and
+fail. Note that (10) places the gate about 75 mV lower than ngspice's equal-margin point, which
+leaves the switch with the larger margin in the real cell.
+
+## Misses
+
+Every comparison point passes, so no point is listed as a miss. The following are weaknesses
+of the model that stay open:
+
+- (7) fits the pmos devices loosely, with rms residuals of 20 to 35 % over the drain range, and
+  with a negative φ_o. Where a device's margin is below −φ_o the model has no value for R_out,
+  which happens for the cascoded cell at ss_hot and fs_hot.
+- The margins and the window of (13) use the square-law V_OD, which for the CS is 70 mV larger
+  than PSP's vdss at tt. The saturation bench will judge vds − vdss, so the window is
+  conservative for the CS and slightly optimistic for the switch.
+- The comparisons run at tt only. The other corners are held by the same relations but no
+  ngspice run of the unit cells there.
+- g_mb of the switch and the cascode is left out, as the paper does.
