@@ -7,7 +7,7 @@ import pytest
 from temper.static import inl
 
 
-# (3) by hand
+# Check (3) against its arithmetic
 
 def test_coverage_of_99_percent_matches_table():
     # inv_norm(0.5 + 0.99/2) = inv_norm(0.995) = 2.5758

@@ -135,7 +135,7 @@ between 0.70 and 1.20 at 0.4 and 2.0 V, where the CS half reads lowest (0.70 to 
 You should use the cell_devices constants for the cell's own devices and allow for an error of
 up to 30 % from (7) away from |V_DS| 1.0 V.
 
-A second check of r_ds of the switch at tt was done by hand. The deck doc/runs/sw_rds.sp
+A second calculation checks r_ds of the switch at tt. The deck doc/runs/sw_rds.sp
 (`PDK=ihp-sg13g2 ngspice -b sw_rds.sp`, ngspice-45, 2026-12-22) biases the switch from a
 diode-connected replica at 200 nA, so it carries 201.1 nA at |V_DS| 1.0 V. There gds is
 3.483 nS, and a difference of I_DS over |V_DS| 0.99 to 1.01 V agrees within 0.01 %, which gives

@@ -160,7 +160,7 @@ so a factor of 2 either way fails.
 | cascoded | 1.65 | 447 | 532 | 0.84 |
 | cascoded | 2.3 | 161 | 192 | 0.84 |
 
-Worked by hand for the simple cell at vout 2.3 V (constants of the record at tt):
+The arithmetic at one point, the simple cell at vout 2.3 V with the constants of the record at tt:
 
 - V_OD^CS = √(2 · 200 nA · 30 µm / (25.35 µA/V² · 6 µm)) = 0.2809 V, and
   V_OD^SW = √(2 · 200 nA · 1 µm / (30.05 µA/V² · 1 µm)) = 0.1154 V.
@@ -173,7 +173,7 @@ Worked by hand for the simple cell at vout 2.3 V (constants of the record at tt)
   r_dsSW = 103.8 MΩ.
 - R_out = 3.467 µS · 103.8 MΩ · 2.314 GΩ = 0.833 TΩ, as the tool prints, against 1.05 TΩ from
   ngspice. An ngspice operating point of the same cell with the switch's gate at 1.725 V (a
-  probe run by hand) gives the switch g_m 2.74 µS and g_mb 1.09 µS. The square-law g_m is 27 %
+  probe deck run once outside the tool) gives the switch g_m 2.74 µS and g_mb 1.09 µS. The square-law g_m is 27 %
   high, and the left-out g_mb makes up for part of it.
 
 The constants of the switch and the cascode must be taken at their source-to-bulk voltage. With
