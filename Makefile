@@ -5,7 +5,7 @@ PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 TEMPER = $(PYTHON) -m temper.cli
 SIZING = design/fbdac4.sizing.json
 
-.PHONY: all netlists layout check-layout characterise check-characterisation static compare-inl compare-cell \
+.PHONY: all netlists layout check-layout characterise check-characterisation static compare-inl compare-cell compare-sat \
 	signoff promote test clean
 
 all: netlists layout check-layout signoff
@@ -38,6 +38,9 @@ compare-inl:
 
 compare-cell:
 	$(TEMPER) compare-cell --work build/compare/cell
+
+compare-sat:
+	$(TEMPER) compare-sat --work build/compare/sat
 
 # Run the whole sign-off. Only a last line of SIGNOFF PASS counts as signed off.
 signoff: netlists layout

@@ -111,8 +111,17 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        where the predicted yield is 0.3 to 0.6. A cell counts as good only if
        SW, SWB and CS pass at codes 0 and 15, and the tolerance comes from
        resampling the 40 samples.
-     - Open: static model, and block and its benches, because the comparison
-       needs the real cell and the VSWON pin.
+     - ``make compare-sat`` (``temper compare-sat``, a CI stage) runs the
+       switched array schematic at three stress points (VDD 3.0, 2.9 and
+       2.8 V, the output raised until (22) predicts 0.35, 0.42 and 0.49,
+       VSWON forced to the midpoint), 40 samples each, and counts a cell good
+       only when SW, SWB and CS pass at codes 0 and 15. It measures 0.288,
+       0.368 and 0.443, within a tolerance of three resampling sigmas plus
+       0.03. The yield_sw_square fault of signoff/fbdac4.toml predicts 0.35
+       to 0.49 where 0.03 to 0.15 is measured, and fails it
+       (doc/static-model.md). The run shows that the two bounds of one
+       switch share its threshold, so ngspice follows (2·yield_SW − 1)²,
+       0.05 below (22).
    * - R6. The saturation margin is sized for one cell, but the row judges
        2 400 bounds.
      - S = inv_norm(yield_SW) at Y = 0.99 is 2.81, which is 0.25 % failure per
@@ -124,10 +133,12 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        S = inv_norm(1 − 0.05/2400) ≈ 4.1, and each bound is narrowed by the
        row's 50 mV as well. Relation (22) is kept for the yield model and its
        comparison.
-     - Open: the saturation windows of the static model, which take S from
-       the count of 2 400 bounds, are not built yet. The first part of the
-       static model (temper/static/) holds only the relations up to (11).
-       The sat row is open: block and its benches.
+     - ``temper static`` takes S = inv_norm(1 − 0.05/2400) = 4.10 for the
+       simple cell (4.15 for the five bounds of the cascoded cell), adds the
+       row's 50 mV counted at the gate, and prints the spare half-window at
+       every corner: 43 mV at ss_hot for the provisional sizing.
+       tests/test_windows.py holds the count and the spare just either side
+       of zero. The sat row itself is open: block and its benches.
    * - R7. The settling target was 1 % of the step, but the row asks for 1 %
        of a unit.
      - On the 0→15 and 15→0 events, 1 % of a unit is 1/1500 of the step. At

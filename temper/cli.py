@@ -8,7 +8,7 @@ from . import corners, kit, netlist, placement, sizing, spice
 from .characterise import mismatch, pelgrom, record, study, technology
 from .check import extract, layers, matching
 from .layout import array, magic
-from .static import case, compare_cell, inl, inl_compare, report
+from .static import case, compare_cell, compare_sat, inl, inl_compare, report
 from .static.device import ModelError
 
 SIZING = "design/fbdac4.sizing.json"
@@ -87,12 +87,16 @@ def _compare_cell(args):
     return compare_cell.main(["--work", args.work])
 
 
+def _compare_sat(args):
+    return compare_sat.main(["--work", args.work])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="temper", description="Sizing, drawing and hand-over of the fbdac4 current cell.")
     commands = parser.add_subparsers(dest="command", required=True)
 
     # Add the netlist command
-    command = commands.add_parser("netlist", help="write the schematic netlists of the array and unit cells from the sizing file")
+    command = commands.add_parser("netlist", help="write the schematic netlists of the array, unit cells and switched array from the sizing file")
     command.add_argument("--sizing", default=SIZING)
     command.add_argument("--out", default="build/cells")
     command.set_defaults(run=_netlist)
@@ -136,6 +140,9 @@ def main(argv=None):
     command = commands.add_parser("compare-cell", help="output resistance and optimum SW bias against ngspice at tt")
     command.add_argument("--work", default="build/compare/cell")
     command.set_defaults(run=_compare_cell)
+    command = commands.add_parser("compare-sat", help="saturation yield of (22) against a Monte Carlo of the switched array")
+    command.add_argument("--work", default="build/compare/sat")
+    command.set_defaults(run=_compare_sat)
 
     args = parser.parse_args(argv)
     try:

@@ -33,7 +33,11 @@ UNIT_PORTS = {
     UNIT: ["VDD", "VBP", "VGP", "VGN", "OUTP", "OUTN"],
     UNIT_CASCODED: ["VDD", "VBP", "VBC", "VGP", "VGN", "OUTP", "OUTN"],
 }
+ARRAY = "fbdac4_array"
 ARRAY_FILE = "fbdac4_array.spice"
+SWITCHED = "fbdac4_switched"
+SWITCHED_FILE = "fbdac4_switched.spice"
+ARRAY_INSTANCE = "XARRAY"
 
 
 def ports(units):
@@ -111,6 +115,65 @@ def render_unit(sizing, source, cascoded=False):
     )
 
 
+def switched_ports(units):
+    """Port order of fbdac4_switched."""
+    return ["VDD", "VSS", "VBP", "OUTP", "OUTN", *(f"GP{k}" for k in range(1, units + 1)),
+            *(f"GN{k}" for k in range(1, units + 1))]
+
+
+def switched_devices(sizing):
+    """Conducting devices of fbdac4_switched by role, with their nets.
+
+    Roles are master_a and master_b, then for each unit k the source halves csKa and csKb and the
+    switches swK and swbK. Each entry holds the instance name in its own subcircuit, its path from
+    fbdac4_switched (XARRAY.XU8_A), and its drain, gate and source nets. The array's ports carry the
+    same net names in both cells, so the nets of a device inside the array hold in fbdac4_switched too.
+    Every device's bulk is VDD.
+    """
+    sites = placement.place(sizing.core_rows, sizing.core_columns, sizing.units, sizing.halves)
+
+    # Take the master and source halves from the array's own device list
+    halves = {}
+    for device in devices(sites):
+        if device.name.startswith("D_"):
+            continue
+        label, half = device.name.split("_")
+        role = f"master_{half.lower()}" if label == "M" else f"cs{label[1:]}{half.lower()}"
+        name = f"X{device.name}"
+        halves[role] = {"name": name, "path": f"{ARRAY_INSTANCE}.{name}", "drain": device.drain,
+                        "gate": device.gate, "source": "VDD"}
+
+    # List the master, then each unit's halves and its switch pair
+    found = {role: halves[role] for role in ("master_a", "master_b")}
+    for k in range(1, sizing.units + 1):
+        for half in "ab"[:sizing.halves]:
+            found[f"cs{k}{half}"] = halves[f"cs{k}{half}"]
+        found[f"sw{k}"] = {"name": f"XSW{k}", "path": f"XSW{k}", "drain": "OUTP", "gate": f"GP{k}", "source": f"X{k}"}
+        found[f"swb{k}"] = {"name": f"XSWB{k}", "path": f"XSWB{k}", "drain": "OUTN", "gate": f"GN{k}",
+                            "source": f"X{k}"}
+    return found
+
+
+def render_switched(sizing, source):
+    """Text of the fbdac4_switched subcircuit: one array instance and a switch pair per unit."""
+    roles = switched_devices(sizing)
+    switches = [roles[f"{kind}{k}"] for k in range(1, sizing.units + 1) for kind in ("sw", "swb")]
+    return template.render(
+        "fbdac4_switched.spice.j2",
+        source=source,
+        cell=SWITCHED,
+        ports=switched_ports(sizing.units),
+        array=ARRAY,
+        array_instance=ARRAY_INSTANCE,
+        array_ports=ports(sizing.units),
+        array_file=ARRAY_FILE,
+        switches=switches,
+        model=sizing.sw.device,
+        w=_um(sizing.sw.w_um),
+        l=_um(sizing.sw.l_um),
+    )
+
+
 def write(sizing, source, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -119,11 +182,14 @@ def write(sizing, source, path):
 
 
 def write_all(sizing, source, folder):
-    """Write the array and both unit cells into folder; returns their paths."""
+    """Write the array, both unit cells and the switched array into folder; returns their paths."""
     folder = Path(folder)
     paths = [write(sizing, source, folder / ARRAY_FILE)]
     for cascoded in (False, True):
         path = folder / f"{UNIT_CASCODED if cascoded else UNIT}.spice"
         path.write_text(render_unit(sizing, source, cascoded))
         paths.append(path)
+    path = folder / SWITCHED_FILE
+    path.write_text(render_switched(sizing, source))
+    paths.append(path)
     return paths

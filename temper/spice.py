@@ -12,14 +12,14 @@ from pathlib import Path
 from . import kit
 from .corners import PROCESSES
 
-SEEDS = tuple(range(7001, 7001 + 440))
+SEEDS = tuple(range(7001, 7001 + 480))
 LIMIT_S = 1800
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 TRAILING = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*\S+\s+\S")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
                    r"unable to open|could not find|undefined parameter|too (few|many) parameters|"
-                   r"singular matrix|no convergence|can't find|is not a valid", re.I)
+                   r"singular matrix|no convergence|can't find|is not a valid|transient op started", re.I)
 
 
 class SpiceError(Exception):
@@ -33,6 +33,32 @@ class Job:
     name: str
     deck: str
     expected: tuple = field(default=())
+
+
+def seed_slice(first, samples, most):
+    """Seeds first .. first + samples - 1 of SEEDS, for a user whose slice holds `most` seeds."""
+    if isinstance(samples, bool) or not isinstance(samples, int) or not 1 <= samples <= most:
+        raise SpiceError(f"sample count {samples!r} is not a whole number from 1 to {most}")
+    chosen = SEEDS[first:first + samples]
+    if len(chosen) != samples:
+        raise SpiceError(f"SEEDS holds {len(SEEDS)} seeds, too few for index {first} + {samples}")
+    return chosen
+
+
+def subcircuit_file(path, cell, ports):
+    """Absolute path of a netlist whose subcircuit `cell` has exactly these ports in order."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError as error:
+        raise SpiceError(f"{path}: netlist is missing") from error
+    match = re.search(rf"(?im)^\.subckt\s+{cell}\s+([^\n]*)$", text)
+    if not match:
+        raise SpiceError(f"{path}: no .subckt {cell}")
+    found = [port.upper() for port in match.group(1).split()]
+    if found != [port.upper() for port in ports]:
+        raise SpiceError(f"{path}: {cell} has ports {' '.join(found)}, the bench expects {' '.join(ports)}")
+    return path.resolve()
 
 
 def models(process, mismatch, kit_name=kit.KIT):

@@ -219,7 +219,7 @@ def test_committed_unit_is_current(committed, root, cascoded):
 
 def test_write_all(committed, root, tmp_path):
     paths = netlist.write_all(committed, SOURCE, tmp_path / "cells")
-    assert [path.name for path in paths] == ["fbdac4_array.spice", *UNIT_FILES.values()]
+    assert [path.name for path in paths] == ["fbdac4_array.spice", *UNIT_FILES.values(), "fbdac4_switched.spice"]
     for path in paths:
         assert path.read_text() == (root / "cells" / path.name).read_text(), path.name
 

@@ -166,3 +166,9 @@ def test_run_all_one_folder_per_job(tmp_path):
 def test_parse_value_with_unit_raises():
     with pytest.raises(spice.SpiceError, match="more than a number"):
         spice.parse("x = 1.0 V\n")
+
+
+def test_transient_operating_point_fallback_is_an_error():
+    # ngspice-45 falls back to the end of a transient when .op fails, with no error line and exit 0
+    with pytest.raises(spice.SpiceError, match="Transient op started"):
+        spice.parse("Note: Transient op started\nx = 1\n")

@@ -54,6 +54,11 @@ class Case:
     cas: Device | None
     vswon_v: float | None       # SW gate node voltage when on; None takes the optimum of (10) or (11)
     vbc_v: float | None         # CAS gate node voltage; None takes the optimum of (11)
+    sigma_vswon_v: float        # spread of the VSWON generator, an extension of (17), (18)
+    sigma_vbc_v: float | None   # spread of the CAS bias generator, cascoded cell only
+    units: int                  # cells of the DAC that the sat row judges
+    row_samples: int            # Monte Carlo samples the sat row judges at one corner
+    row_margin_v: float         # least margin past the saturation edge that the sat row asks
 
     @property
     def iunit_a(self):
@@ -158,6 +163,11 @@ def load(path):
         cas=device(table.get("cas"), f"{where} [cas]") if cascoded else None,
         vswon_v=number(bias, "vswon_v", f"{where} [bias]", positive=True),
         vbc_v=number(bias, "vbc_v", f"{where} [bias]", positive=True) if cascoded else None,
+        sigma_vswon_v=number(bias, "sigma_vswon_mv", f"{where} [bias]", positive=True) * 1e-3,
+        sigma_vbc_v=number(bias, "sigma_vbc_mv", f"{where} [bias]", positive=True) * 1e-3 if cascoded else None,
+        units=number(table.get("row"), "units", f"{where} [row]", whole=True, positive=True),
+        row_samples=number(table.get("row"), "samples", f"{where} [row]", whole=True, positive=True),
+        row_margin_v=number(table.get("row"), "margin_mv", f"{where} [row]", positive=True) * 1e-3,
     ))
 
 

@@ -97,26 +97,38 @@ def bias_job(paths, vout_v):
     return spice.Job(name, deck, ("points",)), figures["vswon_opt_v"]
 
 
+def sweep(figures):
+    """Gate voltages and the CS and SW margins of a sweep, V, as three lists."""
+    try:
+        points = int(figures["points"])
+        gate = [figures[f"gate_{k}"] for k in range(points)]
+        cs = [figures[f"margin_cs_{k}"] for k in range(points)]
+        sw = [figures[f"margin_sw_{k}"] for k in range(points)]
+    except KeyError as error:
+        raise CompareError(f"the sweep lacks the figure {error}") from error
+    if points < 2:
+        raise CompareError("the sweep has fewer than two points")
+    return gate, cs, sw
+
+
+def single_crossing(x, y, what):
+    """x where y changes sign, by linear interpolation; none or more than one change is an error."""
+    crossings = [k for k in range(len(y) - 1) if (y[k] < 0) != (y[k + 1] < 0)]
+    if len(crossings) != 1:
+        raise CompareError(f"{what} crosses zero {len(crossings)} times in the sweep, not once")
+    k = crossings[0]
+    share = y[k] / (y[k] - y[k + 1])
+    return x[k] + share * (x[k + 1] - x[k])
+
+
 def equal_margin_gate_v(figures):
     """SW gate voltage where the CS and SW margins of a sweep are equal, by linear interpolation.
 
     The difference margin_cs - margin_sw rises with the gate voltage (X follows the gate up), so
     exactly one sign change is expected; none or more than one is an error.
     """
-    try:
-        points = int(figures["points"])
-        gate = [figures[f"gate_{k}"] for k in range(points)]
-        difference = [figures[f"margin_cs_{k}"] - figures[f"margin_sw_{k}"] for k in range(points)]
-    except KeyError as error:
-        raise CompareError(f"the sweep lacks the figure {error}") from error
-    if points < 2:
-        raise CompareError("the sweep has fewer than two points")
-    crossings = [k for k in range(points - 1) if (difference[k] < 0) != (difference[k + 1] < 0)]
-    if len(crossings) != 1:
-        raise CompareError(f"the margins cross {len(crossings)} times in the sweep, not once")
-    k = crossings[0]
-    share = difference[k] / (difference[k] - difference[k + 1])
-    return gate[k] + share * (gate[k + 1] - gate[k])
+    gate, cs, sw = sweep(figures)
+    return single_crossing(gate, [a - b for a, b in zip(cs, sw)], "the margins' difference")
 
 
 def judge_bias(predicted_v, measured_v, tolerance_v=BIAS_TOLERANCE_V):

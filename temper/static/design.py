@@ -27,12 +27,15 @@ def _limits(path):
     rows = {row.get("name"): row for row in table.get("spec", []) if isinstance(row, dict)}
     try:
         vout = [float(value) for value in rows["sat_margin"]["at"]["vout"]]
+        margin_v = float(rows["sat_margin"]["min"]) * 1e-3
+        samples = int(rows["sat_margin"]["samples"])
         sigma_max = float(rows["sigma_i"]["max"])
     except (KeyError, TypeError, ValueError) as error:
-        raise CaseError(f"{where}: no sat_margin output range or sigma_i limit ({error})") from error
-    if len(vout) < 2 or not all(math.isfinite(value) for value in vout) or sigma_max <= 0:
-        raise CaseError(f"{where}: sat_margin needs two outputs and sigma_i a positive limit")
-    return min(vout), max(vout), sigma_max
+        raise CaseError(f"{where}: no sat_margin output range, margin and samples, or sigma_i limit ({error})") from error
+    if len(vout) < 2 or not all(math.isfinite(value) for value in vout) or sigma_max <= 0 or samples < 1:
+        raise CaseError(f"{where}: sat_margin needs two outputs and samples, sigma_i a positive limit")
+    return {"vout_min": min(vout), "vout_max": max(vout), "sigma_max": sigma_max, "margin_v": margin_v,
+            "samples": samples}
 
 
 def _device(entry, name, w_um, l_um, where):
@@ -68,6 +71,12 @@ def _by_vsb(entries, where):
     return tuple(rows)
 
 
+def _replica_sigma_v(constants, transistor):
+    """Spread of a bias generator that is not designed yet, V: taken as one device of the size it
+    biases, A_VT/sqrt(2 W L)."""
+    return constants.a_vt_mv_um * 1e-3 / math.sqrt(2 * transistor.w_um * transistor.l_um)
+
+
 def _unit(half, w_um):
     """The unit as one device of the full width, with the constants of its characterised half."""
     return replace(half, w_um=w_um)
@@ -78,7 +87,7 @@ def cases(sizing_path, record_path, limits_path, spec_path=SPEC, cell="simple"):
     design = sizing.load(sizing_path)
     data = record.load(record_path, design.kit)
     spec = _spec(spec_path)
-    vout_min, vout_max, sigma_max = _limits(limits_path)
+    limits = _limits(limits_path)
     if 2 ** spec["bits"] - 1 != design.units:
         raise CaseError(f"{spec_path}: {spec['bits']} bits do not make {design.units} unary units")
     try:
@@ -103,11 +112,11 @@ def cases(sizing_path, record_path, limits_path, spec_path=SPEC, cell="simple"):
             bits=spec["bits"],
             inl_lsb=spec["inl_lsb"],
             yield_fraction=spec["yield"],
-            sigma_target_rel=sigma_max / ratio,
+            sigma_target_rel=limits["sigma_max"] / ratio,
             iunit_na=design.iunit_na,
             vdd_v=corner.vdd,
-            vout_min_v=vout_min,
-            vout_max_v=vout_max,
+            vout_min_v=limits["vout_min"],
+            vout_max_v=limits["vout_max"],
             gamma_sqrt_v=number(entry, "gamma_sqrt_v", where, positive=True),
             two_phi_f_v=number(entry, "two_phi_f_v", where, positive=True),
             mismatch=constants,
@@ -117,5 +126,10 @@ def cases(sizing_path, record_path, limits_path, spec_path=SPEC, cell="simple"):
             cas=_device(entry, "cas", design.cas.w_um, design.cas.l_um, where) if cell == "cascoded" else None,
             vswon_v=None,
             vbc_v=None,
+            sigma_vswon_v=_replica_sigma_v(constants, design.sw),
+            sigma_vbc_v=_replica_sigma_v(constants, design.cas) if cell == "cascoded" else None,
+            units=design.units,
+            row_samples=limits["samples"],
+            row_margin_v=limits["margin_v"],
         )))
     return found

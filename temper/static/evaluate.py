@@ -2,7 +2,7 @@
 
 import math
 
-from . import accuracy, bias, impedance, inl
+from . import accuracy, bias, impedance, inl, windows
 from .device import ModelError, overdrive_v, transconductance_s
 
 # Figure, and whether its worst corner is the greatest or the least value
@@ -10,7 +10,13 @@ WORST = {
     "sigma_unit_rel": max,
     "window_v": min,
     "margin_least_v": min,
+    "yield_cell": min,
+    "window_spare_mv": min,
 }
+
+
+# Safety margins of the older rule (15), for the area comparison of the paper's Fig. 4
+SAFETY_MARGINS_V = (0.5, 0.3, 0.15)
 
 
 def _vout_name(vout_v):
@@ -82,6 +88,22 @@ def figures(case):
         found[f"margin_{device}_v"] = value
     found["margin_least_v"] = min(margins.values())
 
+    # Saturation windows, (12) to (25), at the least headroom
+    found.update(window_figures(case, sigma, vswon, vbc if case.cell == "cascoded" else None))
+
+    # CS area at the largest V_OD each saturation rule allows: the margins of (15) and the spread of (21)
+    if case.cell == "simple":
+        rules = {f"safe_{round(margin * 1e3)}mv": margin for margin in SAFETY_MARGINS_V}
+        rules["rule21"] = 2 * found["half_window_needed_mv"] * 1e-3
+        for name, margin in rules.items():
+            vod = headroom - margin - found["vod_sw_v"]                           # (15), (21)
+            if vod <= 0:
+                unavailable[f"{name}_area_um2"] = f"{name}: no V_OD of the CS is left ({vod * 1e3:.0f} mV)"
+                continue
+            w_um, l_um = accuracy.size_for(case, target, vod)
+            found[f"{name}_vod_cs_v"] = vod
+            found[f"{name}_area_um2"] = w_um * l_um
+
     # Output resistance, (4) to (9)
     for vout in outputs_v(case):
         name = f"rout_{_vout_name(vout)}_mohm"
@@ -95,6 +117,54 @@ def figures(case):
             continue
         found[name] = rout * 1e-6
     return found, unavailable
+
+
+def window_figures(case, sigma_unit_rel, vswon_v, vbc_v):
+    """Windows, their sigmas, S, the yields of (22) and the margin that the sat row needs (R6)."""
+    found = {}
+    if case.cell == "simple":
+        upper, lower = windows.edges_simple(case, case.vout_max_v)
+        sigma_upper = windows.sigma_upper_v(case, case.sigma_vswon_v)
+        sigma_lower = windows.sigma_lower_v(case, sigma_unit_rel, case.sigma_vswon_v)
+        found["vswon_low_v"] = windows.as_vswon_v(case, upper)
+        found["vswon_high_v"] = windows.as_vswon_v(case, lower)
+        found["vswon_mid_v"] = windows.as_vswon_v(case, (upper + lower) / 2)     # (14)
+        found["sigma_sw_upper_mv"] = sigma_upper * 1e3                            # (17)
+        found["sigma_sw_lower_mv"] = sigma_lower * 1e3                            # (18)
+        result = windows.window(upper, lower, sigma_upper, sigma_lower, case.cell)
+        halves = [result["half_window_v"]]
+        sigma_worst = result["sigma_max_v"]
+    else:
+        (sw_upper, sw_lower), (cas_upper, cas_lower) = windows.edges_cascoded(case, vbc_v, vswon_v, case.vout_max_v)
+        sigma_sw_upper, sigma_sw_lower, sigma_cas_lower = windows.sigmas_cascoded(case, sigma_unit_rel)   # (24)
+        found["vswon_low_v"] = windows.as_vswon_v(case, sw_upper)
+        found["vswon_high_v"] = windows.as_vswon_v(case, sw_lower)
+        found["vbc_low_v"] = windows.as_vswon_v(case, cas_upper)
+        found["vbc_high_v"] = windows.as_vswon_v(case, cas_lower)
+        found["sigma_sw_upper_mv"] = sigma_sw_upper * 1e3
+        found["sigma_sw_lower_mv"] = sigma_sw_lower * 1e3
+        found["sigma_cas_lower_mv"] = sigma_cas_lower * 1e3
+        switch = windows.window(sw_upper, sw_lower, sigma_sw_upper, sigma_sw_lower, case.cell)           # (25)
+        cascode = windows.window(cas_upper, cas_lower, sigma_sw_lower, sigma_cas_lower, case.cell)       # (25)
+        result = min(switch, cascode, key=lambda item: item["yield_sw"])
+        halves = [switch["half_window_v"], cascode["half_window_v"]]
+        sigma_worst = max(switch["sigma_max_v"], cascode["sigma_max_v"])
+        found["half_window_cas_mv"] = cascode["half_window_v"] * 1e3
+    found["half_window_mv"] = min(halves) * 1e3
+    found["s_available"] = result["s_available"]
+    found["yield_sw"] = result["yield_sw"]
+    found["yield_cell"] = result["yield_cell"]                                   # (22)
+
+    # Margin that the sat row needs: S from the count of bounds it judges, and its own margin (R6)
+    count = case.row_samples * case.units * windows.BOUNDS[case.cell]
+    s_row = windows.coverage_for_count(count, 0.05)
+    found["s_row"] = s_row
+    # Count the row's margin at the gate, where it is widest at the CS edge (the lowest source voltage)
+    gate_margin = case.row_margin_v * windows.gate_per_source(case, case.sw, overdrive_v(case.cs, case.iunit_a))
+    found["row_margin_at_gate_mv"] = gate_margin * 1e3
+    found["half_window_needed_mv"] = (s_row * sigma_worst + gate_margin) * 1e3
+    found["window_spare_mv"] = found["half_window_mv"] - found["half_window_needed_mv"]
+    return found
 
 
 def worst(by_corner):

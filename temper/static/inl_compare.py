@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -63,28 +62,18 @@ class Verdict:
 
 def seeds(samples=SAMPLES):
     """ngspice seeds of the first samples of the comparison's own slice of spice.SEEDS."""
-    if isinstance(samples, bool) or not isinstance(samples, int) or not 1 <= samples <= SAMPLES:
-        raise CompareError(f"sample count {samples!r} is not a whole number from 1 to {SAMPLES}")
-    chosen = spice.SEEDS[SEED_FIRST:SEED_FIRST + samples]
-    if len(chosen) != samples:
-        raise CompareError(f"spice.SEEDS holds {len(spice.SEEDS)} seeds, too few for index {SEED_FIRST} + {samples}")
-    return chosen
+    try:
+        return spice.seed_slice(SEED_FIRST, samples, SAMPLES)
+    except spice.SpiceError as error:
+        raise CompareError(str(error)) from error
 
 
 def check_array(path):
     """Absolute path of the array netlist, whose subcircuit must have the bench's ports in order."""
-    path = Path(path)
     try:
-        text = path.read_text()
-    except FileNotFoundError as error:
-        raise CompareError(f"{path}: array netlist is missing") from error
-    match = re.search(rf"(?im)^\.subckt\s+{SUBCIRCUIT}\s+([^\n]*)$", text)
-    if not match:
-        raise CompareError(f"{path}: no .subckt {SUBCIRCUIT}")
-    ports = tuple(match.group(1).split())
-    if tuple(port.upper() for port in ports) != PORTS:
-        raise CompareError(f"{path}: {SUBCIRCUIT} has ports {' '.join(ports)}, the bench expects {' '.join(PORTS)}")
-    return path.resolve()
+        return spice.subcircuit_file(path, SUBCIRCUIT, PORTS)
+    except spice.SpiceError as error:
+        raise CompareError(str(error)) from error
 
 
 def current_names():

@@ -40,6 +40,8 @@ phi_o_v = 0.5
 [bias]
 vswon_v = 1.5
 vbc_v = 1.9
+sigma_vswon_mv = 4.7
+sigma_vbc_mv = 3.3
 
 [cas]
 w_um = 1.0
@@ -48,3 +50,8 @@ kprime_ua_per_v2 = 25.0
 vt_v = 0.64
 kds_um_per_sqrt_v = 0.03
 phi_o_v = 0.5
+
+[row]
+units = 15
+samples = 40
+margin_mv = 50.0

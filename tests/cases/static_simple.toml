@@ -39,3 +39,9 @@ phi_o_v = 0.5
 
 [bias]
 vswon_v = 1.7
+sigma_vswon_mv = 4.7
+
+[row]
+units = 15
+samples = 40
+margin_mv = 50.0

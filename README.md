@@ -27,13 +27,14 @@ writes design/fbdac4.sizing.json: W 6 µm as two halves of 3 µm, L 30 µm, I_u 
 
 | command | what it does |
 |---|---|
-| `temper netlist` | writes the schematic netlists of the array and of the two unit cells (for the tool's own decks, not signed off) from design/fbdac4.sizing.json |
+| `temper netlist` | writes the schematic netlists of the array, the two unit cells and the switched array (the last three for the tool's own decks, not signed off) from design/fbdac4.sizing.json |
 | `temper layout` | writes the array's Magic Tcl from the placement and runs Magic to GDS |
 | `temper check-layout GDS` | checks the tap rings, the unit centroids and the dummies of the drawn array |
 | `temper characterise` | extracts mismatch and technology constants of the kit's hv devices into data/sg13g2_hv.json (doc/characterisation.md) |
 | `temper static [--case FILE] [--json FILE]` | evaluates the static model of the simple and the cascoded cell at every corner of the specification, or one case file (doc/static-model.md) |
 | `temper compare-inl` | holds relation (3) against the INL yield of 20 000 DACs drawn from an ngspice Monte Carlo of the array |
 | `temper compare-cell` | holds the output resistance and the optimum switch bias of the model against ngspice runs of the unit cells at tt |
+| `temper compare-sat` | holds the saturation yield of (22) against an ngspice Monte Carlo of the switched array at three stress points |
 
 ### Case files of `temper static`
 
@@ -54,6 +55,8 @@ itself, in TOML (tests/cases/static_simple.toml and static_cascoded.toml are exa
 | `[mismatch]` `a_vt_mv_um`, `a_beta_pct_um`, `sigma_w_nm`, `sigma_l_nm` | pair constants A_VT and A_β, per-device σ of W and L |
 | `[cs]`, `[sw]`, `[cas]` `w_um`, `l_um`, `kprime_ua_per_v2`, `vt_v`, `kds_um_per_sqrt_v`, `phi_o_v` | each device's size and its constants of (2) and (7); `[cs]` also `halves`; `[cas]` only for the cascoded cell |
 | `[bias]` `vswon_v`, `vbc_v` | switch gate voltage when on and cascode gate voltage (the latter only for the cascoded cell), V from ground |
+| `[bias]` `sigma_vswon_mv`, `sigma_vbc_mv` | spread of the VSWON and VBC generators, mV (the latter only for the cascoded cell) |
+| `[row]` `units`, `samples`, `margin_mv` | cells, Monte Carlo samples and least margin of the sat row, for the S that its count of bounds needs |
 
 Every figure is printed as `corner.cell.name = value` with its unit in the name. A figure that
 the model cannot give at a corner is printed with the reason instead of a value.
@@ -86,7 +89,7 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make netlists` | writes build/cells/fbdac4_array.spice and the unit cells fbdac4_unit.spice and fbdac4_unit_cascoded.spice from the sizing file |
+| `make netlists` | writes build/cells/fbdac4_array.spice, the unit cells fbdac4_unit.spice and fbdac4_unit_cascoded.spice and the switched array fbdac4_switched.spice from the sizing file |
 | `make layout` | writes build/layout/fbdac4_array.tcl and runs Magic to build/gds/fbdac4_array.gds |
 | `make check-layout` | runs `temper check-layout` on the array's GDS: closed tap rings, unit centroids at the array centre within 0.1 µm, a full ring of dummies |
 | `make characterise` | extracts the kit's mismatch and technology constants into data/sg13g2_hv.json and doc/characterisation/ (about 30 s) |
@@ -94,6 +97,7 @@ Other targets:
 | `make static` | prints the static model of the design and writes build/static/fbdac4.json |
 | `make compare-inl` | runs `temper compare-inl` (about 2 s on 8 cores) |
 | `make compare-cell` | runs `temper compare-cell` (about 1 s) |
+| `make compare-sat` | runs `temper compare-sat` (about 40 s on 8 cores) |
 | `make promote` | copies the built netlists over the committed ones in cells/ |
 | `make signoff` | `signoff run signoff/fbdac4.toml` after building the views |
 
@@ -112,5 +116,5 @@ CI prints. No release is cut while it holds a row.
 
 `.ci/run` installs the Debian packages and the Python environment, runs `make test`, builds
 the netlists and the layout from source, runs `make check-layout`,
-`make check-characterisation`, `make compare-inl` and `make compare-cell`, runs `signoff run signoff/fbdac4.toml` whole, prints
+`make check-characterisation`, `make compare-inl`, `make compare-cell` and `make compare-sat`, runs `signoff run signoff/fbdac4.toml` whole, prints
 signoff/pending and the time of each stage, and fails when any stage fails.

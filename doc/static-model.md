@@ -4,8 +4,8 @@
 Current-Steering CMOS D/A Converters: An Extended Design Procedure* for the two cells that the
 tool compares: the simple cell (CS+SW) and the cascoded cell (CS+CAS+SW). It gives the accuracy
 of a unit, the INL bound, the output resistance and the optimum gate biases at every corner of
-the specification. Equation numbers below are the paper's. The saturation windows and their
-yield, relations (12) to (25), are not part of this model yet.
+the specification, and the saturation windows of the switch and cascode gates with the yield
+of a cell. Equation numbers below are the paper's.
 
 You run it on the design with
 
@@ -42,6 +42,14 @@ temper/static/frame.py.
 | (10) | V'_gSW = V_T^SW + (V'_o^min + V_OD^CS + V_OD^SW)/2 |
 | (11) | V'_gCAS = V_T^CAS + (V'_o^min + 2V_OD^CS + 2V_OD^CAS − V_OD^SW)/3 and V'_gSW = V_T^SW + (2V'_o^min + V_OD^CS + V_OD^CAS + V_OD^SW)/3 |
 | (13) | window_v = V'_o^min − ΣV_OD, which must not be negative |
+| (12), (16) | edges of the SW gate window at the least headroom: V'_g^max = V'_o^min + V_T^SW (SW saturated), V'_g^min = V_OD^CS + V_OD^SW + V_T^SW (CS saturated), each threshold at the switch's source voltage at that edge |
+| (14) | the midpoint of the window |
+| (17), (18) | σ of each edge, with the terms below |
+| (19) to (21) | S available = half-window / max(σ), yield_SW = Φ(S) |
+| (22) | yield of a cell = yield_SW⁴ |
+| (23) to (25) | the two windows of the cascoded cell and their σ |
+| (15) | CS area at the largest V_OD that a safety margin of 500, 300 or 150 mV allows, for the comparison of the paper's Fig. 4 |
+| sizing rule | S from the count of bounds that the sat row judges, inv_norm(1 − 0.05/(40 · 15 · 4)) = 4.10 (design review R6), and each edge narrowed by the row's 50 mV, counted at the gate |
 
 The constants of every device come from the record at that device's own drawn size and current
 (doc/characterisation.md, cell devices): K' and V_T from (2), and K_ds and φ_o of (7). The
@@ -69,7 +77,28 @@ switch and the cascode are interpolated in the record's table at that source-to-
   where a device's margin V_DS − V_OD is below −φ_o, and the tool reports such a figure as
   missing, with the reason, and never as a number.
 
-The other relations used here reconstruct as printed.
+- (12) labels both edges of the SW window V_gSW^min and writes V_o^max in the upper edge. The
+  upper edge is V_gSW^max, and the output that makes it tightest is the least headroom, V_o^min,
+  as (13), (14) and (16) have it.
+- (17) prints σ²_RL/R_L, which cannot be added to the relative σ of I. It reads σ²_RL/R_L². The
+  term drops out here in any case, because the integrator's virtual ground holds the output.
+- (17), (18) and (24) print A_VT²/(WL), the variance of a pair, where (1) has a single device.
+  The tool reads the CS term of (18) as a pair, because the unit's gate comes from the master,
+  so its overdrive moves with the difference of the two thresholds. The switch and the cascode
+  terms are single devices, and the spread of the VSWON and VBC generators is added as a term of
+  its own, an extension of the paper. Until the generators are designed, each is taken as one
+  device of the size it biases, which gives the paper's pair variance back for the switch.
+- (18) prints A_β²/(WL·K'²). A_β of (1) is relative, so the K'² is dropped.
+- (23) prints the two windows as one chain of inequalities. They are two windows, and the SW
+  lower edge and the CAS upper edge are the same condition, the cascode saturated, seen from
+  either gate.
+- The paper gives no exponent for the cascoded cell. The tool counts five conditions: either
+  switch saturated, the cascode saturated with either switch on, and the CS saturated, and uses
+  yield_SW⁵.
+
+The other relations used here reconstruct as printed. Two numeric checks of the readings are in
+tests/test_windows.py: the edges and their σ at one point against the arithmetic, and (22)
+against a Monte Carlo of four independent normal edges.
 
 ## Figures of the provisional sizing
 
@@ -117,6 +146,47 @@ the rout row. Its window of (13) is narrowest at ss_hot, 199 mV, which leaves 99
 device before mismatch. With the provisional sizes the cascoded cell does not fit at ss_hot
 and fs_hot: the three overdrives add up to 15 and 6 mV more than the 0.7 V of headroom there,
 and (7) then has no value for its output resistance.
+
+## Saturation windows of the provisional sizing
+
+The windows below come from the same `temper static` run on the tree committed with this
+section (2026-12-22), at the least headroom of each corner. VSWON is given as a node voltage, so
+the switch's saturation edge is the low end of the window. The row's 50 mV is a margin of
+|vds| − |vdss| at the switch's source, and counted at the gate it is 1 + γ/(2√(2φ_F + V'_X))
+times wider, 71 mV at tt.
+
+| figure, simple cell | tt | ss_hot | fs_hot | ff_cold | sf_cold |
+|---|---|---|---|---|---|
+| VSWON at the SW edge (V) | 1.317 | 1.502 | 1.530 | 1.219 | 1.389 |
+| VSWON at the CS edge (V) | 2.156 | 1.789 | 1.825 | 2.526 | 1.892 |
+| midpoint of (14) (V) | 1.737 | 1.645 | 1.677 | 1.872 | 1.641 |
+| σ of the SW edge, (17) (mV) | 6.59 | 6.59 | 6.59 | 6.59 | 6.59 |
+| σ of the CS edge, (18) (mV) | 6.61 | 6.62 | 6.62 | 6.61 | 6.61 |
+| half-window (mV) | 420 | 143 | 148 | 654 | 251 |
+| needed, S_row·σ + the row's 50 mV at the gate (mV) | 98.5 | 100.2 | 99.9 | 97.3 | 97.7 |
+| spare (mV) | 321 | 43 | 48 | 556 | 154 |
+| CS area by (15) at 500 mV (µm²) | 21.9 | 885.7 | 830.7 | 24.5 | 251.7 |
+| CS area by (15) at 300 mV (µm²) | 17.2 | 41.7 | 41.2 | 34.6 | 32.3 |
+| CS area by (15) at 150 mV (µm²) | 19.8 | 19.1 | 19.0 | 44.9 | 20.7 |
+| CS area by (21) with S_row (µm²) | 18.7 | 23.3 | 23.1 | 41.6 | 22.3 |
+
+| figure, cascoded cell | tt | ss_hot | fs_hot | ff_cold | sf_cold |
+|---|---|---|---|---|---|
+| half-window of the narrower window (mV) | 199 | -7 | -3 | 367 | 101 |
+| σ of the CAS edge, (24) (mV) | 8.08 | 8.08 | 8.08 | 8.07 | 8.07 |
+| needed (mV) | 104.9 | 106.6 | 106.4 | 103.7 | 104.1 |
+| spare (mV) | 94 | -114 | -109 | 263 | -3 |
+| cell yield, yield_SW^5 | 1.0000 | 0.0002 | 0.0065 | 1.0000 | 1.0000 |
+
+The simple cell keeps 43 mV to spare at ss_hot after the sizing rule, so its margin holds with
+the S of 4.10 that the 2 400 bounds of the sat row need. Note that the edges here come from the
+square law, whose V_OD of the CS is 70 mV above PSP's vdss, so the CS edge is conservative by
+about that much. The cascoded cell does not fit at ss_hot and fs_hot with the provisional sizes.
+
+The safety-margin rule (15) needs 850 to 890 µm² of CS at ss_hot with a margin of 500 mV, where
+(21) with the sizing rule needs 23 µm². Past a V_OD of about 0.5 V the width term of the kit's
+mismatch makes the area grow again, so a rule that allows a larger V_OD does not always give a
+smaller area (tt at 300 and 150 mV).
 
 ## Comparisons with ngspice
 
@@ -200,10 +270,57 @@ the thresholds. A PMOS frame taken the wrong way round would move the gate by ab
 fail. Note that (10) places the gate about 75 mV lower than ngspice's equal-margin point, which
 leaves the switch with the larger margin in the real cell.
 
+### Saturation yield
+
+`make compare-sat` (`temper compare-sat`) holds (17), (18) and (22) against an ngspice Monte
+Carlo of the switched array (cells/fbdac4_switched.spice: the array and its 15 switch pairs,
+with the gates on ports). At each of three stress points the supply is lowered and the output
+raised until the window is a few mV wide, and VSWON is forced to its midpoint (14), so both
+edges of every switch are narrowed together. The window's edges at a stress point come from a
+nominal ngspice sweep of the unit cell (the VSWON at which the SW margin |vds| − |vdss| and the
+CS margin reach zero), because the square law places them 20 to 70 mV off, several times their
+σ. The model supplies the σ of each edge and the yield. The output is found by bisection (at most
+40 steps) for a predicted yield of 0.35, 0.42 and 0.49, where a square in place of the fourth
+power moves the prediction by more than 0.2.
+
+Each stress point then runs 40 samples (seeds 7441 to 7480) at codes 15 and 0. A cell is good
+when its SW, its SWB and both CS halves are past their saturation edge at both codes. The cells
+of a sample share VBP, so the spread of the measured yield comes from resampling the 40 samples
+(2 000 resamples); the tolerance is three of those sigmas plus 0.03 for the model's stated
+approximation.
+
+| VDD (V) | vout (V) | VSWON (V) | window (mV) | σ (mV) | yield_SW | (22) | measured | tolerance | yield_SW² |
+|---|---|---|---|---|---|---|---|---|---|
+| 3.0 | 2.651 | 1.970 | 7.0 | 4.69 | 0.769 | 0.350 | 0.288 | ±0.091 | 0.591 |
+| 2.9 | 2.551 | 1.870 | 8.0 | 4.69 | 0.804 | 0.418 | 0.368 | ±0.090 | 0.646 |
+| 2.8 | 2.450 | 1.769 | 9.3 | 4.69 | 0.839 | 0.494 | 0.443 | ±0.090 | 0.703 |
+
+The figures come from `make compare-sat` on the tree committed with this section, 2026-12-22,
+38 s on 8 cores. Every point passes, but the measurement lies 0.05 to 0.06 below (22) at all
+three. The reason is in the model: the two edges of one switch both carry that switch's V_T,
+so a V_T that rises lifts both edges together, and at the midpoint one edge fails exactly when
+the other gains. The two bounds of a switch are then one event, P = 2·yield_SW − 1, and a cell
+yields (2·yield_SW − 1)² = 0.289, 0.370 and 0.458, which is what ngspice measures. The counts of
+single bounds agree with yield_SW: at the second point 0.805 of the SW edges, 0.815 of the SWB
+edges and 0.793 and 0.805 of the CS edges hold, against 0.804. (22) is kept as the paper has it,
+and the shared-threshold figure is printed beside it as point*_shared_threshold.
+
+With the yield_sw_square fault planted (yield_SW² in place of yield_SW⁴), the search moves the
+outputs and the comparison measures 0.032, 0.075 and 0.152 against predictions of 0.348, 0.416
+and 0.488, and fails at every point, which signoff's fault check requires.
+
 ## Misses
 
 Every comparison point passes, so no point is listed as a miss. The following are weaknesses
 of the model that stay open:
+
+- (22) treats the four bounds of a cell as independent. In this cell the two bounds of a switch
+  share its threshold, and the measured yield follows (2·yield_SW − 1)², 0.05 to 0.06 below
+  (22) at the stress points. The sizing rule of R6 counts 2 400 independent bounds, which errs
+  on the safe side for the same reason.
+- The windows of `temper static` use the square law. The comparison takes its edges from a
+  nominal ngspice sweep, so it holds the spread and the yield relation, not the square-law
+  edges.
 
 - (7) fits the pmos devices loosely, with rms residuals of 20 to 35 % over the drain range, and
   with a negative φ_o. Where a device's margin is below −φ_o the model has no value for R_out,
