@@ -10,12 +10,13 @@ from .check import extract, layers, matching
 from .layout import array, magic
 from .static import case, compare_cell, compare_sat, inl, inl_compare, report
 from .static.device import ModelError
+from .dynamic.response import DynamicError
 
 SIZING = "design/fbdac4.sizing.json"
 ERRORS = (sizing.SizingError, kit.KitError, placement.PlacementError, magic.LayoutError, extract.CheckError,
           layers.LayerError, spice.SpiceError, corners.CornerError, mismatch.MismatchError, pelgrom.PelgromError,
           record.RecordError, technology.TechnologyError, case.CaseError, ModelError, inl.InlError,
-          compare_cell.CompareError)
+          compare_cell.CompareError, DynamicError)
 
 
 def _netlist(args):
@@ -79,6 +80,15 @@ def _static(args):
     return 0
 
 
+def _dynamic(args):
+    from .dynamic import cell
+
+    for item in cell.cells(args.sizing, args.record, args.limits, args.spec):
+        for name, value in cell.figures(item).items():
+            print(f"{item.corner}.{name} = {float(value):.6g}")
+    return 0
+
+
 def _compare_inl(args):
     return inl_compare.main(["--work", args.work])
 
@@ -132,6 +142,14 @@ def main(argv=None):
     command.add_argument("--spec", default="spec/fbdac4.toml")
     command.add_argument("--json", help="also write the figures to this JSON file")
     command.set_defaults(run=_static)
+
+    # Add the dynamic model
+    command = commands.add_parser("dynamic", help="evaluate the two-pole switching model and the optimum gamma_X at every corner")
+    command.add_argument("--sizing", default=SIZING)
+    command.add_argument("--record", default="data/sg13g2_hv.json")
+    command.add_argument("--limits", default="signoff/fbdac4.limits.toml")
+    command.add_argument("--spec", default="spec/fbdac4.toml")
+    command.set_defaults(run=_dynamic)
 
     # Add the comparisons of the static model with ngspice
     command = commands.add_parser("compare-inl", help="Monte Carlo INL yield of the array against relation (3)")

@@ -210,13 +210,23 @@ def test_tt_pmos_run(table, committed, tmp_path):
 SWITCH = {"name": "sw", "device": PMOS, "w_um": 1.0, "l_um": 1.0, "current_na": 200.0}
 SWITCH_VOD_V = 0.12
 
+# PSP operating point of a replica (S and F) and its record values (uS and fF)
+OPERATING_POINT = {"op_gm": 2.7e-6, "op_gmb": 1.3e-6, "op_cgs": 1.8e-15, "op_cgsol": 0.175e-15, "op_cgdol": 0.174e-15,
+                   "op_cjs": 0.39e-15, "op_cjd": 0.29e-15}
+OPERATING_POINT_RECORD = {"gm_us": 2.7, "gmb_us": 1.3, "cgs_ff": 1.8, "cgsol_ff": 0.175, "cgdol_ff": 0.174,
+                          "cjs_ff": 0.39, "cjd_ff": 0.29}
+OFF_POINT = {"off_vgs": -0.5, "off_vds": 1.0, "off_vsb": 0.5, "off_cgs": 1.3e-18, "off_cgsol": 0.175e-15,
+             "off_cjs": 0.32e-15}
 
-def cell_sweep(vod_v=SWITCH_VOD_V, probe=SWITCH, **changes):
-    """Figures of a cell device's drain sweep built from (7), with the replica at its current."""
+
+def cell_sweep(vod_v=SWITCH_VOD_V, probe=SWITCH, source_bulk_v=0.0, **changes):
+    """Figures of a cell device's drain sweep built from (7), with the replica at its current and
+    OPERATING_POINT."""
     start_v, points = cell_devices.drain_sweep(vod_v)
     vds = start_v + cell_devices.DRAIN_STEP_V * np.arange(points)
     current_a = probe["current_na"] * 1e-9
-    figures = {"replica_ids": current_a, "replica_vds": 1.0, "points": points}
+    figures = {"replica_ids": current_a, "replica_vds": 1.0, "replica_vsb": source_bulk_v, **OPERATING_POINT,
+               "points": points}
     for k, value in enumerate(vds):
         figures[f"vds_{k}"] = value
         figures[f"ids_{k}"] = current_a
@@ -341,7 +351,8 @@ def test_cell_output_deck_holds_the_servo(table):
     assert "xdevice d g s s sg13_hv_pmos w=1.0u l=1.0u ng=1" in lines
     assert "ireplica dreplica 0 dc 200.0n" in lines
     assert "dc vdrain 3.1 1.3 -0.05" in job.deck
-    assert len(job.expected) == 3 + 3 * 37
+    assert 'echo "op_cgsol = $&@n.xreplica.nsg13_hv_pmos[cgsol]"' in lines
+    assert len(job.expected) == 4 + len(OPERATING_POINT) + 3 * 37
 
 
 def test_cell_devices_tt_run(table, committed, tmp_path):
@@ -374,13 +385,14 @@ def cell_record_figures(committed, corner_name="tt"):
     for probe in probes:
         vod_v = cell_devices.overdrive_v(probe["current_na"], KPRIME_UA, probe["w_um"], probe["l_um"])
         for source_bulk_v in cell_devices.source_bulk_biases(probe["name"]):
-            sweep = cell_sweep(vod_v, probe)
+            sweep = cell_sweep(vod_v, probe, source_bulk_v)
             start_v, points = cell_devices.drain_sweep(vod_v)
             for k in range(points):
                 vds = sweep[f"vds_{k}"]
                 sweep[f"gds_{k}"] = sweep[f"ids_{k}"] * BODY_KDS[source_bulk_v] / (
                     2 * probe["l_um"] * math.sqrt(vds - vod_v + BODY_PHI_O_V[source_bulk_v]))
             figures[cell_devices.output_name(probe["name"], corner_name, source_bulk_v)] = sweep
+    figures[cell_devices.off_name(corner_name)] = dict(OFF_POINT)
     return figures
 
 
@@ -391,12 +403,17 @@ def test_cell_body_sweeps_recover_constants(table, committed):
         by_vsb = found[name]["by_vsb"]
         assert [entry["vsb_v"] for entry in by_vsb] == [0.0, 0.25, 0.5, 0.75, 1.0]
         for entry in by_vsb:
-            assert set(entry) == {"vsb_v", "kds_um_per_sqrt_v", "phi_o_v", "residual_rel", "vds_range_v"}
+            assert set(entry) == {"vsb_v", "kds_um_per_sqrt_v", "phi_o_v", "residual_rel", "vds_range_v", "op"}
+            assert entry["op"] == pytest.approx(OPERATING_POINT_RECORD, rel=1e-12)
             assert entry["kds_um_per_sqrt_v"] == pytest.approx(BODY_KDS[entry["vsb_v"]], rel=1e-9)
             assert entry["phi_o_v"] == pytest.approx(BODY_PHI_O_V[entry["vsb_v"]], abs=1e-9)
             assert entry["residual_rel"] < 1e-9
         assert {key: by_vsb[0][key] for key in by_vsb[0] if key != "vsb_v"} == \
-            {key: found[name][key] for key in ("kds_um_per_sqrt_v", "phi_o_v", "residual_rel", "vds_range_v")}
+            {key: found[name][key] for key in ("kds_um_per_sqrt_v", "phi_o_v", "residual_rel", "vds_range_v", "op")}
+    assert found["cs"]["op"] == pytest.approx(OPERATING_POINT_RECORD, rel=1e-12)
+    assert found["sw"]["off"] == pytest.approx({"vsb_v": 0.5, "vgb_v": 0.0, "vds_v": 1.0, "cgs_ff": 0.0013,
+                                                "cgsol_ff": 0.175, "cjs_ff": 0.32}, rel=1e-12)
+    assert "off" not in found["cas"] and "off" not in found["cs"]
 
 
 def test_cell_body_sweep_missing_raises(table, committed):
@@ -465,7 +482,7 @@ def test_committed_record_keeps_the_bulk_on_source_entry_at_vsb_0(root):
         for name in cell_devices.BODY_DEVICES:
             by_vsb = devices[name]["by_vsb"]
             assert [item["vsb_v"] for item in by_vsb] == list(cell_devices.SOURCE_BULK_V), corner_name
-            for key in ("kds_um_per_sqrt_v", "phi_o_v", "residual_rel", "vds_range_v"):
+            for key in ("kds_um_per_sqrt_v", "phi_o_v", "residual_rel", "vds_range_v", "op"):
                 assert by_vsb[0][key] == devices[name][key], f"{corner_name} {name} {key}"
 
 
@@ -520,7 +537,8 @@ def test_cell_body_sweep_gate_guess_follows_the_threshold_at_its_bias(table, com
     for source_bulk_v in (0.0, 0.5, 1.0):
         guess_v = round(table["tt"].vdd - (VT_V + 0.1 * source_bulk_v + vod_v), 9)
         assert f"voffset goffset 0 {guess_v}" in decks[cell_devices.output_name("sw", "tt", source_bulk_v)].splitlines()
-    assert len(decks) == 2 + 1 + 2 * len(cell_devices.SOURCE_BULK_V)
+    assert cell_devices.off_name("tt") in decks
+    assert len(decks) == 2 + 1 + 1 + 2 * len(cell_devices.SOURCE_BULK_V)
 
 
 @pytest.mark.parametrize("key, value, reason", [
@@ -532,3 +550,173 @@ def test_cell_body_transfer_garbled_raises(table, committed, tmp_path, monkeypat
     monkeypatch.setattr(cell_devices.spice, "run_all", run_all)
     with pytest.raises(TechnologyError, match=reason):
         cell_devices.run([table["tt"]], committed, tmp_path, workers=1)
+
+
+# Operating points of the cell devices
+
+def test_operating_point_figures_reduce_to_record_units():
+    assert cell_devices.reduce_operating_point(cell_sweep(source_bulk_v=0.5), 0.5) == \
+        pytest.approx(OPERATING_POINT_RECORD, rel=1e-12)
+
+
+def test_operating_point_missing_figure_raises():
+    figures = cell_sweep()
+    del figures["op_cjd"]
+    with pytest.raises(TechnologyError, match="figure op_cjd is missing"):
+        cell_devices.reduce_output(figures, SWITCH, SWITCH_VOD_V)
+
+
+@pytest.mark.parametrize("key, value, reason", [
+    ("op_gm", "2.7e-6x", "not a number"),
+    ("op_cgs", math.nan, "NaN or an infinite"),
+    ("op_gmb", True, "not a number"),
+    ("op_cjs", 0.0, "not positive"),
+    ("op_cgdol", -1.7e-16, "not positive"),
+], ids=["text", "nan", "bool", "zero", "negative"])
+def test_operating_point_garbled_figure_raises(key, value, reason):
+    with pytest.raises(TechnologyError, match=f"op_.*{reason}"):
+        cell_devices.reduce_output(cell_sweep(**{key: value}), SWITCH, SWITCH_VOD_V)
+
+
+@pytest.mark.parametrize("vsb_v, passes", [(0.50099, True), (0.50101, False), (0.49901, True), (0.49899, False)],
+                         ids=["high-inside", "high-past", "low-inside", "low-past"])
+def test_operating_point_bulk_bias_tolerance(vsb_v, passes):
+    figures = cell_sweep(source_bulk_v=vsb_v)
+    if passes:
+        cell_devices.reduce_operating_point(figures, 0.5)
+    else:
+        with pytest.raises(TechnologyError, match="replica_vsb"):
+            cell_devices.reduce_operating_point(figures, 0.5)
+
+
+def test_operating_point_at_the_wrong_bulk_bias_raises(table, committed):
+    figures = cell_record_figures(committed)
+    figures[cell_devices.output_name("cas", "tt", 0.75)]["replica_vsb"] = 0.0
+    with pytest.raises(TechnologyError, match=re.escape("cas at tt, V_SB 0.75 V: replica_vsb is 0 V, not 0.75 V")):
+        cell_devices.reduce([table["tt"]], figures, committed)
+
+
+def test_off_switch_figures_reduce_to_record_units():
+    found = cell_devices.reduce_off(dict(OFF_POINT))
+    assert found == pytest.approx({"vsb_v": 0.5, "vgb_v": 0.0, "vds_v": 1.0, "cgs_ff": 0.0013, "cgsol_ff": 0.175,
+                                   "cjs_ff": 0.32}, rel=1e-12)
+
+
+@pytest.mark.parametrize("key, value, reason", [
+    ("off_cjs", None, "off_cjs is missing"),
+    ("off_cgsol", "1.7e-16x", "not a number"),
+    ("off_cgs", -1e-18, "not positive"),
+    ("off_vgs", 0.0, "off_vgs is 0 V, not -0.5 V"),
+    ("off_vsb", 0.0, "off_vsb is 0 V, not 0.5 V"),
+], ids=["missing", "text", "negative", "gate-on-source", "bulk-on-source"])
+def test_off_switch_garbled_raises(key, value, reason):
+    figures = {name: item for name, item in {**OFF_POINT, key: value}.items() if item is not None}
+    with pytest.raises(TechnologyError, match=reason):
+        cell_devices.reduce_off(figures)
+
+
+def test_off_switch_job_missing_raises(table, committed):
+    figures = cell_record_figures(committed)
+    del figures[cell_devices.off_name("tt")]
+    with pytest.raises(TechnologyError, match="sw off at tt: figure tech_cell_sw_tt_off is missing"):
+        cell_devices.reduce([table["tt"]], figures, committed)
+
+
+def test_off_deck_holds_the_gate_on_the_bulk(table):
+    job = cell_devices.off_deck(table["tt"], SWITCH)
+    lines = job.deck.splitlines()
+    assert job.name == "tech_cell_sw_tt_off"
+    assert lines[0].startswith("* technology operating point of the cell device sw held off: sg13_hv_pmos at tt")
+    assert "vbulk b 0 3.8" in lines and "vdrain d 0 2.3" in lines and "vsource s 0 3.3" in lines
+    assert "xoff d b s b sg13_hv_pmos w=1.0u l=1.0u ng=1" in lines
+    assert set(job.expected) == set(OFF_POINT)
+
+
+def test_operating_point_reader_accepts_a_whole_table():
+    assert cell_devices.read_operating_point(dict(OPERATING_POINT_RECORD), "tt sw") == OPERATING_POINT_RECORD
+
+
+@pytest.mark.parametrize("change, reason", [
+    ({"cjd_ff": None}, "operating-point value cjd_ff is missing"),
+    ({"gm_us": "2.7"}, "gm_us = '2.7' is not a number"),
+    ({"cgs_ff": False}, "cgs_ff = False is not a number"),
+    ({"cgsol_ff": math.inf}, "NaN or an infinite"),
+    ({"gmb_us": 0.0}, "gmb_us = 0 is not positive"),
+    ({"cjs_ff": -0.3}, "cjs_ff = -0.3 is not positive"),
+], ids=["missing", "text", "bool", "infinite", "zero", "negative"])
+def test_operating_point_reader_garbled_raises(change, reason):
+    table = {key: value for key, value in {**OPERATING_POINT_RECORD, **change}.items() if value is not None}
+    with pytest.raises(TechnologyError, match=re.escape(reason)):
+        cell_devices.read_operating_point(table, "tt sw")
+
+
+def test_operating_point_reader_without_a_table_raises():
+    with pytest.raises(TechnologyError, match="tt cs: no operating-point table"):
+        cell_devices.read_operating_point(None, "tt cs")
+
+
+# Hand check of the CS half's drain junction against cj per width, in the record: the STI edge of the drain is
+# W + 0.68 um long, which puts the 3 um half 2.1 % above the per-width scaling of the W 10 um device
+JUNCTION_TOLERANCE = 0.05
+
+
+def test_committed_record_holds_every_operating_point(root):
+    pmos = json.loads((root / "data" / "sg13g2_hv.json").read_text())["technology"][PMOS]
+    off_keys = [f"{name}_ff" for name in cell_devices.OFF_POINT]
+    for corner_name, entry in pmos.items():
+        devices = entry["cell_devices"]
+        for name, device in devices.items():
+            cell_devices.read_operating_point(device.get("op"), f"{corner_name} {name}")
+            for item in device.get("by_vsb", []):
+                cell_devices.read_operating_point(item.get("op"), f"{corner_name} {name} V_SB {item['vsb_v']}")
+        off = devices["sw"]["off"]
+        cell_devices.read_operating_point(off, f"{corner_name} sw off", off_keys)
+        assert (off["vsb_v"], off["vgb_v"], off["vds_v"]) == (0.5, 0.0, 1.0)
+
+        # Check the CS half's cjd against cj per width times W
+        expected_ff = entry["cj_ff_per_um"] * devices["cs"]["w_um"]
+        ratio = devices["cs"]["op"]["cjd_ff"] / expected_ff
+        print(f"{corner_name}: cjd of the CS half {devices['cs']['op']['cjd_ff']:.4f} fF, "
+              f"cj x W {expected_ff:.4f} fF, ratio {ratio:.4f}")
+        assert abs(ratio - 1) < JUNCTION_TOLERANCE, corner_name
+
+
+def test_cell_operating_points_tt_run(table, committed, tmp_path):
+    corner_list = [table["tt"]]
+    found = cell_devices.reduce(corner_list, cell_devices.run(corner_list, committed, tmp_path), committed)["tt"]
+    sw, cas = found["sw"], found["cas"]
+
+    # Check that equal W at equal bias gives equal junctions, and that V_SB shrinks them
+    assert sw["op"]["cjs_ff"] == pytest.approx(cas["op"]["cjs_ff"], rel=1e-6)
+    assert [item["op"]["cjs_ff"] for item in sw["by_vsb"]] == sorted(item["op"]["cjs_ff"] for item in sw["by_vsb"])[::-1]
+    assert sw["off"]["cjs_ff"] == pytest.approx(sw["by_vsb"][2]["op"]["cjs_ff"], rel=1e-6)
+    assert sw["off"]["cgs_ff"] < 0.01 * sw["by_vsb"][2]["op"]["cgs_ff"]
+
+
+AC_DECK = """* ac gate current of the switch against the source, a check that PSP's cgs holds no overlap
+{models}
+.temp 27
+vsource s 0 2.8 ac 1
+vbulk b 0 3.3
+vdrain d 0 1.8
+vgate g 0 1.9
+xdevice d g s b sg13_hv_pmos w=1u l=1u ng=1
+.control
+op
+echo "cgs = $&@n.xdevice.nsg13_hv_pmos[cgs]"
+echo "cgsol = $&@n.xdevice.nsg13_hv_pmos[cgsol]"
+ac lin 1 1e3 1e3
+let gate = abs(imag(i(vgate))) / (2 * pi * 1e3)
+echo "gate_source = $&gate"
+.endc
+.end
+"""
+
+
+def test_psp_cgs_holds_no_overlap(table, tmp_path):
+    job = spice.Job("cgs_overlap", AC_DECK.format(models=spice.models(table["tt"].process, False)),
+                    ("cgs", "cgsol", "gate_source"))
+    figures = spice.run(job, tmp_path)
+    print(f"cgs {figures['cgs']:.4e} F, cgsol {figures['cgsol']:.4e} F, gate-source {figures['gate_source']:.4e} F")
+    assert figures["gate_source"] == pytest.approx(figures["cgs"] + figures["cgsol"], rel=1e-3)
+    assert figures["gate_source"] > 1.05 * figures["cgs"]

@@ -29,6 +29,18 @@ GRID_TOLERANCE_V = 1e-6
 BODY_DEVICES = ("sw", "cas")
 SOURCE_BULK_V = (0.0, 0.25, 0.5, 0.75, 1.0)
 
+# Operating-point values of PSP read from the replica at its current, |VDS| BIAS_VDS_V and its |V_SB|, as record
+# key and scale from the SI unit. PSP's cgs and cgd are intrinsic only, so the whole gate-source capacitance is
+# cgs plus cgsol.
+OPERATING_POINT = {"gm": ("gm_us", 1e6), "gmb": ("gmb_us", 1e6), "cgs": ("cgs_ff", 1e15), "cgsol": ("cgsol_ff", 1e15),
+                   "cgdol": ("cgdol_ff", 1e15), "cjs": ("cjs_ff", 1e15), "cjd": ("cjd_ff", 1e15)}
+
+# The switch that is off (SWB while SW conducts) also loads the node above the pair: its gate sits at the bulk,
+# its source OFF_SOURCE_BULK_V below it and its drain BIAS_VDS_V below the source
+OFF_DEVICE = "sw"
+OFF_SOURCE_BULK_V = 0.5
+OFF_POINT = ("cgs", "cgsol", "cjs")
+
 
 # Devices
 
@@ -91,6 +103,10 @@ def output_name(name, corner_name, source_bulk_v=0.0):
     return f"tech_cell_{name}_{corner_name}_vsb{technology._tag(source_bulk_v)}_output"
 
 
+def off_name(corner_name):
+    return f"tech_cell_{OFF_DEVICE}_{corner_name}_off"
+
+
 def source_bulk_biases(name):
     """Reverse source-bulk biases (V) of the drain sweeps of one cell device, 0 first."""
     return SOURCE_BULK_V if name in BODY_DEVICES else (0.0,)
@@ -142,21 +158,39 @@ def output_deck(corner, probe, vt_v, vod_v, source_bulk_v=0.0):
     deck = template.render("tech_cell_output.sp.j2", device=PMOS, corner=corner.name,
                            models=spice.models(corner.process, False), temperature_c=corner.temp, probe=probe,
                            bulk="b" if source_bulk_v > 0 else "s", source_bulk_v=source_bulk_v,
-                           bias_vds_v=BIAS_VDS_V, loop_gain=LOOP_GAIN, reltol=RELTOL, points=points, nodes=nodes)
-    expected = ["replica_ids", "replica_vds", "points"]
+                           bias_vds_v=BIAS_VDS_V, loop_gain=LOOP_GAIN, reltol=RELTOL, points=points, nodes=nodes,
+                           operating_point=list(OPERATING_POINT))
+    expected = ["replica_ids", "replica_vds", "replica_vsb", *[f"op_{name}" for name in OPERATING_POINT], "points"]
     for k in range(points):
         expected += [f"vds_{k}", f"ids_{k}", f"gds_{k}"]
     return spice.Job(output_name(probe["name"], corner.name, source_bulk_v), deck, tuple(expected))
 
 
+def off_deck(corner, probe):
+    """Deck of the operating point of the switch held off, gate on the bulk and the source OFF_SOURCE_BULK_V below."""
+    node = technology._node
+    nodes = {
+        "source": node(PMOS, corner, 0.0),
+        "bulk": node(PMOS, corner, -OFF_SOURCE_BULK_V),
+        "drain": node(PMOS, corner, BIAS_VDS_V),
+    }
+    deck = template.render("tech_cell_off.sp.j2", device=PMOS, corner=corner.name,
+                           models=spice.models(corner.process, False), temperature_c=corner.temp, probe=probe,
+                           source_bulk_v=OFF_SOURCE_BULK_V, drain_v=BIAS_VDS_V, nodes=nodes, parameters=OFF_POINT)
+    expected = ["off_vgs", "off_vds", "off_vsb", *[f"off_{name}" for name in OFF_POINT]]
+    return spice.Job(off_name(corner.name), deck, tuple(expected))
+
+
 def run(corner_list, design, folder, workers=None):
-    """Gate sweeps, then drain sweeps at the V_OD they give; figures of every job by job name."""
+    """Gate sweeps and the off switch, then drain sweeps at the V_OD they give; figures of every job by job name."""
     folder = Path(folder)
     workers = workers or os.cpu_count() or 1
     probes = devices(design)
+    switch = next(probe for probe in probes if probe["name"] == OFF_DEVICE)
 
-    # Run the gate sweeps, with the bulk on the source and biased
+    # Run the gate sweeps, with the bulk on the source and biased, and the off switch
     first = [transfer_deck(corner, probes, body) for corner in corner_list for body in (False, True)]
+    first += [off_deck(corner, switch) for corner in corner_list]
     figures = dict(zip([job.name for job in first], spice.run_all(first, folder, workers)))
 
     # Run the drain sweeps from saturation at each bulk bias
@@ -175,6 +209,14 @@ def run(corner_list, design, folder, workers=None):
 
 
 # Reduction
+
+def _number(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise TechnologyError(f"{name} = {value!r} is not a number")
+    if not math.isfinite(value):
+        raise TechnologyError(f"{name} = {value} is a NaN or an infinite value")
+    return float(value)
+
 
 def _series(figures, prefix, points):
     """Figures prefix_0 .. prefix_{points-1} as an array; a missing or non-numeric one is an error."""
@@ -232,9 +274,54 @@ def fit_sweep(vds_v, ids_a, gds_s, vod_v, l_um):
             "vds_range_v": [float(vds.min()), float(vds.max())]}
 
 
-def reduce_output(figures, probe, vod_v):
-    """Constants of (7) of one cell device from its drain sweep, after checking the replica's bias and the
-    device's current at |VDS| BIAS_VDS_V."""
+def reduce_operating_point(figures, source_bulk_v=0.0):
+    """PSP's operating-point values of the replica in record units, after checking its |V_SB|."""
+    technology._bias(figures, "replica_vsb", source_bulk_v)
+    found = {}
+    for name, (key, scale) in OPERATING_POINT.items():
+        value = _number(technology._figure(figures, f"op_{name}"), f"figure op_{name}")
+        if value <= 0:
+            raise TechnologyError(f"figure op_{name} = {value:g} is not positive")
+        found[key] = value * scale
+    return found
+
+
+def reduce_off(figures):
+    """cgs, cgsol and cjs (fF) of the switch held off, after checking its biases."""
+    technology._bias(figures, "off_vsb", OFF_SOURCE_BULK_V)
+    technology._bias(figures, "off_vds", BIAS_VDS_V)
+
+    # PSP reports the pmos in n-type signs, so the gate on the bulk reads as vgs = -vsb
+    technology._bias(figures, "off_vgs", -OFF_SOURCE_BULK_V)
+    found = {"vsb_v": OFF_SOURCE_BULK_V, "vgb_v": 0.0, "vds_v": BIAS_VDS_V}
+    for name in OFF_POINT:
+        value = _number(technology._figure(figures, f"off_{name}"), f"figure off_{name}")
+        if value <= 0:
+            raise TechnologyError(f"figure off_{name} = {value:g} is not positive")
+        found[f"{name}_ff"] = value * 1e15
+    return found
+
+
+def read_operating_point(table, where, keys=None):
+    """Operating-point table of a record entry, checked: every key of OPERATING_POINT (or keys) a positive
+    finite number."""
+    keys = keys or [key for key, _ in OPERATING_POINT.values()]
+    if not isinstance(table, dict):
+        raise TechnologyError(f"{where}: no operating-point table")
+    found = {}
+    for key in keys:
+        if key not in table:
+            raise TechnologyError(f"{where}: operating-point value {key} is missing")
+        value = _number(table[key], f"{where}.{key}")
+        if value <= 0:
+            raise TechnologyError(f"{where}.{key} = {value:g} is not positive")
+        found[key] = value
+    return found
+
+
+def reduce_output(figures, probe, vod_v, source_bulk_v=0.0):
+    """Constants of (7) of one cell device from its drain sweep and the replica's operating point, after checking
+    the replica's bias and the device's current at |VDS| BIAS_VDS_V."""
     start_v, points = drain_sweep(vod_v)
     current_a = probe["current_na"] * 1e-9
 
@@ -255,7 +342,7 @@ def reduce_output(figures, probe, vod_v):
     bias = int(np.argmin(np.abs(vds - BIAS_VDS_V)))
     if abs(ids[bias] / current_a - 1) > CURRENT_TOLERANCE:
         raise TechnologyError(f"the device carries {ids[bias]:g} A at |VDS| {vds[bias]:g} V, not {current_a:g} A")
-    return fit_sweep(vds, ids, gds, vod_v, probe["l_um"])
+    return {**fit_sweep(vds, ids, gds, vod_v, probe["l_um"]), "op": reduce_operating_point(figures, source_bulk_v)}
 
 
 def reduce(corner_list, figures, design):
@@ -271,7 +358,7 @@ def reduce(corner_list, figures, design):
             for source_bulk_v in source_bulk_biases(name):
                 try:
                     output = reduce_output(technology._figure(figures, output_name(name, corner.name, source_bulk_v)),
-                                           probe, square[name]["vod_v"])
+                                           probe, square[name]["vod_v"], source_bulk_v)
                 except TechnologyError as error:
                     raise TechnologyError(f"cell device {name} at {corner.name}, V_SB {source_bulk_v:g} V: "
                                           f"{error}") from error
@@ -287,6 +374,11 @@ def reduce(corner_list, figures, design):
             }
             if name in BODY_DEVICES:
                 entry["by_vsb"] = by_vsb
+            if name == OFF_DEVICE:
+                try:
+                    entry["off"] = reduce_off(technology._figure(figures, off_name(corner.name)))
+                except TechnologyError as error:
+                    raise TechnologyError(f"cell device {name} off at {corner.name}: {error}") from error
             found[corner.name][name] = entry
     return found
 
@@ -312,4 +404,11 @@ def conditions(design):
                    "vds_step_v": DRAIN_STEP_V, "vds_stop_v": DRAIN_STOP_V,
                    "current_tolerance": CURRENT_TOLERANCE,
                    "residual": "rms of 1 - fit/y, y = (1/(2 L lambda))^2, each point weighted by 1/y"},
+        "op": {"point": f"PSP operating point of the replica at the device's current, |VDS| {BIAS_VDS_V:g} V and "
+                        "the entry's |V_SB|",
+               "values": {key: name for name, (key, _) in OPERATING_POINT.items()},
+               "cgs": "PSP's cgs is intrinsic and holds no overlap: the gate-source capacitance is cgs_ff + cgsol_ff"},
+        "off": {"device": OFF_DEVICE, "vsb_v": OFF_SOURCE_BULK_V, "vgb_v": 0.0, "vds_v": BIAS_VDS_V,
+                "bias": "gate on the bulk, source |V_SB| below it, so |V_GS| equals |V_SB| and the channel is off",
+                "values": [f"{name}_ff" for name in OFF_POINT]},
     }

@@ -31,10 +31,14 @@ xdevice d g s {{ bulk }} {{ device }} w={{ probe.w_um }}u l={{ probe.l_um }}u ng
 .control
 save all @n.xreplica.n{{ device }}[ids] @n.xdevice.n{{ device }}[ids] @n.xdevice.n{{ device }}[gds]
 
-* Read the replica at its operating point
+* Read the replica at its operating point, with PSP's small-signal values there
 op
 echo "replica_ids = $&@n.xreplica.n{{ device }}[ids]"
 echo "replica_vds = $&@n.xreplica.n{{ device }}[vds]"
+echo "replica_vsb = $&@n.xreplica.n{{ device }}[vsb]"
+{% for name in operating_point %}
+echo "op_{{ name }} = $&@n.xreplica.n{{ device }}[{{ name }}]"
+{% endfor %}
 
 * Drain sweep
 dc vdrain {{ nodes.drain_start }} {{ nodes.drain_stop }} {{ nodes.drain_step }}

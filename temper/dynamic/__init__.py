@@ -1,0 +1,1 @@
+"""Dynamic model of the current cell"""

@@ -32,6 +32,7 @@ writes design/fbdac4.sizing.json: W 6 µm as two halves of 3 µm, L 30 µm, I_u 
 | `temper check-layout GDS` | checks the tap rings, the unit centroids and the dummies of the drawn array |
 | `temper characterise` | extracts mismatch and technology constants of the kit's hv devices into data/sg13g2_hv.json (doc/characterisation.md) |
 | `temper static [--case FILE] [--json FILE]` | evaluates the static model of the simple and the cascoded cell at every corner of the specification, or one case file (doc/static-model.md) |
+| `temper dynamic` | evaluates the two-pole switching model of the simple cell at every corner: P_o, P_X, the optimum gamma_X of a one-unit and a full-scale event, the one gamma_X that serves all 32 events, and the settling times (no crossing calibration yet) |
 | `temper compare-inl` | holds relation (3) against the INL yield of 20 000 DACs drawn from an ngspice Monte Carlo of the array |
 | `temper compare-cell` | holds the output resistance and the optimum switch bias of the model against ngspice runs of the unit cells at tt |
 | `temper compare-sat` | holds the saturation yield of (22) against an ngspice Monte Carlo of the switched array at three stress points |

@@ -182,6 +182,58 @@ times ngspice, against 1.50 times (360.8 MΩ) from the constants with the bulk o
 The drain sweep of the record gives the same 1.10 at its own point of 1.7 V, so the 10 % is the
 error of (7) near the end of its range and not one of the bias.
 
+### Small-signal values of the cell devices
+
+The dynamic model of the cell (section III of "Mismatch and Dynamic Modeling of Current Sources
+in Current-Steering CMOS D/A Converters: An Extended Design Procedure", with P_X = g_mSW/C_X)
+needs g_m and the node capacitances of each device at its own size and bias. They are read from
+PSP's operating point of the replica of each drain sweep, which carries the device's current at
+|V_DS| 1.0 V and the sweep's |V_SB|. The record holds them as an op table in every by_vsb entry
+of the switch and the cascode and in every device's own entry, which is the point with the bulk
+on the source (the only point of the CS half).
+
+| key | PSP value | unit |
+|---|---|---|
+| gm_us | gm | µS |
+| gmb_us | gmb | µS |
+| cgs_ff | cgs, intrinsic only | fF |
+| cgsol_ff | cgsol, gate-source overlap | fF |
+| cgdol_ff | cgdol, gate-drain overlap | fF |
+| cjs_ff | cjs, source junction | fF |
+| cjd_ff | cjd, drain junction | fF |
+
+Note that PSP's cgs holds no overlap, so the gate-source capacitance is cgs_ff + cgsol_ff. An AC
+run checks this at tt (test_psp_cgs_holds_no_overlap in tests/test_technology.py). The switch is
+biased at |V_GS| 0.9 V, |V_DS| 1.0 V and |V_SB| 0.5 V, and its source alone is driven. The gate
+current then gives 1.7452 fF, which equals cgs + cgsol (1.5696 + 0.1756 fF) and not cgs alone.
+
+The off switch (SWB while SW conducts) also loads node X. It is read once a corner with its gate
+on the bulk, its source 0.5 V below the bulk and its drain 1.0 V below the source, and the record
+holds its cgs_ff, cgsol_ff and cjs_ff under the switch's off entry. With the gate on the source
+instead (|V_GS| 0), cgsol changes by 0.2 % and cgs by 0.2 aF at tt.
+
+The figures come from `make characterise` on commit e2127a0 with uncommitted changes,
+2026-12-22, which took 25 s on 8 cores. The values at tt are given below.
+
+| device at tt | gm (µS) | gmb (µS) | cgs (fF) | cgsol (fF) | cgdol (fF) | cjs (fF) | cjd (fF) |
+|---|---|---|---|---|---|---|---|
+| switch, \|V_SB\| 0 V | 2.704 | 1.346 | 1.791 | 0.1755 | 0.1749 | 0.3855 | 0.2907 |
+| switch, \|V_SB\| 0.5 V | 2.743 | 1.118 | 1.871 | 0.1756 | 0.1751 | 0.3245 | 0.2681 |
+| CS half, \|V_SB\| 0 V | 0.6825 | 0.3359 | 228.6 | 0.5166 | 0.5150 | 1.097 | 0.8244 |
+| off switch, \|V_SB\| 0.5 V | | | 0.0013 | 0.1748 | | 0.3245 | |
+
+The CS half's gm/I is 6.82 /V, the same as the figure of the technology table above. Its cjd is
+checked against the junction capacitance per width of the W 10 µm device, read at the same
+|V_DB| of 1.0 V. The record's cj_ff_per_um of 0.2692 fF/µm times W 3 µm gives 0.8077 fF, and
+PSP reads 0.8244 fF, which is 2.1 % higher. The check (a test on the record in
+tests/test_technology.py) allows 5 %, and it holds at every corner with 2.1 % at each. The
+difference is the STI edge of the drain. The kit's subcircuit sets PD = 2 (W + 0.34 µm), and PSP
+takes PD − W = W + 0.68 µm as the STI edge, which does not scale with W. At tt, PSP splits the
+W 10 µm device's cjd of 2.692 fF into 2.080 fF of bottom, 0.375 fF on 10.68 µm of STI edge and
+0.238 fF of gate edge (its op values cjdbot, cjdsti and cjdgat). The 3 µm half has 3.68 µm of STI
+edge instead of 3.20 µm, so it carries 0.017 fF more than the per-width scaling, which is the
+2.1 %.
+
 ## Predicted spread of the unit
 
 From the pmos constants and the CS half's gm/I at each corner, one unit of two halves has the
