@@ -5,7 +5,7 @@ PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 TEMPER = $(PYTHON) -m temper.cli
 SIZING = design/fbdac4.sizing.json
 
-.PHONY: all netlists layout check-layout characterise check-characterisation static compare-inl compare-cell compare-sat \
+.PHONY: all netlists layout check-layout characterise check-characterisation static dynamic transient compare-inl compare-cell compare-sat \
 	signoff promote test clean
 
 all: netlists layout check-layout signoff
@@ -32,6 +32,12 @@ check-characterisation:
 # Evaluate the static model of the design, and hold it against ngspice
 static:
 	$(TEMPER) static --json build/static/fbdac4.json
+
+dynamic:
+	$(TEMPER) dynamic
+
+transient:
+	$(TEMPER) transient --work build/transient
 
 compare-inl:
 	$(TEMPER) compare-inl --work build/compare/inl

@@ -89,6 +89,12 @@ def _dynamic(args):
     return 0
 
 
+def _transient(args):
+    from . import transient
+
+    return transient.main(["--work", args.work, "--corner", args.corner])
+
+
 def _compare_inl(args):
     return inl_compare.main(["--work", args.work])
 
@@ -99,6 +105,14 @@ def _compare_cell(args):
 
 def _compare_sat(args):
     return compare_sat.main(["--work", args.work])
+
+
+def _design_arguments(command):
+    """Inputs of a model of the design: sizing, record, specification and design targets."""
+    command.add_argument("--sizing", default=SIZING)
+    command.add_argument("--record", default="data/sg13g2_hv.json")
+    command.add_argument("--limits", default="signoff/fbdac4.limits.toml")
+    command.add_argument("--spec", default="spec/fbdac4.toml")
 
 
 def main(argv=None):
@@ -136,20 +150,20 @@ def main(argv=None):
     # Add the static model
     command = commands.add_parser("static", help="evaluate the static model of both cells at every corner, or a case file")
     command.add_argument("--case", help="TOML case file giving every input of the model")
-    command.add_argument("--sizing", default=SIZING)
-    command.add_argument("--record", default="data/sg13g2_hv.json")
-    command.add_argument("--limits", default="signoff/fbdac4.limits.toml")
-    command.add_argument("--spec", default="spec/fbdac4.toml")
+    _design_arguments(command)
     command.add_argument("--json", help="also write the figures to this JSON file")
     command.set_defaults(run=_static)
 
     # Add the dynamic model
     command = commands.add_parser("dynamic", help="evaluate the two-pole switching model and the optimum gamma_X at every corner")
-    command.add_argument("--sizing", default=SIZING)
-    command.add_argument("--record", default="data/sg13g2_hv.json")
-    command.add_argument("--limits", default="signoff/fbdac4.limits.toml")
-    command.add_argument("--spec", default="spec/fbdac4.toml")
+    _design_arguments(command)
     command.set_defaults(run=_dynamic)
+
+    # Add the switching transients
+    command = commands.add_parser("transient", help="run switching events of the switched array in ngspice and report settling")
+    command.add_argument("--work", default="build/transient")
+    command.add_argument("--corner", default="tt")
+    command.set_defaults(run=_transient)
 
     # Add the comparisons of the static model with ngspice
     command = commands.add_parser("compare-inl", help="Monte Carlo INL yield of the array against relation (3)")

@@ -1,0 +1,402 @@
+"""Switching transient tests"""
+
+import math
+import re
+
+import numpy as np
+import pytest
+
+from temper import corners, netlist, spice, transient
+
+UNITS = 15
+UNIT_CURRENT_A = 200e-9
+VDD_V = 3.3
+VSWON_V = 1.73
+VOUT_V = 1.65
+LIFT_V = VDD_V - VSWON_V
+NS = 1e-9
+
+
+def files(root):
+    return {"sizing_path": root / transient.SIZING, "limits": root / corners.LIMITS, "array": root / transient.ARRAY,
+            "switched": root / transient.SWITCHED, "load": root / transient.LOAD}
+
+
+def render(root, committed, code_from, code_to, skew_s, held=True, stop_s=20 * NS):
+    corner = next(item for item in corners.load(root / corners.LIMITS) if item.name == "tt")
+    plan = transient.plan(code_from, code_to, skew_s, stop_s=stop_s)
+    paths = [(root / path).resolve() for path in (transient.ARRAY, transient.SWITCHED, transient.LOAD)]
+    return transient.deck(committed, corner, VOUT_V, VSWON_V, plan, stop_s, held, *paths)
+
+
+def ramps(text):
+    """Ramp sources of a deck by gate net: (dc lift, [(time s, lift V), ...])."""
+    found = {}
+    for net, dc, points in re.findall(r"(?m)^v(g[pn]\d+) \1 vswon dc (\S+) pwl\(([^)]*)\)$", text):
+        values = [float(value) for value in points.split()]
+        found[net] = (float(dc), list(zip(values[0::2], values[1::2])))
+    return found
+
+
+def middle_s(points):
+    """Time of the 50 % point of a ramp given as (0, old), (start, old), (end, new)."""
+    (_, old), (start, _), (end, new) = points
+    assert old != new
+    return (start + end) / 2
+
+
+def port_nets(text):
+    fields = re.search(r"(?m)^xdut (.*) fbdac4_switched$", text).group(1).split()
+    return dict(zip([port.lower() for port in netlist.switched_ports(UNITS)], fields))
+
+
+def synthetic(plan, final, signals, stop_s=20 * NS):
+    """Event on the print grid from functions of t (s) for each signal, with the given final values."""
+    count = transient.points(stop_s)
+    t_s = (np.arange(count) - round(transient.LEAD_S / transient.GRID_S)) * transient.GRID_S
+    arrays = {name: np.asarray(signals.get(name, lambda t: 0 * t)(t_s), dtype=float)
+              for name in ("i_outp_a", "i_outn_a", "v_x_v", "v_bp_v")}
+    values = {"ioutp": 0.0, "ioutn": 0.0, "vx": 2.7, "vbp": 2.4, "gm_sw": 3e-6, "gmb_sw": 1e-6, "gds_sw": 0.0,
+              "rvg_ohm": 3980.0, "cvg_f": 2.5e-12, **final}
+    return transient.Event(plan, "tt", VDD_V, VOUT_V, VSWON_V, True, t_s, final=values, **arrays)
+
+
+def log_text(stop_s, change=None):
+    """Synthetic ngspice log of a run to stop_s: every figure present, the grid times right."""
+    lines = ["Note: No compatibility mode selected!"]
+    for name in transient.FINALS:
+        lines.append(f"{name} = 1.0e-06")
+    count = transient.points(stop_s)
+    lines.append(f"points = {count}")
+    for k in range(count):
+        lines.append(f"time_{k} = {k * transient.GRID_S:.12e}")
+        for signal in transient.GRID_SIGNALS[1:]:
+            lines.append(f"{signal}_{k} = {1e-6 + k * 1e-12:.12e}")
+    text = "\n".join(lines) + "\n"
+    return change(text) if change else text
+
+
+# Gate timing
+
+@pytest.mark.parametrize("skew_s, on_s, off_s", [(1 * NS, 0.0, 1 * NS), (-1 * NS, 1 * NS, 0.0), (0.0, 0.0, 0.0)])
+def test_plan_puts_the_first_edge_at_zero(skew_s, on_s, off_s):
+    for code_from, code_to in ((7, 8), (8, 7)):
+        plan = transient.plan(code_from, code_to, skew_s)
+        assert (plan.turn_on_s, plan.turn_off_s) == (on_s, off_s)
+        assert plan.turn_off_s - plan.turn_on_s == skew_s
+        assert plan.start_s == max(on_s, off_s) + transient.EDGE_S / 2
+
+
+def test_plan_roles_by_direction():
+    rising = transient.plan(0, 15, 0.0)
+    assert rising.units == tuple(range(1, UNITS + 1))
+    assert (rising.receiving, rising.turn_on, rising.turn_off) == ("outp", "gp", "gn")
+    falling = transient.plan(9, 6, 0.0)
+    assert (falling.units, falling.receiving, falling.turn_on, falling.turn_off) == ((7, 8, 9), "outn", "gn", "gp")
+    assert falling.probe_unit == 7
+
+
+@pytest.mark.parametrize("codes", [(7, 7), (-1, 3), (3, 16), (True, 3), (2.0, 3)])
+def test_plan_bad_codes_raise(codes):
+    with pytest.raises(transient.TransientError, match="code"):
+        transient.plan(*codes, 0.0)
+
+
+def test_plan_edge_just_past_its_limit_raises():
+    longest_s = 2 * (transient.LEAD_S - transient.QUIET_S)
+    assert transient.plan(7, 8, 0.0, edge_s=longest_s).edge_s == longest_s
+    with pytest.raises(transient.TransientError, match="too long"):
+        transient.plan(7, 8, 0.0, edge_s=longest_s * 1.001)
+
+
+def test_plan_skew_just_past_the_run_raises():
+    transient.plan(7, 8, 8.9 * NS, edge_s=1 * NS, stop_s=10 * NS)
+    with pytest.raises(transient.TransientError, match="do not fit"):
+        transient.plan(7, 8, -9.0 * NS, edge_s=1 * NS, stop_s=10 * NS)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, "1n", None])
+def test_plan_garbled_skew_raises(value):
+    with pytest.raises(transient.TransientError, match="skew_s"):
+        transient.plan(7, 8, value)
+
+
+# Deck
+
+@pytest.mark.parametrize("skew_s", [2 * NS, -2 * NS], ids=["make_before_break", "break_before_make"])
+def test_deck_rising_code_edges(root, committed, skew_s):
+    text = render(root, committed, 7, 8, skew_s)
+    found = ramps(text)
+    assert sorted(found) == ["gn8", "gp8"]
+
+    # SW8 turns on (GP8 falls to VSWON), SWB8 turns off (GN8 rises to VDD)
+    assert found["gp8"][0] == 0.0 and found["gp8"][1][0][1] == pytest.approx(LIFT_V) and found["gp8"][1][-1][1] == 0.0
+    assert found["gn8"][0] == pytest.approx(LIFT_V) and found["gn8"][1][0][1] == 0.0
+    turn_on_s, turn_off_s = middle_s(found["gp8"][1]), middle_s(found["gn8"][1])
+    assert turn_off_s - turn_on_s == pytest.approx(skew_s, abs=1e-15)
+    assert min(turn_on_s, turn_off_s) == pytest.approx(transient.LEAD_S, abs=1e-15)
+    for _, points in found.values():
+        assert points[2][0] - points[1][0] == pytest.approx(transient.EDGE_S, abs=1e-15)
+
+    # Tie the gates that stay put
+    nets = port_nets(text)
+    assert nets["gp7"] == "vswon" and nets["gn7"] == "vdd" and nets["gp9"] == "vdd" and nets["gn9"] == "vswon"
+    assert nets["gp8"] == "gp8" and nets["gn8"] == "gn8"
+
+
+@pytest.mark.parametrize("skew_s", [2 * NS, -2 * NS], ids=["make_before_break", "break_before_make"])
+def test_deck_falling_code_edges(root, committed, skew_s):
+    found = ramps(render(root, committed, 8, 7, skew_s))
+    assert sorted(found) == ["gn8", "gp8"]
+
+    # SWB8 turns on (GN8 falls), SW8 turns off (GP8 rises)
+    assert found["gn8"][1][0][1] == pytest.approx(LIFT_V) and found["gn8"][0] == 0.0
+    assert found["gp8"][1][0][1] == 0.0 and found["gp8"][0] == pytest.approx(LIFT_V)
+    turn_on_s, turn_off_s = middle_s(found["gn8"][1]), middle_s(found["gp8"][1])
+    assert turn_off_s - turn_on_s == pytest.approx(skew_s, abs=1e-15)
+
+
+def test_deck_full_scale_moves_every_gate(root, committed):
+    text = render(root, committed, 15, 0, 1 * NS)
+    found = ramps(text)
+    assert len(found) == 2 * UNITS
+    assert [middle_s(found[f"gn{k}"][1]) for k in range(1, UNITS + 1)] == pytest.approx([transient.LEAD_S] * UNITS)
+    assert [middle_s(found[f"gp{k}"][1]) for k in range(1, UNITS + 1)] == pytest.approx([transient.LEAD_S + NS] * UNITS)
+    assert "v(xdut.x1)" in text and "@n.xdut.xswb1.nsg13_hv_pmos[gm]" in text
+
+
+def test_deck_solver_and_load(root, committed):
+    text = render(root, committed, 7, 8, 0.0)
+    assert re.search(r"(?m)^\.option reltol=1e-06 abstol=1e-15$", text)
+    assert re.search(rf"(?m)^tran {transient.GRID_S:.9g} {transient.LEAD_S + 20 * NS:.9g} 0 1e-10$", text)
+    assert f".include {(root / transient.LOAD).resolve()}" in text
+    assert re.search(r"(?m)^xloadp outp refp integrator_load$", text)
+    assert re.search(r"(?m)^iref vbp 0 dc 200n$", text)
+    assert not re.search(r"(?i)\bm\s*=", text)
+
+
+def test_deck_holds_vbp_only_when_asked(root, committed):
+    held = render(root, committed, 7, 8, 0.0, held=True)
+    assert re.search(r"(?m)^ghold vbp 0 vbp vbphold 0$", held)
+    assert held.index("alter ghold gain = 1") > held.index("\nop\n")
+    assert held.index("alter ghold gain = 1") < held.index("\ntran ")
+    assert "hold" not in render(root, committed, 7, 8, 0.0, held=False)
+
+
+def test_load_model_values(root):
+    text = (root / transient.LOAD).read_text()
+    assert re.search(r"(?m)^\.subckt integrator_load IN REF$", text)
+    assert re.search(r"(?m)^R_VG IN REF 3\.98k$", text) and re.search(r"(?m)^C_VG IN REF 2\.5p$", text)
+    # R_vg = 1/(2 pi f_u C_int), C_vg = C_int + C_par
+    assert 1 / (2 * math.pi * 20e6 * 2e-12) == pytest.approx(3.98e3, rel=1e-3)
+
+
+def test_missing_load_model_raises(root, tmp_path):
+    paths = {**files(root), "load": tmp_path / "absent.sp"}
+    with pytest.raises(transient.TransientError, match="netlist is missing"):
+        transient.events(tmp_path, "tt", VOUT_V, VSWON_V, [{"code_from": 7, "code_to": 8, "skew_s": 0.0}], **paths)
+
+
+def test_unknown_request_key_raises(root, tmp_path):
+    with pytest.raises(transient.TransientError, match="unknown keys"):
+        transient.events(tmp_path, "tt", VOUT_V, VSWON_V, [{"code_from": 7, "code_to": 8, "skew": 0.0}], **files(root))
+
+
+def test_unknown_corner_raises(root, tmp_path):
+    with pytest.raises(transient.TransientError, match="no corner 'hot'"):
+        transient.events(tmp_path, "hot", VOUT_V, VSWON_V, [{"code_from": 7, "code_to": 8, "skew_s": 0.0}],
+                         **files(root))
+
+
+# Reader
+
+def test_reader_takes_a_synthetic_log():
+    arrays = transient.read_log(log_text(10 * NS), 10 * NS)
+    count = transient.points(10 * NS)
+    assert count == 61 and arrays["t_s"].size == count
+    assert arrays["t_s"][0] == pytest.approx(-transient.LEAD_S) and arrays["t_s"][20] == 0.0
+    assert arrays["i_outp_a"][-1] == pytest.approx(1e-6 + 60e-12)
+    assert arrays["final"]["ioutp"] == 1e-6 and arrays["final"]["rvg_ohm"] == 1e-6
+
+
+def test_reader_copes_with_a_full_run():
+    arrays = transient.read_log(log_text(transient.STOP_S), transient.STOP_S)
+    assert arrays["t_s"][-1] == pytest.approx(transient.STOP_S)
+
+
+@pytest.mark.parametrize("name", ["ioutp_17", "vx_60", "final_ioutn", "points", "rvg_ohm"])
+def test_reader_missing_figure_raises(name):
+    text = log_text(10 * NS, lambda text: re.sub(rf"(?m)^{name} = .*\n", "", text))
+    with pytest.raises(transient.TransientError, match=f"missing from the log: {name}"):
+        transient.read_log(text, 10 * NS)
+
+
+@pytest.mark.parametrize("value, reason", [("abc", "not a number"), ("nan", "not finite"), ("1e-6 A", "more than")])
+def test_reader_garbled_value_raises(value, reason):
+    text = log_text(10 * NS, lambda text: re.sub(r"(?m)^vbp_5 = .*$", f"vbp_5 = {value}", text))
+    with pytest.raises(transient.TransientError, match=reason):
+        transient.read_log(text, 10 * NS)
+
+
+def test_reader_wrong_grid_raises():
+    shifted = log_text(10 * NS, lambda text: text.replace("time_30 = 7.5", "time_30 = 7.6"))
+    with pytest.raises(transient.TransientError, match="not the print grid"):
+        transient.read_log(shifted, 10 * NS)
+    short = log_text(10 * NS, lambda text: text.replace("points = 61", "points = 60"))
+    with pytest.raises(transient.TransientError, match="printed 60 grid points"):
+        transient.read_log(short, 10 * NS)
+
+
+def test_reader_error_line_raises():
+    text = log_text(10 * NS) + "doAnalyses: TRAN:  Timestep too small; time = 5.5e-09\n"
+    with pytest.raises(transient.TransientError, match="ngspice error"):
+        transient.read_log(text, 10 * NS)
+
+
+def test_elapsed_time_without_a_log_raises(tmp_path):
+    with pytest.raises(transient.TransientError, match="no deck or log"):
+        transient.elapsed_s(tmp_path)
+
+
+# Settling
+
+def step(final, size, tau_s):
+    """Current reaching final from final - size at t = 0 with time constant tau_s, flat before."""
+    return lambda t: final - size * np.exp(-np.clip(t, 0, None) / tau_s)
+
+
+@pytest.mark.parametrize("taus_s", [(10 * NS, 6 * NS), (6 * NS, 10 * NS)], ids=["receiving_slower", "other_slower"])
+def test_settling_reports_both_outputs(taus_s):
+    plan = transient.plan(7, 8, 0.0, stop_s=200 * NS)
+    result = synthetic(plan, {"ioutp": 1.6e-6, "ioutn": 1.4e-6},
+                       {"i_outp_a": step(1.6e-6, UNIT_CURRENT_A, taus_s[0]),
+                        "i_outn_a": step(1.4e-6, -UNIT_CURRENT_A, taus_s[1])}, stop_s=200 * NS)
+    times = transient.settling(result, UNIT_CURRENT_A)
+    assert times["receiving_output"] == "outp"
+    assert times["receiving"] == pytest.approx(taus_s[0] * math.log(100), rel=2e-3)
+    assert times["other"] == pytest.approx(taus_s[1] * math.log(100), rel=2e-3)
+
+
+def test_settling_bound_is_one_unit_whatever_the_step():
+    plan = transient.plan(15, 0, 0.0, stop_s=200 * NS)
+    size = UNITS * UNIT_CURRENT_A
+    result = synthetic(plan, {"ioutp": 0.0, "ioutn": 3e-6},
+                       {"i_outn_a": step(3e-6, size, 10 * NS), "i_outp_a": step(0.0, -size, 10 * NS)}, stop_s=200 * NS)
+    times = transient.settling(result, UNIT_CURRENT_A)
+    assert times["receiving_output"] == "outn"
+    assert times["receiving"] == pytest.approx(10 * NS * math.log(1500), rel=2e-3)
+
+
+def test_settling_just_inside_and_outside_at_the_end():
+    plan = transient.plan(7, 8, 0.0, stop_s=20 * NS)
+    bound = 0.01 * UNIT_CURRENT_A
+    for offset, settles in ((0.99 * bound, True), (1.01 * bound, False)):
+        result = synthetic(plan, {"ioutp": 1.6e-6, "ioutn": 1.4e-6},
+                           {"i_outp_a": lambda t, offset=offset: 1.6e-6 - offset + 0 * t,
+                            "i_outn_a": lambda t: 1.4e-6 + 0 * t}, stop_s=20 * NS)
+        if settles:
+            assert transient.settling(result, UNIT_CURRENT_A)["receiving"] == 0.0
+        else:
+            with pytest.raises(transient.TransientError, match="still outside"):
+                transient.settling(result, UNIT_CURRENT_A)
+
+
+# Initial deviations, sign convention (26) in the PMOS frame
+
+@pytest.mark.parametrize("above_v", [0.02, -0.02], ids=["x_above_final", "x_below_final"])
+def test_v_xi_sign(above_v):
+    plan = transient.plan(7, 8, -2 * NS, stop_s=20 * NS)
+    result = synthetic(plan, {"vx": 2.7, "ioutp": 1.6e-6, "ioutn": 1.4e-6},
+                       {"v_x_v": lambda t: 2.7 + above_v * np.exp(-np.clip(t - plan.start_s, 0, None) / NS),
+                        "i_outp_a": lambda t: 1.6e-6 - 1e-7 + 0 * t})
+    v_xi, v_oi = transient.initial_deviations(result)
+    # X nearer VDD than its final value reads as a negative v_xi
+    assert v_xi == pytest.approx(-above_v)
+    assert v_oi == pytest.approx(3980.0 * 1e-7)
+    assert transient.relaxation_pole(result) == pytest.approx(1 / NS, rel=1e-6)
+
+
+def test_primed_frame():
+    assert transient.frame.primed(3.3, 3.0) == pytest.approx(0.3)
+    assert transient.frame.primed(3.3, 2.7) > transient.frame.primed(3.3, 2.8)
+
+
+def test_relaxation_too_short_to_fit():
+    plan = transient.plan(7, 8, 0.0, stop_s=20 * NS)
+    result = synthetic(plan, {"vx": 2.7}, {"v_x_v": lambda t: 2.7 + 0.02 * (t <= plan.start_s)})
+    assert math.isnan(transient.relaxation_pole(result))
+
+
+# VBP disturbance
+
+def test_disturbance_reads_the_difference_of_two_runs():
+    plan = transient.plan(0, 15, 0.0, stop_s=100 * NS)
+    held = synthetic(plan, {"vbp": 2.4}, {"i_outp_a": step(3e-6, 3e-6, 10 * NS)}, stop_s=100 * NS)
+    kick = lambda t: 10e-9 * np.exp(-np.clip(t, 0, None) / (2 * NS))  # noqa: E731
+    free = synthetic(plan, {"vbp": 2.4}, {"i_outp_a": lambda t: step(3e-6, 3e-6, 10 * NS)(t) + kick(t),
+                                          "v_bp_v": lambda t: 2.4 + 1e-4 * (np.abs(t - NS) < 0.1 * NS)},
+                     stop_s=100 * NS)
+    figures = transient.disturbance(held, free, UNIT_CURRENT_A)
+    assert figures["vbp_move_v"] == pytest.approx(1e-4)
+    assert figures["settled_s"] == pytest.approx(2 * NS * math.log(5), rel=1e-3)
+    with pytest.raises(transient.TransientError, match="not the same event"):
+        transient.disturbance(held, synthetic(transient.plan(0, 15, 1 * NS, stop_s=100 * NS), {}, {}, stop_s=100 * NS),
+                              UNIT_CURRENT_A)
+
+
+# ngspice
+
+def test_single_unit_event_at_zero_skew(root, tmp_path):
+    result = transient.event(tmp_path, "tt", VOUT_V, VSWON_V, 7, 8, 0.0, stop_s=100 * NS, **files(root))
+    times = transient.settling(result, UNIT_CURRENT_A)
+    v_xi, v_oi = transient.initial_deviations(result)
+    print(f"7 -> 8: final {result.final['ioutp'] * 1e9:.3f} / {result.final['ioutn'] * 1e9:.3f} nA, settles "
+          f"{times['receiving'] * 1e9:.2f} / {times['other'] * 1e9:.2f} ns, v_xi {v_xi * 1e3:+.2f} mV, "
+          f"v_oi {v_oi * 1e3:+.4f} mV, run {result.run_s:.1f} s")
+    assert result.final["ioutp"] == pytest.approx(8 * UNIT_CURRENT_A, rel=0.01)
+    assert result.final["ioutn"] == pytest.approx(7 * UNIT_CURRENT_A, rel=0.01)
+    assert (result.final["rvg_ohm"], result.final["cvg_f"]) == (3980.0, pytest.approx(2.5e-12))
+
+    # Start from code 7: the transient's ramps, not the op's dc levels, hold before the edge
+    assert result.i_outp_a[0] == pytest.approx(7 * UNIT_CURRENT_A, rel=0.01)
+    assert result.i_outn_a[0] == pytest.approx(8 * UNIT_CURRENT_A, rel=0.01)
+    assert 0 < times["receiving"] < 100 * NS and 0 < times["other"] < 100 * NS
+    assert v_oi > 0
+
+    # Expect the held VBP to stay within a microvolt
+    assert np.ptp(result.v_bp_v) < 1e-6
+
+
+@pytest.mark.xfail(strict=True, reason="At the end of the later edge the off-going switch's rising gate still "
+                                       "leaves X above its final value at +2 ns: at tt v_xi is -81 mV at -2 ns "
+                                       "and -21 mV at +2 ns")
+def test_swapped_edges_swap_the_sign_of_v_xi(root, tmp_path):
+    rows = transient.crossing_calibration(tmp_path, "tt", VOUT_V, VSWON_V, [-2 * NS, 2 * NS], stop_s=30 * NS,
+                                          **files(root))
+    for row in rows:
+        print(f"skew {row['skew_s'] * 1e9:+g} ns: v_xi {row['v_xi_v'] * 1e3:+.2f} mV, "
+              f"v_oi {row['v_oi_v'] * 1e3:+.4f} mV")
+    assert np.sign(rows[0]["v_xi_v"]) == -np.sign(rows[1]["v_xi_v"]) != 0
+
+
+def test_failed_transient_raises(root, committed, tmp_path):
+    text = render(root, committed, 7, 8, 0.0)
+    # Cut the step limit below ngspice's least step so the transient aborts
+    broken = text.replace(" 0 1e-10\n", " 0 1e-30\n")
+    assert broken != text
+    job = spice.Job("broken", broken, transient.figure_names(20 * NS))
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        spice.run(job, tmp_path / job.name)
+
+
+def test_calibration_row_counts_every_changing_unit():
+    plan = transient.plan(0, 15, 0.0, stop_s=200 * NS)
+    tau_x_s, tau_o_s = 1 * NS, 10 * NS
+    result = synthetic(plan, {"vx": 2.7, "ioutp": 3e-6, "gm_sw": 4e-6, "gmb_sw": 1e-6, "gds_sw": 0.0},
+                       {"v_x_v": lambda t: 2.7 + 0.02 * np.exp(-np.clip(t - plan.start_s, 0, None) / tau_x_s),
+                        "i_outp_a": step(3e-6, 3e-6, tau_o_s)}, stop_s=200 * NS)
+    row = transient.calibration_row(result)
+    assert row["c_x_f"] == pytest.approx(5e-6 * tau_x_s, rel=1e-6)
+    assert row["c_o_f"] == pytest.approx(tau_o_s / 3980.0, rel=1e-3)
+    expected = UNITS * row["v_xi_v"] * row["c_x_f"] / (row["v_oi_v"] * row["c_o_f"])
+    assert row["v_xi_v"] < 0 and row["gamma_x"] == pytest.approx(expected) and row["gamma_x"] < 0

@@ -33,6 +33,7 @@ writes design/fbdac4.sizing.json: W 6 µm as two halves of 3 µm, L 30 µm, I_u 
 | `temper characterise` | extracts mismatch and technology constants of the kit's hv devices into data/sg13g2_hv.json (doc/characterisation.md) |
 | `temper static [--case FILE] [--json FILE]` | evaluates the static model of the simple and the cascoded cell at every corner of the specification, or one case file (doc/static-model.md) |
 | `temper dynamic` | evaluates the two-pole switching model of the simple cell at every corner: P_o, P_X, the optimum gamma_X of a one-unit and a full-scale event, the one gamma_X that serves all 32 events, and the settling times (no crossing calibration yet) |
+| `temper transient [--corner NAME]` | runs the 7→8 and 0→15 events of the switched array at skews of −2 to +2 ns into the integrator load model, with i(∞) from a DC operating point at the new code, and prints settling times, v_xi, v_oi and the VBP disturbance |
 | `temper compare-inl` | holds relation (3) against the INL yield of 20 000 DACs drawn from an ngspice Monte Carlo of the array |
 | `temper compare-cell` | holds the output resistance and the optimum switch bias of the model against ngspice runs of the unit cells at tt |
 | `temper compare-sat` | holds the saturation yield of (22) against an ngspice Monte Carlo of the switched array at three stress points |
@@ -96,6 +97,8 @@ Other targets:
 | `make characterise` | extracts the kit's mismatch and technology constants into data/sg13g2_hv.json and doc/characterisation/ (about 30 s) |
 | `make check-characterisation` | redraws the sized CS half with other seeds and holds it to the committed constants |
 | `make static` | prints the static model of the design and writes build/static/fbdac4.json |
+| `make dynamic` | prints the dynamic model of the design |
+| `make transient` | runs `temper transient` at tt (about 15 s on 8 cores) |
 | `make compare-inl` | runs `temper compare-inl` (about 2 s on 8 cores) |
 | `make compare-cell` | runs `temper compare-cell` (about 1 s) |
 | `make compare-sat` | runs `temper compare-sat` (about 40 s on 8 cores) |

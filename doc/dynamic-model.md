@@ -4,8 +4,8 @@
 Current-Steering CMOS D/A Converters: An Extended Design Procedure* for the simple cell at every
 corner of the specification. It gives the two poles of a switching event, the optimum charge
 ratio γ_X of (29) and the settling times it predicts. The crossing calibration and the
-comparison with ngspice transients are not built yet, so no figure here has been held against a
-simulation of the switching event.
+comparison with ngspice transients as a gate are not built yet. The transient runs of the
+switched array that exist are reported below.
 
 ## Model
 
@@ -77,8 +77,51 @@ to start about 0.3 V above its final voltage, which only a gap with both switche
 a swing is far outside the small-signal model, so the optimum of (29) is a figure to be held
 against the crossing calibration, not a setting.
 
+## Switching events in ngspice
+
+`make transient` (`temper transient`) runs the 7→8 and 0→15 events of the switched array at tt
+into the integrator load model (benches/load_model.sp, one file that every deck includes), with
+vout 1.65 V, VSWON 1.73 V and gate ramps of 1 ns (0 to 100 %). The skew is the turn-off input
+edge time minus the turn-on input edge time, the same for both code directions, so a negative
+skew leaves both switches off for a moment. t = 0 is the 50 % point of the first input edge.
+i(∞) of every event comes from a separate DC operating point at the new code (design review S1),
+and v_xi and v_oi are the deviations of V'_X and V'_O at the end of the later edge, in the frame
+V' = VDD − V. The run below was made on the tree committed with this section, 2026-12-22, 14 s on
+8 cores.
+
+| event | skew (ns) | receiving output settles (ns) | other output settles (ns) | v_xi (mV) | γ_X |
+|---|---|---|---|---|---|
+| 7→8 | −2 | 46.44 | 47.22 | −80.8 | −0.179 |
+| 7→8 | −1 | 46.71 | 47.22 | −52.9 | −0.121 |
+| 7→8 | 0 | 46.86 | 47.21 | −24.2 | −0.057 |
+| 7→8 | +1 | 47.44 | 47.88 | −16.3 | −0.043 |
+| 7→8 | +2 | 47.71 | 48.37 | −20.8 | −0.057 |
+| 0→15 | −2 | 73.37 | 74.14 | −80.7 | −0.178 |
+| 0→15 | −1 | 73.64 | 74.14 | −52.7 | −0.120 |
+| 0→15 | 0 | 73.79 | 74.14 | −24.1 | −0.057 |
+| 0→15 | +1 | 74.37 | 74.81 | −16.3 | −0.042 |
+| 0→15 | +2 | 74.64 | 75.29 | −20.8 | −0.056 |
+
+A fit of the relaxation of X after the edges gives P_X of 6.9 to 7.4·10⁸ rad/s and C_X of 5.2 to
+5.55 fF with ngspice's own g_m + g_mb of 3.84 µS. That is a second calculation of the model's
+inputs: the record gives C_X 5.55 fF and P_X 6.91·10⁸ rad/s at tt. The γ_X of each run put into
+(27) gives settling times within 0.1 to 1.2 ns of ngspice, counted from the end of the edges.
+
+Two things stand out. v_xi is negative at every skew from −2 to +2 ns, because the off switch's
+gate, still rising at the end of the edges, pushes X up even when the switches overlap. So γ_X = 0
+cannot be reached by skew in this cell, and the sign of v_xi does not reverse with the skew
+(tests/test_transient.py keeps that case as a listed miss). And the output that loses the current
+is not helped by any skew: it decays with P_o alone and settles last in every event, 74 to 75 ns
+for 0→15.
+
+With VBP left on the master diode instead of held, the 0→15 event moves VBP by 0.150 mV, and the
+output error that this causes stays below 0.01·I_u from 3.55 ns on. The 500 ns run cannot show a
+drift on the 6.6 µs pole of the VBP bus (design review S1).
+
 ## Not built yet
 
-- The crossing calibration: v_xi against the D/DB skew from transient runs of the switched cell.
-- The comparison of predicted and simulated settling times at γ_X = 0 and at the optimum, and the
-  disturbance of VBP and VSWON during a full-scale event.
+- The crossing calibration over the skews that reach the optimum γ_X (a gap of about 16 ns gives
+  v_xi of −354 mV, far outside the small-signal model), its curve as a plot, and the choice of
+  the block's skew.
+- The comparison command that holds predicted against simulated settling times at γ_X zero and at
+  the optimum, at tt and at the slowest corner, as a CI stage.
