@@ -150,8 +150,13 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
      - An n-unit event settles to M = 0.01/n of its step, and one skew, chosen
        for the worst event, serves all 32 events. The crossing bench uses a
        single-unit event and predict compares all 32.
-     - Open: dynamic model. The settle and crossing rows are open: block and
-       its benches.
+     - temper/dynamic/cell.py sets M = 0.01/n for every event, and the
+       common γ_X is the one that minimises the worst of the 32 events
+       (``temper dynamic``, doc/dynamic-model.md). ``temper transient``
+       judges every event against 0.01·I_u whatever its size. The
+       comparison of predicted and simulated settling, and the settle and
+       crossing rows, are open: dynamic-model comparison, block and its
+       benches.
    * - R8. A ``[[rebuilt]]`` check either cannot fail or always fails.
      - ``temper netlist`` wrote cells/\*.spice in place and CI rebuilt them
        before sign-off, so each committed file was compared with itself. The
@@ -208,8 +213,12 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        from a separate DC operating point at the new code, at the same corner,
        vout and load, with solver tolerances well below 0.01·I_u. The rule
        stands in the reason of the settle row of signoff/pending.
-     - doc/runs/vbp_pole.sp for the bus pole. The settle row is open: block
-       and its benches.
+     - doc/runs/vbp_pole.sp for the bus pole. ``temper transient`` takes
+       i(∞) of every event from a DC operating point at the new code in the
+       same deck, with reltol 1e-6 and abstol 1e-15, and its run with VBP on
+       the master diode moves VBP by 0.150 mV in a 0→15 event
+       (doc/dynamic-model.md). Its 500 ns run cannot show the 6.6 µs drift.
+       The settle row is open: block and its benches.
    * - S2. The D/DB skew has two readings.
      - The skew can be read as the D edge time minus the DB edge time or as
        turn-off minus turn-on, and on falling codes the two readings give
@@ -220,7 +229,10 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        input edge time minus the turn-on input edge time for both code
        directions. The settle bench uses one fixed value at every corner, and
        the datasheet states it with a tolerance taken from simulation.
-     - Open: block and its benches.
+     - temper/transient.py defines the skew as turn-off minus turn-on edge
+       for both code directions, and tests/test_transient.py renders rising
+       and falling codes with the edges in that order. The settle bench and
+       the datasheet are open: block and its benches.
    * - S3. The corner-crossing run uses a bench that a dead block passes.
      - The run at the crossings beyond the five corners (ss at −40 °C, ff at
        125 °C and 3.0 V, and the res/cap corners crossed with the opposite
