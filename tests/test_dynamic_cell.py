@@ -61,3 +61,11 @@ def test_dynamic_command(run_temper):
     result = run_temper("dynamic")
     assert result.returncode == 0, result.stderr
     assert "ss_hot.gamma_common" in result.stdout
+
+
+def test_bounds_of_the_settle_row():
+    # 15 units: 30 single-unit steps at 1 % and the two full-scale steps at 1 %/15, 32 events
+    found = cell.bounds(15)
+    assert len(found) == 32
+    assert found.count(0.01) == 30
+    assert found[-1] == pytest.approx(0.01 / 15)

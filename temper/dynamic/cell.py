@@ -9,7 +9,6 @@ from ..static.case import CaseError, number, read_toml
 from . import optimum, poles
 
 PMOS = "sg13_hv_pmos"
-UNITS = 15
 # One unit settles to 1 % of itself, so an n-unit event has the bound 0.01/n of its step (R7)
 UNIT_ERROR = 0.01
 
@@ -24,6 +23,7 @@ class Cell:
     c_x_f: float
     gm_sw_s: float          # g_m + g_mb of the on switch: X is its source and its bulk sits at VDD
     x_primed_v: float       # node X from VDD down at the optimum bias of (10)
+    units: int              # unary cells of the DAC
 
     @property
     def po_rad_per_s(self):
@@ -93,16 +93,16 @@ def cells(sizing_path, record_path, limits_path, spec_path):
         c_x_ff = (case.cs_halves * (half["cjd_ff"] + half["cgdol_ff"])
                   + on["cjs_ff"] + on["cgs_ff"] + on["cgsol_ff"] + off_cjs + off_cgsol)
         # Each output: the drains of 15 switches
-        c_out_ff = UNITS * (on["cjd_ff"] + on["cgdol_ff"])
+        c_out_ff = case.units * (on["cjd_ff"] + on["cgdol_ff"])
         found.append(Cell(case.name, case.iunit_a, r_vg, c_vg, c_out_ff * 1e-15, c_x_ff * 1e-15,
-                          (on["gm_us"] + on["gmb_us"]) * 1e-6, x_primed))
+                          (on["gm_us"] + on["gmb_us"]) * 1e-6, x_primed, case.units))
     return found
 
 
-def bounds():
-    """Error bounds of the 32 events, relative to each event's step: 30 single-unit steps and the
-    two full-scale steps."""
-    return [UNIT_ERROR] * 30 + [UNIT_ERROR / UNITS] * 2
+def bounds(units):
+    """Error bounds of the events of the settle row, relative to each event's step: the single-unit
+    steps up and down the codes and the two full-scale steps (32 events for 15 units)."""
+    return [UNIT_ERROR] * (2 * units) + [UNIT_ERROR / units] * 2
 
 
 def figures(cell):
@@ -111,15 +111,15 @@ def figures(cell):
     found = {"r_vg_ohm": cell.r_vg_ohm, "c_o_pf": cell.c_o_f * 1e12, "c_x_ff": cell.c_x_f * 1e15,
              "gm_sw_us": cell.gm_sw_s * 1e6, "po_rad_per_s": cell.po_rad_per_s, "px_rad_per_s": cell.px_rad_per_s,
              "p": p, "gamma_boundary": optimum.overshoot_boundary(p)}
-    for label, bound in (("unit", UNIT_ERROR), ("full", UNIT_ERROR / UNITS)):
+    for label, bound in (("unit", UNIT_ERROR), ("full", UNIT_ERROR / cell.units)):
         gamma = optimum.optimum_gamma(p, bound)
         found[f"gamma_opt_{label}"] = gamma
         found[f"t_zero_{label}_ns"] = optimum.worst_settling(p, 0.0, [bound]) / cell.po_rad_per_s * 1e9
         found[f"t_opt_{label}_ns"] = optimum.worst_settling(p, gamma, [bound]) / cell.po_rad_per_s * 1e9
-    gamma, worst_s = optimum.best_common_gamma(p, bounds(), cell.po_rad_per_s)
+    gamma, worst_s = optimum.best_common_gamma(p, bounds(cell.units), cell.po_rad_per_s)
     found["gamma_common"] = gamma
     found["t_common_worst_ns"] = worst_s * 1e9
-    found["t_zero_worst_ns"] = optimum.worst_settling(p, 0.0, bounds()) / cell.po_rad_per_s * 1e9
+    found["t_zero_worst_ns"] = optimum.worst_settling(p, 0.0, bounds(cell.units)) / cell.po_rad_per_s * 1e9
     # (28): the X excursion that gives the common gamma, per unit, V from VDD down
     v_oi = cell.iunit_a * cell.r_vg_ohm
     found["v_xi_common_mv"] = gamma * v_oi * cell.c_o_f / cell.c_x_f * 1e3
