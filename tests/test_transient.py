@@ -22,19 +22,19 @@ def files(root):
             "switched": root / transient.SWITCHED, "load": root / transient.LOAD}
 
 
-def render(root, committed, code_from, code_to, skew_s, held=True, stop_s=20 * NS):
+def render(root, committed, code_from, code_to, skew_s, held=True, stop_s=20 * NS, **vswon):
     corner = next(item for item in corners.load(root / corners.LIMITS) if item.name == "tt")
     plan = transient.plan(code_from, code_to, skew_s, stop_s=stop_s)
     paths = [(root / path).resolve() for path in (transient.ARRAY, transient.SWITCHED, transient.LOAD)]
-    return transient.deck(committed, corner, VOUT_V, VSWON_V, plan, stop_s, held, *paths)
+    return transient.deck(committed, corner, VOUT_V, VSWON_V, plan, stop_s, held, *paths, **vswon)
 
 
 def ramps(text):
-    """Ramp sources of a deck by gate net: (dc lift, [(time s, lift V), ...])."""
+    """Ramp sources of a deck by gate net: (rail, dc offset, [(time s, offset V), ...]), offsets from the rail."""
     found = {}
-    for net, dc, points in re.findall(r"(?m)^v(g[pn]\d+) \1 vswon dc (\S+) pwl\(([^)]*)\)$", text):
+    for net, rail, dc, points in re.findall(r"(?m)^v(g[pn]\d+) \1 (vswon|vdd) dc (\S+) pwl\(([^)]*)\)$", text):
         values = [float(value) for value in points.split()]
-        found[net] = (float(dc), list(zip(values[0::2], values[1::2])))
+        found[net] = (rail, float(dc), list(zip(values[0::2], values[1::2])))
     return found
 
 
@@ -50,15 +50,16 @@ def port_nets(text):
     return dict(zip([port.lower() for port in netlist.switched_ports(UNITS)], fields))
 
 
-def synthetic(plan, final, signals, stop_s=20 * NS):
-    """Event on the print grid from functions of t (s) for each signal, with the given final values."""
+def synthetic(plan, final, signals, stop_s=20 * NS, held=True, **vswon):
+    """Event on the print grid from functions of t (s) for each signal, with the given final values;
+    vswon takes the Event's generator, vswon_held and vswon_decap_f."""
     count = transient.points(stop_s)
     t_s = (np.arange(count) - round(transient.LEAD_S / transient.GRID_S)) * transient.GRID_S
     arrays = {name: np.asarray(signals.get(name, lambda t: 0 * t)(t_s), dtype=float)
-              for name in ("i_outp_a", "i_outn_a", "v_x_v", "v_bp_v")}
-    values = {"ioutp": 0.0, "ioutn": 0.0, "vx": 2.7, "vbp": 2.4, "gm_sw": 3e-6, "gmb_sw": 1e-6, "gds_sw": 0.0,
-              "rvg_ohm": 3980.0, "cvg_f": 2.5e-12, **final}
-    return transient.Event(plan, "tt", VDD_V, VOUT_V, VSWON_V, True, t_s, final=values, **arrays)
+              for name in ("i_outp_a", "i_outn_a", "v_x_v", "v_bp_v", "v_swon_v")}
+    values = {"ioutp": 0.0, "ioutn": 0.0, "vx": 2.7, "vbp": 2.4, "vswon": VSWON_V, "gm_sw": 3e-6, "gmb_sw": 1e-6,
+              "gds_sw": 0.0, "vds_sw": 1.0, "vdss_sw": 0.14, "rvg_ohm": 3980.0, "cvg_f": 2.5e-12, **final}
+    return transient.Event(plan, "tt", VDD_V, VOUT_V, VSWON_V, held, t_s, final=values, **arrays, **vswon)
 
 
 def log_text(stop_s, change=None):
@@ -129,13 +130,15 @@ def test_deck_rising_code_edges(root, committed, skew_s):
     found = ramps(text)
     assert sorted(found) == ["gn8", "gp8"]
 
-    # SW8 turns on (GP8 falls to VSWON), SWB8 turns off (GN8 rises to VDD)
-    assert found["gp8"][0] == 0.0 and found["gp8"][1][0][1] == pytest.approx(LIFT_V) and found["gp8"][1][-1][1] == 0.0
-    assert found["gn8"][0] == pytest.approx(LIFT_V) and found["gn8"][1][0][1] == 0.0
-    turn_on_s, turn_off_s = middle_s(found["gp8"][1]), middle_s(found["gn8"][1])
+    # SW8 turns on (GP8 falls from VDD to VSWON), SWB8 turns off (GN8 rises from VSWON to VDD)
+    assert found["gp8"][:2] == ("vswon", 0.0)
+    assert found["gp8"][2][0][1] == pytest.approx(LIFT_V) and found["gp8"][2][-1][1] == 0.0
+    assert found["gn8"][:2] == ("vdd", 0.0)
+    assert found["gn8"][2][0][1] == pytest.approx(-LIFT_V) and found["gn8"][2][-1][1] == 0.0
+    turn_on_s, turn_off_s = middle_s(found["gp8"][2]), middle_s(found["gn8"][2])
     assert turn_off_s - turn_on_s == pytest.approx(skew_s, abs=1e-15)
     assert min(turn_on_s, turn_off_s) == pytest.approx(transient.LEAD_S, abs=1e-15)
-    for _, points in found.values():
+    for *_, points in found.values():
         assert points[2][0] - points[1][0] == pytest.approx(transient.EDGE_S, abs=1e-15)
 
     # Tie the gates that stay put
@@ -149,10 +152,10 @@ def test_deck_falling_code_edges(root, committed, skew_s):
     found = ramps(render(root, committed, 8, 7, skew_s))
     assert sorted(found) == ["gn8", "gp8"]
 
-    # SWB8 turns on (GN8 falls), SW8 turns off (GP8 rises)
-    assert found["gn8"][1][0][1] == pytest.approx(LIFT_V) and found["gn8"][0] == 0.0
-    assert found["gp8"][1][0][1] == 0.0 and found["gp8"][0] == pytest.approx(LIFT_V)
-    turn_on_s, turn_off_s = middle_s(found["gn8"][1]), middle_s(found["gp8"][1])
+    # SWB8 turns on (GN8 falls to VSWON), SW8 turns off (GP8 rises to VDD)
+    assert found["gn8"][:2] == ("vswon", 0.0) and found["gn8"][2][0][1] == pytest.approx(LIFT_V)
+    assert found["gp8"][:2] == ("vdd", 0.0) and found["gp8"][2][0][1] == pytest.approx(-LIFT_V)
+    turn_on_s, turn_off_s = middle_s(found["gn8"][2]), middle_s(found["gp8"][2])
     assert turn_off_s - turn_on_s == pytest.approx(skew_s, abs=1e-15)
 
 
@@ -160,8 +163,10 @@ def test_deck_full_scale_moves_every_gate(root, committed):
     text = render(root, committed, 15, 0, 1 * NS)
     found = ramps(text)
     assert len(found) == 2 * UNITS
-    assert [middle_s(found[f"gn{k}"][1]) for k in range(1, UNITS + 1)] == pytest.approx([transient.LEAD_S] * UNITS)
-    assert [middle_s(found[f"gp{k}"][1]) for k in range(1, UNITS + 1)] == pytest.approx([transient.LEAD_S + NS] * UNITS)
+    assert {found[f"gn{k}"][0] for k in range(1, UNITS + 1)} == {"vswon"}
+    assert {found[f"gp{k}"][0] for k in range(1, UNITS + 1)} == {"vdd"}
+    assert [middle_s(found[f"gn{k}"][2]) for k in range(1, UNITS + 1)] == pytest.approx([transient.LEAD_S] * UNITS)
+    assert [middle_s(found[f"gp{k}"][2]) for k in range(1, UNITS + 1)] == pytest.approx([transient.LEAD_S + NS] * UNITS)
     assert "v(xdut.x1)" in text and "@n.xdut.xswb1.nsg13_hv_pmos[gm]" in text
 
 
@@ -181,6 +186,73 @@ def test_deck_holds_vbp_only_when_asked(root, committed):
     assert held.index("alter ghold gain = 1") > held.index("\nop\n")
     assert held.index("alter ghold gain = 1") < held.index("\ntran ")
     assert "hold" not in render(root, committed, 7, 8, 0.0, held=False)
+
+
+def test_deck_ideal_vswon_has_no_generator(root, committed):
+    text = render(root, committed, 0, 15, 0.0)
+    assert re.search(rf"(?m)^vswon vswon 0 dc {VSWON_V:g}$", text)
+    for name in ("xvswoncs", "xvswonsw", "ivswon", "cvswon", "swonhold", "alter @v"):
+        assert name not in text
+
+
+def test_deck_generator_takes_the_place_of_the_source(root, committed):
+    text = render(root, committed, 0, 15, 0.0, generator=True)
+    assert not re.search(r"(?m)^vswon ", text)
+
+    # Copy the CS half from the sizing file, under a W 0.3 um L 10 um diode and the half's share of the current
+    half = f"w={committed.half_w_um:g}u l={committed.l_um:g}u"
+    assert re.search(rf"(?m)^xvswoncs vswonx vbp vdd vdd sg13_hv_pmos {half} ng=1$", text)
+    assert re.search(r"(?m)^xvswonsw vswon vswon vswonx vdd sg13_hv_pmos w=0\.3u l=10u ng=1$", text)
+    assert re.search(r"(?m)^ivswon vswon 0 dc 100n$", text)
+    assert "cvswon" not in text
+
+    # Hold VSWON and rewrite every ramp from its level after the op, before the transient
+    op, tran = text.index("\nop\n"), text.index("\ntran ")
+    assert re.search(r"(?m)^gswonhold vswon 0 vswon vswonheld 0$", text)
+    assert op < text.index("alter gswonhold gain = 1") < tran
+    for k in range(1, UNITS + 1):
+        assert op < text.index(f"alter @vgp{k}[pwl] = ramp_on\n") < tran
+        assert op < text.index(f"alter @vgn{k}[pwl] = ramp_off\n") < tran
+    assert re.search(rf"(?m)^let ramp_on\[1\] = {VDD_V:g} - final_vswon$", text)
+    assert re.search(rf"(?m)^let ramp_off\[3\] = final_vswon - {VDD_V:g}$", text)
+    assert re.search(r"(?m)^let ramp_on\[4\] = 5\.5e-09$", text)
+
+
+def test_deck_generator_free_and_decoupled(root, committed):
+    text = render(root, committed, 0, 15, 0.0, generator=True, vswon_held=False, vswon_decap_f=2.2e-12)
+    assert re.search(r"(?m)^cvswon vswon vdd 2\.2p$", text)
+    assert "swonhold" not in text
+
+
+@pytest.mark.parametrize("options, reason", [
+    ({"vswon_held": False}, "only on its generator"),
+    ({"vswon_decap_f": 1e-12}, "only on its generator"),
+    ({"generator": True, "vswon_decap_f": -1e-12}, "must not be negative"),
+    ({"generator": True, "vswon_decap_f": math.nan}, "not a finite number"),
+    ({"generator": "yes"}, "not true or false"),
+])
+def test_deck_bad_vswon_options_raise(root, committed, options, reason):
+    with pytest.raises(transient.TransientError, match=reason):
+        render(root, committed, 0, 15, 0.0, **options)
+
+
+def test_bad_vswon_request_raises_before_any_run(root, tmp_path):
+    request = {"code_from": 0, "code_to": 15, "skew_s": 0.0, "vswon_held": False}
+    with pytest.raises(transient.TransientError, match="only on its generator"):
+        transient.events(tmp_path, "tt", VOUT_V, VSWON_V, [request], **files(root))
+    assert not any(tmp_path.iterdir())
+
+
+def test_job_names_tell_the_vswon_feeds_apart():
+    plan = transient.plan(0, 15, 0.0)
+    names = {transient.job_name(plan, transient.STOP_S, True),
+             transient.job_name(plan, transient.STOP_S, True, True),
+             transient.job_name(plan, transient.STOP_S, True, True, False),
+             transient.job_name(plan, transient.STOP_S, True, True, False, 1e-12),
+             transient.job_name(plan, transient.STOP_S, True, True, False, 0.1e-12),
+             transient.job_name(plan, transient.STOP_S, False, True, False, 1e-12)}
+    assert len(names) == 6
+    assert transient.job_name(plan, transient.STOP_S, True, True, False, 0.1e-12).endswith("_vswonfree_decap100ff")
 
 
 def test_load_model_values(root):
@@ -224,7 +296,7 @@ def test_reader_copes_with_a_full_run():
     assert arrays["t_s"][-1] == pytest.approx(transient.STOP_S)
 
 
-@pytest.mark.parametrize("name", ["ioutp_17", "vx_60", "final_ioutn", "points", "rvg_ohm"])
+@pytest.mark.parametrize("name", ["ioutp_17", "vx_60", "vswon_33", "final_ioutn", "final_vswon", "points", "rvg_ohm"])
 def test_reader_missing_figure_raises(name):
     text = log_text(10 * NS, lambda text: re.sub(rf"(?m)^{name} = .*\n", "", text))
     with pytest.raises(transient.TransientError, match=f"missing from the log: {name}"):
@@ -327,25 +399,213 @@ def test_relaxation_too_short_to_fit():
     assert math.isnan(transient.relaxation_pole(result))
 
 
-# VBP disturbance
+# Disturbances of VBP and VSWON
 
-def test_disturbance_reads_the_difference_of_two_runs():
+BOUND_A = 0.01 * UNIT_CURRENT_A
+GENERATOR_HELD = {"generator": True}
+VSWON_FREE = {"generator": True, "vswon_held": False, "vswon_decap_f": 1e-12}
+
+
+def kick(size, tau_s, late=0.0):
+    """Output error of size at t = 0 decaying with tau_s, plus a constant late offset."""
+    return lambda t: size * np.exp(-np.clip(t, 0, None) / tau_s) * (t >= 0) + late * (t >= 0)
+
+
+def pair(errors, stop_s=100 * NS, held_vswon=GENERATOR_HELD, free_vswon=VSWON_FREE, free_vbp_held=True):
+    """(held, free) runs of 0 -> 15 whose outputs differ by errors[output](t); the held run holds VBP."""
+    plan = transient.plan(0, 15, 0.0, stop_s=stop_s)
+    base = {"i_outp_a": step(3e-6, 3e-6, 10 * NS), "i_outn_a": step(0.0, -3e-6, 10 * NS)}
+    held = synthetic(plan, {"ioutp": 3e-6}, base, stop_s=stop_s, **held_vswon)
+    free_signals = {name: (lambda t, name=name: base[name](t) + errors.get(name, lambda t: 0 * t)(t)) for name in base}
+    free_signals["v_swon_v"] = lambda t: VSWON_V + 0.05 * (t >= 0)
+    free_signals["v_bp_v"] = lambda t: 2.4 + 1e-4 * (np.abs(t - NS) < 0.1 * NS)
+    free = synthetic(plan, {"ioutp": 3e-6}, free_signals, stop_s=stop_s, held=free_vbp_held, **free_vswon)
+    return held, free
+
+
+def test_disturbance_of_vbp_reads_the_difference_of_two_runs():
     plan = transient.plan(0, 15, 0.0, stop_s=100 * NS)
     held = synthetic(plan, {"vbp": 2.4}, {"i_outp_a": step(3e-6, 3e-6, 10 * NS)}, stop_s=100 * NS)
-    kick = lambda t: 10e-9 * np.exp(-np.clip(t, 0, None) / (2 * NS))  # noqa: E731
-    free = synthetic(plan, {"vbp": 2.4}, {"i_outp_a": lambda t: step(3e-6, 3e-6, 10 * NS)(t) + kick(t),
+    free = synthetic(plan, {"vbp": 2.4}, {"i_outp_a": lambda t: step(3e-6, 3e-6, 10 * NS)(t) + kick(10e-9, 2 * NS)(t),
                                           "v_bp_v": lambda t: 2.4 + 1e-4 * (np.abs(t - NS) < 0.1 * NS)},
-                     stop_s=100 * NS)
+                     stop_s=100 * NS, held=False)
     figures = transient.disturbance(held, free, UNIT_CURRENT_A)
-    assert figures["vbp_move_v"] == pytest.approx(1e-4)
+    assert figures["vbp_move_v"] == pytest.approx(1e-4) and "vswon_move_v" not in figures
     assert figures["settled_s"] == pytest.approx(2 * NS * math.log(5), rel=1e-3)
+    assert figures["stop_s"] == pytest.approx(100 * NS)
+
+
+def test_disturbance_of_vswon_reads_its_move():
+    held, free = pair({"i_outp_a": kick(-10e-9, 2 * NS)})
+    figures = transient.disturbance(held, free, UNIT_CURRENT_A)
+    assert figures["vswon_move_v"] == pytest.approx(0.05) and "vbp_move_v" not in figures
+    assert figures["settled_s"] == pytest.approx(2 * NS * math.log(5), rel=1e-3)
+
+
+def test_disturbance_of_both_nodes_reads_both_moves():
+    held, free = pair({"i_outn_a": kick(10e-9, 2 * NS)}, free_vbp_held=False)
+    figures = transient.disturbance(held, free, UNIT_CURRENT_A)
+    assert figures["vbp_move_v"] == pytest.approx(1e-4) and figures["vswon_move_v"] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("late, settles", [(0.99, True), (1.01, False)], ids=["just_inside", "just_outside"])
+def test_disturbance_just_inside_and_outside_the_bound_at_the_stop(late, settles):
+    held, free = pair({"i_outp_a": kick(10e-9, 2 * NS, late * BOUND_A)})
+    figures = transient.disturbance(held, free, UNIT_CURRENT_A)
+    assert figures["error_at_stop_a"] == pytest.approx(late * BOUND_A)
+    if settles:
+        # 10 nA e^(-t/2 ns) + 0.99 bound falls to the bound where the kick is 0.01 bound
+        assert figures["settled_s"] == pytest.approx(2 * NS * math.log(10e-9 / (0.01 * BOUND_A)), rel=1e-3)
+    else:
+        assert math.isinf(figures["settled_s"])
+
+
+@pytest.mark.parametrize("taus_s", [(2 * NS, 5 * NS), (5 * NS, 2 * NS)], ids=["outn_slower", "outp_slower"])
+def test_disturbance_takes_the_slower_output(taus_s):
+    held, free = pair({"i_outp_a": kick(10e-9, taus_s[0]), "i_outn_a": kick(-10e-9, taus_s[1])})
+    figures = transient.disturbance(held, free, UNIT_CURRENT_A)
+    assert figures["settled_s"] == pytest.approx(max(taus_s) * math.log(5), rel=1e-3)
+
+
+def test_disturbance_of_mismatched_runs_raises():
+    held, free = pair({})
     with pytest.raises(transient.TransientError, match="not the same event"):
-        transient.disturbance(held, synthetic(transient.plan(0, 15, 1 * NS, stop_s=100 * NS), {}, {}, stop_s=100 * NS),
-                              UNIT_CURRENT_A)
+        transient.disturbance(held, synthetic(transient.plan(0, 15, 1 * NS, stop_s=100 * NS), {}, {}, stop_s=100 * NS,
+                                              **VSWON_FREE), UNIT_CURRENT_A)
+    with pytest.raises(transient.TransientError, match="differ in generator"):
+        transient.disturbance(pair({}, held_vswon={})[0], free, UNIT_CURRENT_A)
+    with pytest.raises(transient.TransientError, match="holds vswon, which the held run leaves free"):
+        transient.disturbance(free, held, UNIT_CURRENT_A)
+    with pytest.raises(transient.TransientError, match="leaves no node free"):
+        transient.disturbance(held, held, UNIT_CURRENT_A)
+    held, free = pair({}, held_vswon={**VSWON_FREE, "vswon_decap_f": 2e-12}, free_vbp_held=False)
+    with pytest.raises(transient.TransientError, match="different decoupling"):
+        transient.disturbance(held, free, UNIT_CURRENT_A)
+
+
+def test_disturbance_with_a_missing_figure_raises():
+    held, free = pair({})
+    free.v_swon_v = None
+    with pytest.raises(transient.TransientError, match="no waveform of vswon"):
+        transient.disturbance(held, free, UNIT_CURRENT_A)
+    held, free = pair({})
+    del free.final["vswon"]
+    with pytest.raises(transient.TransientError, match="no final value of vswon"):
+        transient.disturbance(held, free, UNIT_CURRENT_A)
+
+
+@pytest.mark.parametrize("order", [(1e-12, 10e-12, 30e-12), (30e-12, 10e-12, 1e-12)], ids=["rising", "falling"])
+def test_smallest_decap_that_settles_in_time(order):
+    settled = {1e-12: 50 * NS, 10e-12: 20 * NS, 30e-12: 15 * NS}
+    figures = {decap_f: {"settled_s": settled[decap_f]} for decap_f in order}
+    assert transient.smallest_decap(figures, 20 * NS) == 10e-12
+    assert transient.smallest_decap(figures, 19.99 * NS) == 30e-12
+    assert transient.smallest_decap({**figures, 30e-12: {"settled_s": math.inf}}, 19.99 * NS) is None
+
+
+def test_disturbance_requests_pair_each_free_run_with_its_reference():
+    requests = transient.disturbance_requests(NS, 2000 * NS, [1e-12, 10e-12])
+    assert set(requests) == {"ideal_held", "vbp_free", "generator_held", "vbp_free_generator", "vswon_free",
+                             "vswon_decap_0", "vswon_decap_1"}
+    assert requests["vbp_free"] == {**requests["ideal_held"], "held": False}
+    assert requests["generator_held"] == {**requests["ideal_held"], "generator": True}
+    assert requests["vswon_decap_1"] == {**requests["generator_held"], "vswon_held": False, "vswon_decap_f": 10e-12}
+    assert all(request["stop_s"] == 2000 * NS for request in requests.values())
+
+
+# Report
+
+def fake_events(calls, charge_c=400e-21):
+    """Stand-in for transient.events: each output steps with 10 ns. A free VSWON rises by 65 fC over its
+    capacitor and adds charge_c / decap (A per F) to OUTP, decaying with 10 ns."""
+    def run(work, corner_name, vout_v, vswon_v, requests, workers=None, **options):
+        calls.append(requests)
+        found = []
+        for request in requests:
+            stop_s = request.get("stop_s", transient.STOP_S)
+            plan = transient.plan(request["code_from"], request["code_to"], request["skew_s"],
+                                  request.get("edge_s", transient.EDGE_S), stop_s=stop_s)
+            final_p = request["code_to"] * UNIT_CURRENT_A
+            final_n = (UNITS - request["code_to"]) * UNIT_CURRENT_A
+            start_p = request["code_from"] * UNIT_CURRENT_A
+            vswon = {key: request[key] for key in ("generator", "vswon_held", "vswon_decap_f") if key in request}
+            signals = {"i_outp_a": step(final_p, final_p - start_p, 10 * NS),
+                       "i_outn_a": step(final_n, start_p - final_p, 10 * NS),
+                       "v_bp_v": lambda t: 2.4 + 0 * t, "v_swon_v": lambda t: VSWON_V + 0 * t}
+            if not request.get("vswon_held", True):
+                decap_f = request.get("vswon_decap_f", 0.0)
+                # Leave the undecoupled node 5 nA off for good
+                size, late = (charge_c / decap_f, 0.0) if decap_f else (1e-6, 5e-9)
+                signals["i_outp_a"] = (lambda t, size=size, late=late, base=signals["i_outp_a"]:
+                                       base(t) + kick(size, 10 * NS, late)(t))
+                move_v = 65e-15 / decap_f if decap_f else 1.0
+                signals["v_swon_v"] = lambda t, move_v=move_v: VSWON_V + move_v * (t >= 0)
+            found.append(synthetic(plan, {"ioutp": final_p, "ioutn": final_n}, signals, stop_s=stop_s,
+                                   held=request.get("held", True), **vswon))
+        return found
+
+    return run
+
+
+def test_report_picks_the_least_capacitor_that_settles_in_time(monkeypatch, capsys):
+    calls = []
+    monkeypatch.setattr(transient, "events", fake_events(calls))
+    assert transient.main(["--work", "unused", "--skews", "0", "--disturbance-stop", "300", "--decaps", "100,1,10"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+
+    # 400 nA on 1 pF settles in 10 ns ln(200), 40 nA on 10 pF in 10 ns ln(20) and 4 nA on 100 pF in 10 ns ln(2)
+    found = {line.split(":")[0]: line for line in lines if line.startswith("(")}
+    assert ("VSWON moves 65.0000 mV; output error below 0.01 I_u from 52.98 ns on; stop 300 ns"
+            in found["(c) VSWON free, 1 pF to VDD"])
+    assert "from 29.96 ns on" in found["(c) VSWON free, 10 pF to VDD"]
+    assert "from 6.93 ns on" in found["(c) VSWON free, 100 pF to VDD"]
+    assert "VSWON moves 1000.0000 mV; output error still 5.000 nA at the stop" in found["(b) VSWON free, no decoupling"]
+    assert "VBP moves 0.0000 mV, VSWON moves 0.6500 mV" in found["(d) VBP and VSWON free, 100 pF to VDD"]
+    assert len(calls) == 2 and calls[1][0]["vswon_decap_f"] == pytest.approx(100e-12)
+    assert (calls[1][0]["held"], calls[1][0]["vswon_held"]) == (False, False)
+
+
+def test_report_without_a_capacitor_in_time_takes_the_largest(monkeypatch, capsys):
+    calls = []
+    monkeypatch.setattr(transient, "events", fake_events(calls, charge_c=4e-18))
+    assert transient.main(["--work", "unused", "--skews", "0", "--disturbance-stop", "300", "--decaps", "1,10"]) == 0
+    out = capsys.readouterr().out
+    assert "(d) no capacitor of 1,10 pF settles the VSWON error by 20 ns; the largest is taken" in out
+    assert calls[1][0]["vswon_decap_f"] == pytest.approx(10e-12)
+
+
+def test_report_runs_a_request_it_shares_once(monkeypatch, capsys):
+    calls = []
+    monkeypatch.setattr(transient, "events", fake_events(calls))
+    stop_ns = f"{transient.STOP_S * 1e9:g}"
+    assert transient.main(["--work", "unused", "--skews", "0", "--disturbance-stop", stop_ns, "--decaps", "100"]) == 0
+    names = [transient.job_name(transient.plan(r["code_from"], r["code_to"], r["skew_s"], stop_s=r["stop_s"]),
+                                r["stop_s"], r.get("held", True), r.get("generator", False),
+                                r.get("vswon_held", True), r.get("vswon_decap_f", 0.0)) for r in calls[0]]
+    assert len(names) == len(set(names)) == 2 + 5
+    assert sum(line.startswith("c0to15_skew+0ns") for line in capsys.readouterr().out.splitlines()) == 1
+
+
+@pytest.mark.parametrize("argument", ["--decaps=1,x", "--decaps=0,1", "--skews=0,nan"])
+def test_report_garbled_list_fails(monkeypatch, capsys, argument):
+    monkeypatch.setattr(transient, "events", fake_events([]))
+    assert transient.main(["--work", "unused", argument]) == 2
+    assert capsys.readouterr().out.splitlines()[-1].startswith("ERROR transient")
+
+
+def test_report_failed_run_fails(monkeypatch, capsys):
+    def fail(*args, **options):
+        raise spice.SpiceError("code0to15: ngspice exited with 1 (no convergence)")
+
+    monkeypatch.setattr(transient, "events", fail)
+    assert transient.main(["--work", "unused"]) == 2
+    assert "no convergence" in capsys.readouterr().out.splitlines()[-1]
 
 
 # ngspice
 
+@pytest.mark.ngspice
 def test_single_unit_event_at_zero_skew(root, tmp_path):
     result = transient.event(tmp_path, "tt", VOUT_V, VSWON_V, 7, 8, 0.0, stop_s=100 * NS, **files(root))
     times = transient.settling(result, UNIT_CURRENT_A)
@@ -367,18 +627,31 @@ def test_single_unit_event_at_zero_skew(root, tmp_path):
     assert np.ptp(result.v_bp_v) < 1e-6
 
 
-@pytest.mark.xfail(strict=True, reason="At the end of the later edge the off-going switch's rising gate still "
-                                       "leaves X above its final value at +2 ns: at tt v_xi is -81 mV at -2 ns "
-                                       "and -21 mV at +2 ns")
-def test_swapped_edges_swap_the_sign_of_v_xi(root, tmp_path):
-    rows = transient.crossing_calibration(tmp_path, "tt", VOUT_V, VSWON_V, [-2 * NS, 2 * NS], stop_s=30 * NS,
-                                          **files(root))
-    for row in rows:
-        print(f"skew {row['skew_s'] * 1e9:+g} ns: v_xi {row['v_xi_v'] * 1e3:+.2f} mV, "
-              f"v_oi {row['v_oi_v'] * 1e3:+.4f} mV")
-    assert np.sign(rows[0]["v_xi_v"]) == -np.sign(rows[1]["v_xi_v"]) != 0
+@pytest.mark.ngspice
+def test_generator_feeds_vswon_and_takes_the_turning_on_charge(root, tmp_path):
+    base = {"code_from": 0, "code_to": 15, "skew_s": 0.0, "stop_s": 20 * NS, "generator": True}
+    held, free = transient.events(tmp_path, "tt", VOUT_V, VSWON_V,
+                                  [base, {**base, "vswon_held": False, "vswon_decap_f": 1e-12}], workers=2,
+                                  **files(root))
+    figures = transient.disturbance(held, free, UNIT_CURRENT_A)
+    print(f"generator: VSWON {held.vswon_v:.4f} V, X {held.final['vx']:.4f} V, on switch |VDS| "
+          f"{abs(held.final['vds_sw']):.4f} V, VDSsat {abs(held.final['vdss_sw']):.4f} V; on 1 pF VSWON moves "
+          f"{figures['vswon_move_v'] * 1e3:.2f} mV, runs {held.run_s:.1f} / {free.run_s:.1f} s")
+
+    # Read the generator's level, about 1.5 V of replica diode below VBP, with the on switches saturated
+    assert held.vswon_v == held.final["vswon"] and 0.5 < held.vswon_v < held.final["vbp"] - 1.0
+    assert abs(held.final["vds_sw"]) > abs(held.final["vdss_sw"])
+
+    # Start from code 0: the ramps follow the generator's level, not the ideal one
+    assert abs(held.i_outp_a[0]) < 0.01 * UNIT_CURRENT_A
+    assert held.i_outn_a[0] == pytest.approx(UNITS * UNIT_CURRENT_A, rel=0.01)
+    assert np.ptp(held.v_swon_v) < 1e-3
+
+    # Lift the free VSWON with the turning-on gates' charge, and keep it there
+    assert free.v_swon_v[-1] - free.final["vswon"] > 0.02 and figures["vswon_move_v"] > 0.02
 
 
+@pytest.mark.ngspice
 def test_failed_transient_raises(root, committed, tmp_path):
     text = render(root, committed, 7, 8, 0.0)
     # Cut the step limit below ngspice's least step so the transient aborts
@@ -389,13 +662,13 @@ def test_failed_transient_raises(root, committed, tmp_path):
         spice.run(job, tmp_path / job.name)
 
 
-def test_calibration_row_counts_every_changing_unit():
+def test_pole_fit_counts_every_changing_unit():
     plan = transient.plan(0, 15, 0.0, stop_s=200 * NS)
     tau_x_s, tau_o_s = 1 * NS, 10 * NS
     result = synthetic(plan, {"vx": 2.7, "ioutp": 3e-6, "gm_sw": 4e-6, "gmb_sw": 1e-6, "gds_sw": 0.0},
                        {"v_x_v": lambda t: 2.7 + 0.02 * np.exp(-np.clip(t - plan.start_s, 0, None) / tau_x_s),
                         "i_outp_a": step(3e-6, 3e-6, tau_o_s)}, stop_s=200 * NS)
-    row = transient.calibration_row(result)
+    row = transient.pole_fit(result)
     assert row["c_x_f"] == pytest.approx(5e-6 * tau_x_s, rel=1e-6)
     assert row["c_o_f"] == pytest.approx(tau_o_s / 3980.0, rel=1e-3)
     expected = UNITS * row["v_xi_v"] * row["c_x_f"] / (row["v_oi_v"] * row["c_o_f"])
