@@ -5,7 +5,7 @@ PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 TEMPER = $(PYTHON) -m temper.cli
 SIZING = design/fbdac4.sizing.json
 
-.PHONY: all netlists layout check-layout characterise check-characterisation static dynamic transient compare-inl compare-cell compare-sat \
+.PHONY: all netlists layout check-layout characterise check-characterisation static dynamic transient compare-inl compare-cell compare-sat compare-dynamic crossing \
 	signoff promote test clean
 
 all: netlists layout check-layout signoff
@@ -47,6 +47,14 @@ compare-cell:
 
 compare-sat:
 	$(TEMPER) compare-sat --work build/compare/sat
+
+compare-dynamic:
+	$(TEMPER) compare-dynamic --work build/compare/dynamic
+
+# Rewrite the committed crossing calibration and its curve from a run of the comparison
+crossing:
+	$(TEMPER) compare-dynamic --work build/compare/dynamic --calibration data/crossing_calibration.json \
+		--plot doc/dynamic-model/crossing.png
 
 # Run the whole sign-off. Only a last line of SIGNOFF PASS counts as signed off.
 signoff: netlists layout

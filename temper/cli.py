@@ -81,18 +81,39 @@ def _static(args):
 
 
 def _dynamic(args):
-    from .dynamic import cell
+    from . import crossing
+    from .dynamic import case as dynamic_case, cell, skew
 
-    for item in cell.cells(args.sizing, args.record, args.limits, args.spec):
-        for name, value in cell.figures(item).items():
-            print(f"{item.corner}.{name} = {float(value):.6g}")
+    # Take the committed calibration for the design only; a case names its own
+    calibration = args.calibration
+    if calibration is None and not args.case and Path(args.committed_calibration).exists():
+        calibration = args.committed_calibration
+
+    # Gather every line first, so that a failure prints no part of the report
+    lines = []
+    try:
+        calibrations = crossing.read(calibration)[1] if calibration else {}
+        if args.case:
+            items = [dynamic_case.load(args.case)]
+        else:
+            items = cell.cells(args.sizing, args.record, args.limits, args.spec)
+        for item in items:
+            found = cell.figures(item)
+            lines += [f"{item.corner}.{name} = {float(value):.6g}" for name, value in found.items()]
+            if calibration:
+                lines += skew.lines(item.corner, found, calibrations)
+    except crossing.CrossingError as error:
+        print(f"temper dynamic: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
     return 0
 
 
 def _transient(args):
     from . import transient
 
-    return transient.main(["--work", args.work, "--corner", args.corner])
+    return transient.main(["--work", args.work, "--corner", args.corner]
+                          + (["--workers", str(args.workers)] if args.workers else []))
 
 
 def _compare_inl(args):
@@ -105,6 +126,14 @@ def _compare_cell(args):
 
 def _compare_sat(args):
     return compare_sat.main(["--work", args.work])
+
+
+def _compare_dynamic(args):
+    from . import compare_dynamic
+
+    extra = [option for name in ("plot", "calibration") if getattr(args, name)
+             for option in (f"--{name}", str(getattr(args, name)))]
+    return compare_dynamic.main(["--work", args.work, *extra])
 
 
 def _design_arguments(command):
@@ -155,14 +184,18 @@ def main(argv=None):
     command.set_defaults(run=_static)
 
     # Add the dynamic model
-    command = commands.add_parser("dynamic", help="evaluate the two-pole switching model and the optimum gamma_X at every corner")
+    command = commands.add_parser("dynamic", help="evaluate the two-pole switching model, the optimum gamma_X and its calibrated skew at every corner, or a case file")
+    command.add_argument("--case", help="TOML case file giving every input of the model")
+    command.add_argument("--calibration", help="crossing calibration of `temper compare-dynamic` (default "
+                                               "data/crossing_calibration.json when it exists and no case is given)")
     _design_arguments(command)
-    command.set_defaults(run=_dynamic)
+    command.set_defaults(run=_dynamic, committed_calibration="data/crossing_calibration.json")
 
     # Add the switching transients
     command = commands.add_parser("transient", help="run switching events of the switched array in ngspice and report settling")
     command.add_argument("--work", default="build/transient")
     command.add_argument("--corner", default="tt")
+    command.add_argument("--workers", type=int, default=None)
     command.set_defaults(run=_transient)
 
     # Add the comparisons of the static model with ngspice
@@ -175,6 +208,13 @@ def main(argv=None):
     command = commands.add_parser("compare-sat", help="saturation yield of (22) against a Monte Carlo of the switched array")
     command.add_argument("--work", default="build/compare/sat")
     command.set_defaults(run=_compare_sat)
+
+    # Add the comparison of the dynamic model with ngspice
+    command = commands.add_parser("compare-dynamic", help="crossing calibration, and settling of (27) at gamma_X zero and at the optimum against ngspice")
+    command.add_argument("--work", default="build/compare/dynamic")
+    command.add_argument("--plot", help="also write the calibration curves to this PNG")
+    command.add_argument("--calibration", help="also write the calibration to this JSON file")
+    command.set_defaults(run=_compare_dynamic)
 
     args = parser.parse_args(argv)
     try:

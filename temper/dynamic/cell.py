@@ -22,8 +22,8 @@ class Cell:
     c_dac_out_f: float
     c_x_f: float
     gm_sw_s: float          # g_m + g_mb of the on switch: X is its source and its bulk sits at VDD
-    x_primed_v: float       # node X from VDD down at the optimum bias of (10)
     units: int              # unary cells of the DAC
+    x_primed_v: float | None = None     # node X from VDD down at the optimum bias of (10); a case file has none
 
     @property
     def po_rad_per_s(self):
@@ -39,11 +39,15 @@ class Cell:
 
 
 def load_model(spec_path):
-    """R_vg (ohm) and C_vg (F) of the integrator input: 1/(2 pi f_u C_int) and C_int + C_par."""
+    """R_vg (ohm) and C_vg (F) of the integrator input in the specification."""
     table = read_toml(spec_path).get("load")
     if not isinstance(table, dict):
         raise CaseError(f"{spec_path}: table [load] is missing")
-    where = f"{spec_path} [load]"
+    return load_table(table, f"{spec_path} [load]")
+
+
+def load_table(table, where):
+    """R_vg (ohm) and C_vg (F) of a [load] table: 1/(2 pi f_u C_int) and C_int + C_par."""
     unity_hz = number(table, "unity_gain_hz", where, positive=True)
     c_int_f = number(table, "c_int_pf", where, positive=True) * 1e-12
     c_par_f = number(table, "c_par_pf", where, positive=True) * 1e-12
@@ -95,7 +99,7 @@ def cells(sizing_path, record_path, limits_path, spec_path):
         # Each output: the drains of 15 switches
         c_out_ff = case.units * (on["cjd_ff"] + on["cgdol_ff"])
         found.append(Cell(case.name, case.iunit_a, r_vg, c_vg, c_out_ff * 1e-15, c_x_ff * 1e-15,
-                          (on["gm_us"] + on["gmb_us"]) * 1e-6, x_primed, case.units))
+                          (on["gm_us"] + on["gmb_us"]) * 1e-6, case.units, x_primed))
     return found
 
 

@@ -32,11 +32,12 @@ writes design/fbdac4.sizing.json: W 6 µm as two halves of 3 µm, L 30 µm, I_u 
 | `temper check-layout GDS` | checks the tap rings, the unit centroids and the dummies of the drawn array |
 | `temper characterise` | extracts mismatch and technology constants of the kit's hv devices into data/sg13g2_hv.json (doc/characterisation.md) |
 | `temper static [--case FILE] [--json FILE]` | evaluates the static model of the simple and the cascoded cell at every corner of the specification, or one case file (doc/static-model.md) |
-| `temper dynamic` | evaluates the two-pole switching model of the simple cell at every corner: P_o, P_X, the optimum gamma_X of a one-unit and a full-scale event, the one gamma_X that serves all 32 events, and the settling times (no crossing calibration yet) |
-| `temper transient [--corner NAME]` | runs the 7→8 and 0→15 events of the switched array at skews of −2 to +2 ns into the integrator load model, with i(∞) from a DC operating point at the new code, and prints settling times, v_xi, v_oi and the VBP disturbance |
+| `temper dynamic [--case FILE] [--calibration FILE]` | evaluates the two-pole switching model of the simple cell at every corner, or one case file: P_o, P_X, the optimum gamma_X of a one-unit and a full-scale event, the one gamma_X that serves all 32 events and the settling times, and from the crossing calibration gamma_X at zero skew and the skew of each of those gamma_X (doc/dynamic-model.md) |
+| `temper transient [--corner NAME] [--workers N]` | runs the 7→8 and 0→15 events of the switched array at skews of −2 to +2 ns into the integrator load model, with i(∞) from a DC operating point at the new code, and prints settling times, v_xi, v_oi, and the disturbance of the 0→15 event on VBP and on VSWON fed by a replica branch with several decoupling capacitors |
 | `temper compare-inl` | holds relation (3) against the INL yield of 20 000 DACs drawn from an ngspice Monte Carlo of the array |
 | `temper compare-cell` | holds the output resistance and the optimum switch bias of the model against ngspice runs of the unit cells at tt |
 | `temper compare-sat` | holds the saturation yield of (22) against an ngspice Monte Carlo of the switched array at three stress points |
+| `temper compare-dynamic [--calibration FILE] [--plot FILE]` | calibrates gamma_X against the D/DB skew at tt and ss_hot, and holds the settling times of (27) at the zero and the optimum setting against transients of the switched array (doc/dynamic-model.md) |
 
 ### Case files of `temper static`
 
@@ -62,6 +63,34 @@ itself, in TOML (tests/cases/static_simple.toml and static_cascoded.toml are exa
 
 Every figure is printed as `corner.cell.name = value` with its unit in the name. A figure that
 the model cannot give at a corner is printed with the reason instead of a value.
+
+### Case files of `temper dynamic`
+
+Without `--case`, the command takes the load from spec/fbdac4.toml, and g_m + g_mb of the switch
+and the capacitances of node X and of the outputs from the record data/sg13g2_hv.json, at each
+corner of signoff/fbdac4.limits.toml. A case file gives these inputs itself, in TOML, for one
+corner (tests/cases/dynamic_simple.toml is an example). A key that is missing, unknown, or not a
+positive finite number stops the command with a one-line error.
+
+| key | meaning |
+|---|---|
+| `corner` | name that the printed lines begin with (letters, digits and underscores) |
+| `iunit_na` | unit current, nA |
+| `units` | unary cells of the DAC |
+| `c_dac_out_ff` | the DAC's own capacitance at each output, fF |
+| `c_x_ff` | capacitance of node X, fF |
+| `gm_sw_us` | g_m + g_mb of the on switch, µS |
+| `[load]` `unity_gain_hz`, `c_int_pf`, `c_par_pf` | the integrator input as in spec/fbdac4.toml: R_vg = 1/(2π·f_u·C_int), C_vg = C_int + C_par |
+
+The skews come from a calibration written by `temper compare-dynamic --calibration FILE`. For the
+design the command reads data/crossing_calibration.json when it exists, and a case reads only the
+file given with `--calibration`. The skews are read from the charge reading of the rising 7→8
+event. A skew is the turn-off edge less the turn-on edge, so a negative skew leaves both switches
+off for a moment. Every figure is printed as `corner.name = value` with its unit in the name
+(`skew_common_ns` is the skew of the common gamma_X). A corner that the file does not hold is
+printed as `corner.skew = not calibrated`, and a gamma_X that the calibrated skews do not reach
+is printed with the reason instead of a value. A calibration file that cannot be read stops the
+command.
 
 ## Tools you need
 
@@ -98,10 +127,12 @@ Other targets:
 | `make check-characterisation` | redraws the sized CS half with other seeds and holds it to the committed constants |
 | `make static` | prints the static model of the design and writes build/static/fbdac4.json |
 | `make dynamic` | prints the dynamic model of the design |
-| `make transient` | runs `temper transient` at tt (about 15 s on 8 cores) |
+| `make transient` | runs `temper transient` at tt (about 15 min on 4 workers, because the disturbance runs last 20 µs) |
 | `make compare-inl` | runs `temper compare-inl` (about 2 s on 8 cores) |
 | `make compare-cell` | runs `temper compare-cell` (about 1 s) |
 | `make compare-sat` | runs `temper compare-sat` (about 40 s on 8 cores) |
+| `make compare-dynamic` | runs `temper compare-dynamic` (about 80 s on 8 cores) |
+| `make crossing` | runs the same comparison and rewrites data/crossing_calibration.json and doc/dynamic-model/crossing.png |
 | `make promote` | copies the built netlists over the committed ones in cells/ |
 | `make signoff` | `signoff run signoff/fbdac4.toml` after building the views |
 
@@ -120,5 +151,6 @@ CI prints. No release is cut while it holds a row.
 
 `.ci/run` installs the Debian packages and the Python environment, runs `make test`, builds
 the netlists and the layout from source, runs `make check-layout`,
-`make check-characterisation`, `make compare-inl`, `make compare-cell` and `make compare-sat`, runs `signoff run signoff/fbdac4.toml` whole, prints
+`make check-characterisation`, `make compare-inl`, `make compare-cell`, `make compare-sat` and
+`make compare-dynamic`, runs `signoff run signoff/fbdac4.toml` whole, prints
 signoff/pending and the time of each stage, and fails when any stage fails.
