@@ -292,7 +292,7 @@ def main(argv=None):
                 print(f"{corner}_calibration c{item['codes'][0]}to{item['codes'][1]} skew "
                       f"{item['skew_s'] / NS:+.1f} ns: v_xi {item['v_xi_v'] * 1e3:+.2f} mV, "
                       f"v_oi {item['v_oi_v'] * 1e3:.4f} mV, gamma_X (28) {item['gamma_voltage']:+.4f}, "
-                      f"charge {item['gamma_charge']:+.4f}")
+                      f"charge {item['gamma_charge']:+.4f}, fitted P_X {item['px_fit_rad_per_s']:.4g} rad/s")
         if args.plot:
             print(f"temper compare-dynamic: wrote {crossing.plot(calibrations, args.plot)}")
         if args.calibration:

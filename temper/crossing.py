@@ -71,7 +71,8 @@ def charge_ratio(t_s, current_a, final_a, start_s, po_rad_per_s):
 
 
 def row(result, cell):
-    """Calibration figures of one event: v_xi and v_oi (V), and gamma_X read from v_xi by (28) and from the charge.
+    """Calibration figures of one event: v_xi and v_oi (V), gamma_X read from v_xi by (28) and from the charge,
+    and P_X fitted to the relaxation of X after t0 (rad/s, nan where it cannot be fitted).
 
     cell is the dynamic model's Cell of the corner (C_X, C_o and P_o from the record).
     """
@@ -86,7 +87,7 @@ def row(result, cell):
                                 result.plan.start_s, cell.po_rad_per_s)
     return {"codes": (result.plan.code_from, result.plan.code_to), "skew_s": result.plan.skew_s,
             "start_s": result.plan.start_s, "v_xi_v": v_xi, "v_oi_v": v_oi, "gamma_voltage": gamma_voltage,
-            "gamma_charge": gamma_charge}
+            "gamma_charge": gamma_charge, "px_fit_rad_per_s": transient.relaxation_pole(result)}
 
 
 def calibrate(work, corner, vout_v, vswon_v, cell, skews_s=SKEWS_S, directions=DIRECTIONS, stop_s=STOP_S,
