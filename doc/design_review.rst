@@ -152,11 +152,17 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        single-unit event and predict compares all 32.
      - temper/dynamic/cell.py sets M = 0.01/n for every event, and the
        common γ_X is the one that minimises the worst of the 32 events
-       (``temper dynamic``, doc/dynamic-model.md). ``temper transient``
-       judges every event against 0.01·I_u whatever its size. The
-       comparison of predicted and simulated settling, and the settle and
-       crossing rows, are open: dynamic-model comparison, block and its
-       benches.
+       (``temper dynamic``, doc/dynamic-model.md). ``temper transient`` and
+       ``temper compare-dynamic`` judge every event against 0.01·I_u
+       whatever its size. ``temper compare-dynamic`` (a CI stage) holds the
+       7→8 event at M = 1 % and the 0→15 event at M = 1/1500 against
+       ngspice at tt and ss_hot (``make crossing``, commit d05f601): the
+       zero settings lie within 1.3 % and the least times near the optimum
+       within 3.6 % of the predictions. It also shows that the full-scale
+       optimum is narrower than 0.1 ns of skew, so at the tool's own skew
+       the 0→15 event settles in 52 to 54 ns against 19 to 20 ns predicted
+       (listed misses). The settle and crossing rows are open: block and
+       its benches.
    * - R8. A ``[[rebuilt]]`` check either cannot fail or always fails.
      - ``temper netlist`` wrote cells/\*.spice in place and CI rebuilt them
        before sign-off, so each committed file was compared with itself. The
@@ -215,10 +221,13 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        stands in the reason of the settle row of signoff/pending.
      - doc/runs/vbp_pole.sp for the bus pole. ``temper transient`` takes
        i(∞) of every event from a DC operating point at the new code in the
-       same deck, with reltol 1e-6 and abstol 1e-15, and its run with VBP on
-       the master diode moves VBP by 0.150 mV in a 0→15 event
-       (doc/dynamic-model.md). Its 500 ns run cannot show the 6.6 µs drift.
-       The settle row is open: block and its benches.
+       same deck, with reltol 1e-6 and abstol 1e-15. Its 20 µs runs with VBP
+       on the master diode (three time constants of the bus) move VBP by
+       0.150 mV in a 0→15 event, and the error stays below 0.01·I_u from
+       3.55 ns on. With VSWON on a replica branch the same event puts
+       65 fC into VSWON, and 30 pF to VDD is needed to settle the error
+       within 20 ns (doc/dynamic-model.md, commit 64e67a9). The settle row
+       is open: block and its benches.
    * - S2. The D/DB skew has two readings.
      - The skew can be read as the D edge time minus the DB edge time or as
        turn-off minus turn-on, and on falling codes the two readings give
@@ -231,8 +240,12 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        the datasheet states it with a tolerance taken from simulation.
      - temper/transient.py defines the skew as turn-off minus turn-on edge
        for both code directions, and tests/test_transient.py renders rising
-       and falling codes with the edges in that order. The settle bench and
-       the datasheet are open: block and its benches.
+       and falling codes with the edges in that order. The crossing
+       calibration of ``temper compare-dynamic`` runs 7→8 and 8→7 at every
+       skew from −16 to +4 ns, and the two agree to 0.01 mV in v_xi and
+       0.001 in γ_X (``make crossing``, commit d05f601). Its charge slope,
+       held against +I_u in CI, would read −I_u with the sign swapped. The
+       settle bench and the datasheet are open: block and its benches.
    * - S3. The corner-crossing run uses a bench that a dead block passes.
      - The run at the crossings beyond the five corners (ss at −40 °C, ff at
        125 °C and 3.0 V, and the res/cap corners crossed with the opposite
