@@ -177,18 +177,24 @@ def _settled(results, iunit_a):
     return [transient.settling(result, iunit_a)["receiving"] for result in results]
 
 
+def calibrate(work, paths, corner, workers):
+    """(cell, VSWON level (V), calibration rows) of one corner, both directions, VSWON at (10)."""
+    cell, vswon_v = _corner_inputs(paths, corner)
+    rows = crossing.calibrate(Path(work) / corner / "calibration", corner, VOUT_V, vswon_v, cell, workers=workers,
+                              sizing_path=paths["sizing"], limits=paths["limits"])
+    return cell, vswon_v, rows
+
+
 def run(work, paths=PATHS, corner_names=CORNERS, workers=None):
-    """(calibrations, rows): the calibration rows of each corner, and one comparison row per corner and event."""
+    """(calibrations, rows, slopes): the calibration rows of each corner, one comparison row per corner and event,
+    and the charge slope of each corner."""
     work = Path(work)
     workers = workers or len(os.sched_getaffinity(0))
     options = {"sizing_path": paths["sizing"], "limits": paths["limits"]}
     calibrations, rows, slopes = {}, [], {}
     for corner in corner_names:
-        cell, vswon_v = _corner_inputs(paths, corner)
-
         # Calibrate both directions
-        calibration = crossing.calibrate(work / corner / "calibration", corner, VOUT_V, vswon_v, cell,
-                                         workers=workers, **options)
+        cell, vswon_v, calibration = calibrate(work, paths, corner, workers)
         calibrations[corner] = calibration
         rising = crossing.direction_rows(calibration, crossing.DIRECTIONS[0])
         slope = charge_slope_a(rising, cell.c_o_f)
@@ -296,8 +302,14 @@ def main(argv=None):
         if args.plot:
             print(f"temper compare-dynamic: wrote {crossing.plot(calibrations, args.plot)}")
         if args.calibration:
+            # Calibrate the corners that are not compared as well, so that the file serves every corner
             levels = {row["corner"]: row["vswon_v"] for row in rows}
-            print(f"temper compare-dynamic: wrote {crossing.write(args.calibration, calibrations, VOUT_V, levels)}")
+            every = dict(calibrations)
+            for corner in (item.name for item in corners.load(paths["limits"])):
+                if corner not in every:
+                    _, levels[corner], every[corner] = calibrate(args.work, paths, corner, args.workers)
+                    print(f"temper compare-dynamic: calibrated {corner}, VSWON {levels[corner]:.4f} V", flush=True)
+            print(f"temper compare-dynamic: wrote {crossing.write(args.calibration, every, VOUT_V, levels)}")
     except (CompareError, CrossingError, transient.TransientError, DynamicError, CaseError, ModelError, RecordError,
             sizing.SizingError, corners.CornerError, spice.SpiceError, kit.KitError, OSError) as error:
         print(f"ERROR {VERDICT}: {error}")
