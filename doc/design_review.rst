@@ -156,7 +156,7 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        ``temper compare-dynamic`` judge every event against 0.01·I_u
        whatever its size. ``temper compare-dynamic`` (a CI stage) holds the
        7→8 event at M = 1 % and the 0→15 event at M = 1/1500 against
-       ngspice at tt and ss_hot (``make crossing``, commit d05f601): the
+       ngspice at tt and ss_hot (``make crossing``, commit 34c50a2): the
        zero settings lie within 1.3 % and the least times near the optimum
        within 3.6 % of the predictions. It also shows that the full-scale
        optimum is narrower than 0.1 ns of skew, so at the tool's own skew
@@ -243,7 +243,7 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        and falling codes with the edges in that order. The crossing
        calibration of ``temper compare-dynamic`` runs 7→8 and 8→7 at every
        skew from −16 to +4 ns, and the two agree to 0.01 mV in v_xi and
-       0.001 in γ_X (``make crossing``, commit d05f601). Its charge slope,
+       0.001 in γ_X (``make crossing``, commit 34c50a2). Its charge slope,
        held against +I_u in CI, would read −I_u with the sign swapped. The
        settle bench and the datasheet are open: block and its benches.
    * - S3. The corner-crossing run uses a bench that a dead block passes.

@@ -52,7 +52,7 @@ in both directions.
 
 ## Figures of the provisional sizing
 
-From `temper dynamic` on commit d05f601 (2026-12-22):
+From `temper dynamic` on commit 34c50a2 (2026-12-22):
 
 | figure | tt | ss_hot | fs_hot | ff_cold | sf_cold |
 |---|---|---|---|---|---|
@@ -72,14 +72,18 @@ From `temper dynamic` on commit d05f601 (2026-12-22):
 | v'_xi that gives it, per unit (mV) | -308 | -295 | -299 | -313 | -313 |
 
 With data/crossing_calibration.json in place, `temper dynamic` also prints the calibrated skews
-(commit d05f601, 2026-12-22). The other three corners print `not calibrated`.
+(commit 34c50a2, 2026-12-22, with the file that `make crossing` wrote on that commit).
 
-| figure | tt | ss_hot |
-|---|---|---|
-| γ_X at zero skew | -0.085 | -0.080 |
-| skew of the least γ_X (ns) and its γ_X | +1, -0.049 | +1, -0.034 |
-| skew of the one-unit optimum (ns) | -9.45 | -8.86 |
-| skew of the full-scale and common optimum (ns) | -9.19 | -8.54 |
+| figure | tt | ss_hot | fs_hot | ff_cold | sf_cold |
+|---|---|---|---|---|---|
+| γ_X at zero skew | -0.085 | -0.080 | -0.081 | -0.086 | -0.086 |
+| skew of the least γ_X (ns) | +1 | +1 | +1 | +0.5 | +1 |
+| the least γ_X | -0.049 | -0.034 | -0.036 | -0.054 | -0.046 |
+| skew of the one-unit optimum (ns) | -9.45 | -8.86 | -8.87 | -9.89 | -9.49 |
+| skew of the full-scale and common optimum (ns) | -9.19 | -8.54 | -8.56 | -9.67 | -9.26 |
+
+The common optimum moves by 1.1 ns of skew over the corners, far more than the width of the
+full-scale optimum (see below), so one fixed skew cannot sit at the optimum at every corner.
 
 P_X is five to eight times P_o here, because node X holds only about 5.6 fF. At γ_X = 0 every
 event settles at P_o alone, 46 ns for one unit and 73 ns for 15, measured from the end of the gate
@@ -92,8 +96,9 @@ that X hands on rather than from C_X·v_xi.
 
 The calibration runs the single-unit events 7→8 and 8→7 of the switched array at skews from
 −16 to +4 ns in steps of 0.5 ns, with 1 ns gate ramps (0 to 100 %), vout 1.65 V (the crossing
-row's level) and VSWON at the gate level of (10) for the corner: 1.731 V at tt and 1.644 V at
-ss_hot. The skew is the turn-off input edge time minus the turn-on input edge time in both
+row's level) and VSWON at the gate level of (10) for the corner: 1.731 V at tt, 1.644 V at
+ss_hot, 1.676 V at fs_hot, 1.861 V at ff_cold and 1.639 V at sf_cold. CI calibrates tt and
+ss_hot, the corners it compares, and `make crossing` all five. The skew is the turn-off input edge time minus the turn-on input edge time in both
 directions, so a negative skew leaves both switches off for a moment. t0 is the end of the later
 edge, where (27) starts.
 
@@ -108,8 +113,8 @@ this second reading for its settings, because the two disagree where the optimum
 
 ![v'_xi and γ_X against the skew, both directions, tt and ss_hot](dynamic-model/crossing.png)
 
-The curve was written by `make crossing` on commit d05f601, 2026-12-22 (82 s on 8 cores), which
-also wrote data/crossing_calibration.json. Some of its points:
+The curve was written by `make crossing` on commit 34c50a2, 2026-12-22 (130 s on 8 cores), which
+also wrote data/crossing_calibration.json for all five corners. Some of its points:
 
 | skew (ns) | v'_xi tt (mV) | γ_X tt, (28) | γ_X tt, charge | v'_xi ss_hot (mV) | γ_X ss_hot, (28) | γ_X ss_hot, charge |
 |---|---|---|---|---|---|---|
@@ -138,8 +143,8 @@ Read the curve as follows.
   0.049 at +1 ns at tt and 0.034 at ss_hot, and it changes little with a longer overlap. Runs
   from −20 to +8 ns, and with edges of 0.2, 0.5, 2 and 4 ns, never gave a positive v_xi.
   tests/test_crossing.py keeps the swapped-edge case as a listed miss (a strict xfail).
-- The two code directions agree to 0.01 mV in v_xi and 0.001 in γ_X at every skew, so one skew
-  serves rising and falling codes (design review S2).
+- The two code directions agree to 0.01 mV in v_xi and 0.001 in γ_X at every skew and at every
+  corner, so one skew serves rising and falling codes (design review S2).
 
 ## Predicted against simulated settling
 
@@ -167,7 +172,7 @@ time it finds, and where it finds it, against the prediction.
 | ordering | strict | at the predicted skew ngspice must settle before the zero setting |
 | charge slope | 15 % | against I_u, once a corner |
 
-From `make crossing` on commit d05f601, 2026-12-22, the same run as the curve (times in ns):
+From `make crossing` on commit 34c50a2, 2026-12-22, the same run as the curve (times in ns):
 
 | corner, event | zero: skew, γ_X | zero: predicted | zero: ngspice | optimum: skew, γ_X | optimum: predicted | ngspice at that skew | ngspice least, at skew |
 |---|---|---|---|---|---|---|---|
