@@ -18,6 +18,7 @@ from .dynamic.settling import settling_simple
 from .static import bias
 from .static import design as static_design
 from .static.case import CaseError
+from .static.compare_cell import PATHS, CompareError
 from .static.device import ModelError
 
 # tt, and ss_hot, whose switch has the least g_m and so the slowest P_X of the five corners
@@ -48,8 +49,6 @@ OPTIMUM_TOLERANCE = 0.35
 SKEW_TOLERANCE_S = 1.0e-9
 VERDICT = "dynamic settling"
 WORK = Path("build/compare/dynamic")
-PATHS = {"sizing": "design/fbdac4.sizing.json", "record": "data/sg13g2_hv.json",
-         "limits": "signoff/fbdac4.limits.toml", "spec": "spec/fbdac4.toml"}
 
 # Points that fail and stay in, each with its reason; they are printed as misses and do not fail
 _SHORT = ("the calibration puts the optimum 0.45 to 0.6 ns of gap short of ngspice's least, a gamma_X about 0.05 "
@@ -61,10 +60,6 @@ MISSES = {
     "ss_hot_c0to15_at_skew": f"{_SHORT}, and the full-scale optimum is narrower than 0.1 ns, so at the predicted "
                              "skew the event settles in 52 ns against 20 ns",
 }
-
-
-class CompareError(Exception):
-    """A comparison cannot be made: an input, a run or a figure is missing or out of range."""
 
 
 def _finite(value, name):
