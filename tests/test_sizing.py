@@ -1,8 +1,12 @@
 """Sizing file tests"""
 
+from pathlib import Path
+
 import pytest
 
 from temper import kit, sizing
+
+SIZING = Path(__file__).resolve().parent.parent / "design" / "fbdac4.sizing.json"
 
 # Section of the sizing file and the size fields it holds
 FIELDS = [(None, "iunit_na"), (None, "units"), ("cs", "w_um"), ("cs", "l_um"), ("cs", "halves"),
@@ -116,3 +120,83 @@ def test_check_kit_refuses_other_kit():
 def test_root_refuses_other_kit():
     with pytest.raises(kit.KitError, match="nokit"):
         kit.root("nokit")
+
+
+@pytest.fixture
+def least():
+    """Least drawn W and L of the kit, by the sizing key they bound."""
+    return dict(zip(("w_um", "l_um"), sizing.least_sizes_um(kit.KIT)))
+
+
+def test_least_sizes_come_from_the_kit_generator():
+    assert sizing.least_sizes_um(kit.KIT) == (0.3, 0.4)
+
+
+def test_sizes_at_the_least_and_the_largest_load(sizing_table, write_sizing, least):
+    for name in ("sw", "cas"):
+        sizing_table[name].update(least)
+    sizing_table["cs"].update(w_um=2 * least["w_um"], l_um=sizing.LARGEST_UM)
+    loaded = sizing.load(write_sizing(sizing_table))
+    assert loaded.half_w_um == least["w_um"] and loaded.l_um == sizing.LARGEST_UM
+
+
+@pytest.mark.parametrize("key", ["w_um", "l_um"])
+@pytest.mark.parametrize("name", ["cs", "sw", "cas"])
+def test_size_just_below_the_kit_least(sizing_table, write_sizing, least, name, key):
+    sizing_table[name][key] = least[key] * (1 - 1e-6)
+    path = write_sizing(sizing_table)
+    message = load_error(path)
+    assert message.startswith(f"{path} {name}: {key} = ") and "below the kit's least sg13_hv_pmos" in message
+
+
+def test_half_width_just_below_the_kit_least(sizing_table, write_sizing, least):
+    sizing_table["cs"]["w_um"] = 2 * least["w_um"] * (1 - 1e-6)
+    message = load_error(write_sizing(sizing_table))
+    assert " cs: w_um / halves = " in message and "below the kit's least sg13_hv_pmos width 0.3 um" in message
+
+
+@pytest.mark.parametrize("key", ["w_um", "l_um"])
+@pytest.mark.parametrize("name", ["cs", "sw", "cas"])
+def test_size_just_above_the_largest(sizing_table, write_sizing, name, key):
+    sizing_table[name][key] = sizing.LARGEST_UM * (1 + 1e-6)
+    path = write_sizing(sizing_table)
+    message = load_error(path)
+    assert message.startswith(f"{path} {name}: {key} = ") and "above the largest size 100 um" in message
+
+
+def _kit_with_parameters(tmp_path, monkeypatch, text):
+    path = tmp_path / "pdk" / kit.KIT / Path(*sizing.GENERATOR_PARAMETERS)
+    path.parent.mkdir(parents=True)
+    if text is not None:
+        path.write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "is missing"),
+    ("{", "no techParams"),
+    ('{"techParams": {"pmosHV_model": "sg13_hv_pmos", "pmosHV_minL": "0.40u"}}', "pmosHV_minW = None"),
+    ('{"techParams": {"pmosHV_model": "sg13_hv_pmos", "pmosHV_minW": "0.3", "pmosHV_minL": "0.40u"}}',
+     "pmosHV_minW = '0.3'"),
+    ('{"techParams": {"pmosHV_model": "sg13_hv_nmos", "pmosHV_minW": "0.30u", "pmosHV_minL": "0.40u"}}',
+     "is not sg13_hv_pmos"),
+])
+def test_missing_or_garbled_kit_generator_parameters_fail(tmp_path, monkeypatch, text, says):
+    _kit_with_parameters(tmp_path, monkeypatch, text)
+    path = tmp_path / "sizing.json"
+    path.write_text(SIZING.read_text())
+    message = load_error(path)
+    assert message.startswith(f"{path}: ") and says in message
+
+
+@pytest.mark.parametrize("command", [["netlist"], ["layout", "--script-only"]])
+def test_sizes_in_metres_stop_the_command_with_one_line(run_temper, sizing_table, write_sizing, tmp_path, command):
+    for name in ("cs", "sw", "cas"):
+        sizing_table[name]["w_um"] *= 1e-6
+        sizing_table[name]["l_um"] *= 1e-6
+    path = write_sizing(sizing_table)
+    result = run_temper(*command, "--sizing", str(path), "--out", str(tmp_path / "out"))
+    assert result.returncode == 1
+    assert result.stderr.strip().splitlines() == [
+        f"temper {command[0]}: error: {path} cs: w_um = 6e-06 is below the kit's least sg13_hv_pmos width 0.3 um"]
+    assert not (tmp_path / "out").exists()
