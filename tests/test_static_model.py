@@ -266,3 +266,67 @@ def test_rds_constants_interpolate_in_the_source_to_bulk_voltage():
     assert device.rds_constants(model.sw, 0.25) == (0.02, 0.5)
     with pytest.raises(device.ModelError, match="outside"):
         device.rds_constants(sw, 0.51)
+
+
+@pytest.mark.parametrize("source, old, new, where, key", [
+    (SIMPLE, "bits = 4\n", "temp_c = 27\nbits = 4\n", "", "temp_c"),
+    (SIMPLE, "two_phi_f_v = 1.1\n", "two_phi_f_v = 1.1\nphi_f_v = 0.55\n", " [body]", "phi_f_v"),
+    (SIMPLE, "sigma_l_nm = 3.0\n", "sigma_l_nm = 3.0\nsigma_t_nm = 1.0\n", " [mismatch]", "sigma_t_nm"),
+    (SIMPLE, "halves = 2\n", "halves = 2\nvth_v = 0.6\n", " [cs]", "vth_v"),
+    (SIMPLE, "[sw]\nw_um = 1.0\n", "[sw]\nw_um = 1.0\nhalves = 2\n", " [sw]", "halves"),
+    (CASCODED, "[cas]\nw_um = 1.0\n", "[cas]\nw_um = 1.0\nvth_v = 0.6\n", " [cas]", "vth_v"),
+    (SIMPLE, "[row]\n", "[cas]\nw_um = 1.0\nvth_v = 0.6\n\n[row]\n", " [cas]", "vth_v"),
+    (SIMPLE, "sigma_vswon_mv = 4.7\n", "sigma_vswon_mv = 4.7\nvswoff_v = 3.3\n", " [bias]", "vswoff_v"),
+    (SIMPLE, "margin_mv = 50.0\n", "margin_mv = 50.0\ncorners = 5\n", " [row]", "corners"),
+])
+def test_case_file_refuses_an_unknown_key(tmp_path, source, old, new, where, key):
+    path = _write(tmp_path, _edited(old, new, source))
+    with pytest.raises(case.CaseError) as caught:
+        case.load(path)
+    assert str(caught.value).startswith(f"{path}{where}: unknown key {key!r}")
+
+
+@pytest.mark.parametrize("source, old, new", [
+    (SIMPLE, "sigma_w_nm = 3.0", "sigma_w_nm = 0"),
+    (SIMPLE, "sigma_l_nm = 3.0", "sigma_l_nm = 0.0"),
+    (SIMPLE, "sigma_vswon_mv = 4.7", "sigma_vswon_mv = 0"),
+    (SIMPLE, "gamma_sqrt_v = 1.0", "gamma_sqrt_v = 0"),
+    (CASCODED, "sigma_vswon_mv = 4.7", "sigma_vswon_mv = 0"),
+    (CASCODED, "sigma_vbc_mv = 3.3", "sigma_vbc_mv = 0"),
+    (CASCODED, "gamma_sqrt_v = 1.0", "gamma_sqrt_v = 0"),
+])
+def test_case_takes_zero_and_gives_finite_figures(tmp_path, source, old, new):
+    found, unavailable = evaluate.figures(case.load(_write(tmp_path, _edited(old, new, source))))
+    assert unavailable == {}
+    assert len(found) == len(evaluate.figures(case.load(source))[0])
+    assert all(math.isfinite(value) for value in found.values())
+
+
+@pytest.mark.parametrize("source, old, new, key", [
+    (SIMPLE, "sigma_w_nm = 3.0", "sigma_w_nm = -0.1", "sigma_w_nm"),
+    (SIMPLE, "sigma_l_nm = 3.0", "sigma_l_nm = -0.1", "sigma_l_nm"),
+    (SIMPLE, "sigma_vswon_mv = 4.7", "sigma_vswon_mv = -0.1", "sigma_vswon_mv"),
+    (SIMPLE, "gamma_sqrt_v = 1.0", "gamma_sqrt_v = -0.1", "gamma_sqrt_v"),
+    (CASCODED, "sigma_vbc_mv = 3.3", "sigma_vbc_mv = -0.1", "sigma_vbc_mv"),
+])
+def test_case_refuses_a_negative_spread_or_body_constant(tmp_path, source, old, new, key):
+    with pytest.raises(case.CaseError, match=f"{key} = -0.1 must not be negative"):
+        case.load(_write(tmp_path, _edited(old, new, source)))
+
+
+def test_zero_spreads_of_w_and_l_leave_eq1_alone(tmp_path):
+    text = _edited("sigma_w_nm = 3.0\nsigma_l_nm = 3.0", "sigma_w_nm = 0\nsigma_l_nm = 0")
+    found, _ = evaluate.figures(case.load(_write(tmp_path, text)))
+    # Two halves of W/2 x L each have twice the variance of (1) at W x L, and the unit half of it
+    assert found["sigma_unit_rel"] == pytest.approx(found["sigma_unit_rel_eq1"], rel=1e-12)
+
+
+def test_an_ideal_vswon_generator_leaves_the_switch_threshold(tmp_path):
+    found, _ = evaluate.figures(case.load(_write(tmp_path, _edited("sigma_vswon_mv = 4.7", "sigma_vswon_mv = 0"))))
+    # 6.6 mV um / sqrt(2 * 1 * 1) = 4.666905 mV
+    assert found["sigma_sw_upper_mv"] == pytest.approx(4.666905, rel=1e-6)
+
+
+def test_no_body_effect_counts_the_row_margin_at_the_gate_as_it_is(tmp_path):
+    found, _ = evaluate.figures(case.load(_write(tmp_path, _edited("gamma_sqrt_v = 1.0", "gamma_sqrt_v = 0"))))
+    assert found["row_margin_at_gate_mv"] == pytest.approx(50.0, rel=1e-12)

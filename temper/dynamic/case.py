@@ -2,7 +2,7 @@
 
 import re
 
-from ..static.case import CaseError, number, read_toml
+from ..static.case import CaseError, known, number, read_toml
 from .cell import Cell, load_table
 
 KEYS = ("corner", "iunit_na", "units", "c_dac_out_ff", "c_x_ff", "gm_sw_us", "load")
@@ -11,17 +11,11 @@ LOAD_KEYS = ("unity_gain_hz", "c_int_pf", "c_par_pf")
 CORNER_NAME = re.compile(r"[A-Za-z0-9_]+")
 
 
-def _known(table, keys, where):
-    unknown = sorted(set(table) - set(keys))
-    if unknown:
-        raise CaseError(f"{where}: unknown key {unknown[0]!r} (the keys are {', '.join(keys)})")
-
-
 def load(path):
-    """The Cell of a case file: TOML giving every input of the model explicitly (README lists the keys)."""
+    """The Cell of a case file: TOML giving every input of the model explicitly."""
     where = str(path)
     table = read_toml(path)
-    _known(table, KEYS, where)
+    known(table, KEYS, where)
 
     # Check the corner name and the load table
     if "corner" not in table:
@@ -32,7 +26,7 @@ def load(path):
     load_entry = table.get("load")
     if not isinstance(load_entry, dict):
         raise CaseError(f"{where}: table [load] is missing")
-    _known(load_entry, LOAD_KEYS, f"{where} [load]")
+    known(load_entry, LOAD_KEYS, f"{where} [load]")
     r_vg_ohm, c_vg_f = load_table(load_entry, f"{where} [load]")
 
     return Cell(

@@ -9,6 +9,15 @@ from ..kit import KitError, check_kit
 
 CELLS = ("simple", "cascoded")
 
+# Keys of a case file, at the top and in each table
+KEYS = ("kit", "cell", "bits", "inl_lsb", "yield", "sigma_target_rel", "iunit_na", "vdd_v", "vout_min_v",
+        "vout_max_v", "body", "mismatch", "cs", "sw", "cas", "bias", "row")
+BODY_KEYS = ("gamma_sqrt_v", "two_phi_f_v")
+MISMATCH_KEYS = ("a_vt_mv_um", "a_beta_pct_um", "sigma_w_nm", "sigma_l_nm")
+DEVICE_KEYS = ("w_um", "l_um", "kprime_ua_per_v2", "vt_v", "kds_um_per_sqrt_v", "phi_o_v")
+BIAS_KEYS = ("vswon_v", "vbc_v", "sigma_vswon_mv", "sigma_vbc_mv")
+ROW_KEYS = ("units", "samples", "margin_mv")
+
 
 class CaseError(Exception):
     """A case is missing an input or holds one that cannot be used."""
@@ -65,7 +74,7 @@ class Case:
         return self.iunit_na * 1e-9
 
 
-def number(table, key, where, low=None, high=None, positive=False, whole=False):
+def number(table, key, where, low=None, high=None, positive=False, whole=False, nonnegative=False):
     """A finite number of a table, with its range checked; anything else is a CaseError."""
     if not isinstance(table, dict) or key not in table:
         raise CaseError(f"{where}: key {key!r} is missing")
@@ -76,6 +85,8 @@ def number(table, key, where, low=None, high=None, positive=False, whole=False):
         raise CaseError(f"{where}: {key} = {value!r} is not a whole number")
     if positive and value <= 0:
         raise CaseError(f"{where}: {key} = {value!r} must be positive")
+    if nonnegative and value < 0:
+        raise CaseError(f"{where}: {key} = {value!r} must not be negative")
     if low is not None and value <= low:
         raise CaseError(f"{where}: {key} = {value!r} must be above {low}")
     if high is not None and value >= high:
@@ -83,10 +94,18 @@ def number(table, key, where, low=None, high=None, positive=False, whole=False):
     return int(value) if whole else float(value)
 
 
-def device(table, where):
+def known(table, keys, where):
+    """Refuse a key of a table that is not one of keys."""
+    unknown = sorted(set(table) - set(keys)) if isinstance(table, dict) else []
+    if unknown:
+        raise CaseError(f"{where}: unknown key {unknown[0]!r} (the keys are {', '.join(keys)})")
+
+
+def device(table, where, keys=DEVICE_KEYS):
     """A Device from a table with the keys of the dataclass."""
     if not isinstance(table, dict):
         raise CaseError(f"{where}: not a table")
+    known(table, keys, where)
     return Device(
         w_um=number(table, "w_um", where, positive=True),
         l_um=number(table, "l_um", where, positive=True),
@@ -98,9 +117,13 @@ def device(table, where):
 
 
 def mismatch(table, where):
-    """Mismatch constants from a table with the keys of the dataclass."""
-    return Mismatch(**{key: number(table, key, where, positive=True)
-                       for key in ("a_vt_mv_um", "a_beta_pct_um", "sigma_w_nm", "sigma_l_nm")})
+    """Mismatch constants from a table with the keys of the dataclass. A spread of W or L of zero
+    leaves (1) alone."""
+    known(table, MISMATCH_KEYS, where)
+    return Mismatch(a_vt_mv_um=number(table, "a_vt_mv_um", where, positive=True),
+                    a_beta_pct_um=number(table, "a_beta_pct_um", where, positive=True),
+                    sigma_w_nm=number(table, "sigma_w_nm", where, nonnegative=True),
+                    sigma_l_nm=number(table, "sigma_l_nm", where, nonnegative=True))
 
 
 def checked(case):
@@ -128,10 +151,13 @@ def read_toml(path):
 
 
 def load(path):
-    """A case file: TOML giving every input of the model explicitly (README lists the keys)."""
+    """A case file: TOML giving every input of the model explicitly."""
     path = Path(path)
     where = str(path)
     table = read_toml(path)
+    known(table, KEYS, where)
+    for name, keys in (("body", BODY_KEYS), ("cas", DEVICE_KEYS), ("bias", BIAS_KEYS), ("row", ROW_KEYS)):
+        known(table.get(name), keys, f"{where} [{name}]")
     try:
         check_kit(table.get("kit"))
     except KitError as error:
@@ -154,17 +180,17 @@ def load(path):
         vdd_v=number(table, "vdd_v", where, positive=True),
         vout_min_v=number(table, "vout_min_v", where, positive=True),
         vout_max_v=number(table, "vout_max_v", where, positive=True),
-        gamma_sqrt_v=number(table.get("body"), "gamma_sqrt_v", f"{where} [body]", positive=True),
+        gamma_sqrt_v=number(table.get("body"), "gamma_sqrt_v", f"{where} [body]", nonnegative=True),
         two_phi_f_v=number(table.get("body"), "two_phi_f_v", f"{where} [body]", positive=True),
         mismatch=mismatch(table.get("mismatch"), f"{where} [mismatch]"),
-        cs=device(table.get("cs"), f"{where} [cs]"),
+        cs=device(table.get("cs"), f"{where} [cs]", DEVICE_KEYS + ("halves",)),
         cs_halves=number(table.get("cs"), "halves", f"{where} [cs]", whole=True, positive=True),
         sw=device(table.get("sw"), f"{where} [sw]"),
         cas=device(table.get("cas"), f"{where} [cas]") if cascoded else None,
         vswon_v=number(bias, "vswon_v", f"{where} [bias]", positive=True),
         vbc_v=number(bias, "vbc_v", f"{where} [bias]", positive=True) if cascoded else None,
-        sigma_vswon_v=number(bias, "sigma_vswon_mv", f"{where} [bias]", positive=True) * 1e-3,
-        sigma_vbc_v=number(bias, "sigma_vbc_mv", f"{where} [bias]", positive=True) * 1e-3 if cascoded else None,
+        sigma_vswon_v=number(bias, "sigma_vswon_mv", f"{where} [bias]", nonnegative=True) * 1e-3,
+        sigma_vbc_v=number(bias, "sigma_vbc_mv", f"{where} [bias]", nonnegative=True) * 1e-3 if cascoded else None,
         units=number(table.get("row"), "units", f"{where} [row]", whole=True, positive=True),
         row_samples=number(table.get("row"), "samples", f"{where} [row]", whole=True, positive=True),
         row_margin_v=number(table.get("row"), "margin_mv", f"{where} [row]", positive=True) * 1e-3,
