@@ -1,6 +1,7 @@
 """Static model: relations against hand calculations"""
 
 import dataclasses
+import json
 import math
 from pathlib import Path
 
@@ -330,3 +331,63 @@ def test_an_ideal_vswon_generator_leaves_the_switch_threshold(tmp_path):
 def test_no_body_effect_counts_the_row_margin_at_the_gate_as_it_is(tmp_path):
     found, _ = evaluate.figures(case.load(_write(tmp_path, _edited("gamma_sqrt_v = 1.0", "gamma_sqrt_v = 0"))))
     assert found["row_margin_at_gate_mv"] == pytest.approx(50.0, rel=1e-12)
+
+
+# Figures that follow from the wanted sigma
+TARGET_FIGURES = ("sigma_target_rel", "target_w_um", "target_l_um", "target_area_um2", "target_vod_v",
+                  "safe_500mv_area_um2", "safe_300mv_area_um2", "safe_150mv_area_um2", "rule21_area_um2")
+
+
+def test_a_target_the_model_cannot_reach_leaves_the_other_figures(tmp_path):
+    # A_beta^2 / (2 s^2) = 3.136e-5 / (2 * 4e-8) = 392 um2 is past the 180 um2 of the CS
+    path = _write(tmp_path, _edited("sigma_target_rel = 0.005", "sigma_target_rel = 0.0002"))
+    found, unavailable = evaluate.figures(case.load(path))
+    nominal, _ = evaluate.figures(case.load(SIMPLE))
+    assert list(unavailable) == ["target_vod_v"]
+    assert "cannot reach sigma 0.0002" in unavailable["target_vod_v"]
+    assert list(found) == [name for name in nominal if name != "target_vod_v"]
+    for name in nominal:
+        if name not in TARGET_FIGURES:
+            assert found[name] == nominal[name], name
+    assert found["sigma_target_rel"] == 0.0002
+
+
+def test_static_command_reports_a_figure_without_a_value(run_temper, tmp_path):
+    path = _write(tmp_path, _edited("sigma_target_rel = 0.005", "sigma_target_rel = 0.0002"))
+    result = run_temper("static", "--case", str(path), "--json", str(tmp_path / "out.json"))
+    assert result.returncode == 0, result.stderr
+    table = json.loads((tmp_path / "out.json").read_text())["simple"]["case"]
+    assert "A_beta term alone exceeds it" in table["unavailable"]["target_vod_v"]
+    assert table["figures"]["sigma_sw_lower_mv"] > 0
+
+
+def test_a_switch_without_room_leaves_the_accuracy_and_the_sigmas():
+    # A 1000 um switch has V_OD 4 V, past the 1 V of headroom: no optimum, margin, edge or R_out
+    model = case.load(SIMPLE)
+    model = dataclasses.replace(model, sw=dataclasses.replace(model.sw, l_um=1000.0))
+    nominal, _ = evaluate.figures(case.load(SIMPLE))
+    for vswon_v in (model.vswon_v, None):
+        found, unavailable = evaluate.figures(dataclasses.replace(model, vswon_v=vswon_v))
+        assert not set(found) & set(unavailable)
+        assert "forward-biases" in unavailable["vswon_opt_v"]
+        for name in ("margin_least_v", "vswon_mid_v", "yield_cell", "window_spare_mv", "rout_1v00_mohm"):
+            assert name in unavailable
+        assert unavailable["yield_cell"] == "no vswon_low_v: " + unavailable["vswon_low_v"]
+        for name in ("sigma_unit_rel", "inl_met", "target_area_um2", "sigma_sw_upper_mv", "s_row"):
+            assert math.isfinite(found[name])
+        assert found["sigma_unit_rel"] == nominal["sigma_unit_rel"]
+
+    # With the bias left open, the optimum's reason is carried on
+    assert unavailable["vswon_v"] == unavailable["vswon_opt_v"]
+    assert unavailable["margin_cs_v"] == "no vswon_v: " + unavailable["vswon_opt_v"]
+
+
+def test_a_cascoded_cell_without_biases_leaves_the_accuracy_and_the_sigmas():
+    model = case.load(CASCODED)
+    model = dataclasses.replace(model, sw=dataclasses.replace(model.sw, l_um=1000.0), vbc_v=None, vswon_v=None)
+    found, unavailable = evaluate.figures(model)
+    reason = "no vbc_v: " + unavailable["vbc_opt_v"]
+    for name in ("margin_cas_v", "vbc_low_v", "half_window_cas_mv", "yield_cell", "window_spare_mv", "rout_2v30_mohm"):
+        assert unavailable[name] == reason
+    for name in ("sigma_sw_lower_mv", "sigma_cas_lower_mv", "half_window_needed_mv"):
+        assert math.isfinite(found[name])

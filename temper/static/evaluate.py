@@ -28,6 +28,23 @@ def outputs_v(case):
     return (case.vout_min_v, round((case.vout_min_v + case.vout_max_v) / 2, 6), case.vout_max_v)
 
 
+def _group(found, unavailable, names, compute, needs=()):
+    """Add the figures that compute() returns. When it raises ModelError, or a figure of needs has
+    no value, each of names is given the reason instead, so the other figures are still reported."""
+    for need in needs:
+        if need in unavailable:
+            reason = unavailable[need]
+            # Name the first figure of a chain without a value, not every link
+            if reason.partition(":")[0].removeprefix("no ") not in unavailable:
+                reason = f"no {need}: {reason}"
+            unavailable.update(dict.fromkeys(names, reason))
+            return
+    try:
+        found.update(compute())
+    except ModelError as error:
+        unavailable.update(dict.fromkeys(names, str(error)))
+
+
 def figures(case):
     """Every figure of the model for one case, by name with its unit, and the figures that the model
     cannot give there, by name with the reason. Biases are the case's, or the optimum of (10) or (11)
@@ -35,12 +52,13 @@ def figures(case):
     found = {}
     unavailable = {}
     current = case.iunit_a
+    simple = case.cell == "simple"
 
     # Overdrives and transconductances, (2) and (6)
     found["vod_cs_v"] = overdrive_v(case.cs, current)
     found["vod_sw_v"] = overdrive_v(case.sw, current)
     found["gm_sw_us"] = transconductance_s(case.sw, current) * 1e6
-    if case.cell == "cascoded":
+    if not simple:
         found["vod_cas_v"] = overdrive_v(case.cas, current)
         found["gm_cas_us"] = transconductance_s(case.cas, current) * 1e6
 
@@ -59,11 +77,10 @@ def figures(case):
     # Inverse of (1) and (2) for the wanted sigma
     target = min(case.sigma_target_rel, found["sigma_bound_rel"])
     found["sigma_target_rel"] = target
-    w_um, l_um = accuracy.size_for(case, target, found["vod_cs_v"])
-    found["target_w_um"] = w_um
-    found["target_l_um"] = l_um
-    found["target_area_um2"] = w_um * l_um
-    found["target_vod_v"] = accuracy.overdrive_for(case.mismatch, target, found["area_cs_um2"])
+    _group(found, unavailable, ("target_w_um", "target_l_um", "target_area_um2"),
+           lambda: _target_size(case, target, found["vod_cs_v"]))
+    _group(found, unavailable, ("target_vod_v",),
+           lambda: {"target_vod_v": accuracy.overdrive_for(case.mismatch, target, found["area_cs_um2"])})
 
     # Window of (13) at the least output headroom
     headroom = bias.output_headroom_v(case, case.vout_max_v)
@@ -73,26 +90,45 @@ def figures(case):
     found["window_met"] = float(found["window_v"] >= 0)
 
     # Optimum biases, (10) and (11), and the biases used
-    if case.cell == "simple":
-        found["vswon_opt_v"] = bias.optimum_simple(case)
-        vswon = found["vswon_opt_v"] if case.vswon_v is None else case.vswon_v
-        found["vswon_v"] = vswon
-        margins = impedance.margins_simple(case, vswon, case.vout_max_v)
-    else:
-        found["vbc_opt_v"], found["vswon_opt_v"] = bias.optimum_cascoded(case)
-        vbc = found["vbc_opt_v"] if case.vbc_v is None else case.vbc_v
-        vswon = found["vswon_opt_v"] if case.vswon_v is None else case.vswon_v
-        found["vbc_v"], found["vswon_v"] = vbc, vswon
-        margins = impedance.margins_cascoded(case, vbc, vswon, case.vout_max_v)
-    for device, value in margins.items():
-        found[f"margin_{device}_v"] = value
-    found["margin_least_v"] = min(margins.values())
+    gates = ("vswon",) if simple else ("vbc", "vswon")
+    _group(found, unavailable, [f"{gate}_opt_v" for gate in gates], lambda: _optimum(case))
+    for gate in gates:
+        given = getattr(case, f"{gate}_v")
+        if given is not None:
+            found[f"{gate}_v"] = given
+        elif f"{gate}_opt_v" in found:
+            found[f"{gate}_v"] = found[f"{gate}_opt_v"]
+        else:
+            unavailable[f"{gate}_v"] = unavailable[f"{gate}_opt_v"]
+    biases = [f"{gate}_v" for gate in gates]
+
+    # Margins at the highest output
+    devices = ("cs", "sw") if simple else ("cs", "cas", "sw")
+    _group(found, unavailable, [f"margin_{device}_v" for device in devices] + ["margin_least_v"],
+           lambda: _margins(case, found), biases)
 
     # Saturation windows, (12) to (25), at the least headroom
-    found.update(window_figures(case, sigma, vswon, vbc if case.cell == "cascoded" else None))
+    if simple:
+        edge_names, edge_needs = ("vswon_low_v", "vswon_high_v", "vswon_mid_v"), ()
+    else:
+        edge_names, edge_needs = ("vswon_low_v", "vswon_high_v", "vbc_low_v", "vbc_high_v"), biases
+    edges = []
+    _group(found, unavailable, edge_names, lambda: _edge_figures(case, found, edges), edge_needs)
+    sigmas = _sigmas(case, sigma)
+    found["sigma_sw_upper_mv"] = sigmas[0][0] * 1e3                             # (17), (24)
+    found["sigma_sw_lower_mv"] = sigmas[0][1] * 1e3                             # (18), (24)
+    if not simple:
+        found["sigma_cas_lower_mv"] = sigmas[1][1] * 1e3                        # (24)
+    window_names = ("half_window_mv", "s_available", "yield_sw", "yield_cell")
+    _group(found, unavailable, window_names if simple else ("half_window_cas_mv", *window_names),
+           lambda: _window_yields(case, edges, sigmas), edge_names)
+    found.update(_row_margin(case, sigmas))
+    _group(found, unavailable, ("window_spare_mv",),
+           lambda: {"window_spare_mv": found["half_window_mv"] - found["half_window_needed_mv"]},
+           ("half_window_mv",))
 
     # CS area at the largest V_OD each saturation rule allows: the margins of (15) and the spread of (21)
-    if case.cell == "simple":
+    if simple:
         rules = {f"safe_{round(margin * 1e3)}mv": margin for margin in SAFETY_MARGINS_V}
         rules["rule21"] = 2 * found["half_window_needed_mv"] * 1e-3
         for name, margin in rules.items():
@@ -100,71 +136,97 @@ def figures(case):
             if vod <= 0:
                 unavailable[f"{name}_area_um2"] = f"{name}: no V_OD of the CS is left ({vod * 1e3:.0f} mV)"
                 continue
-            w_um, l_um = accuracy.size_for(case, target, vod)
             found[f"{name}_vod_cs_v"] = vod
-            found[f"{name}_area_um2"] = w_um * l_um
+            _group(found, unavailable, (f"{name}_area_um2",),
+                   lambda: {f"{name}_area_um2": math.prod(accuracy.size_for(case, target, vod))})
 
     # Output resistance, (4) to (9)
     for vout in outputs_v(case):
-        name = f"rout_{_vout_name(vout)}_mohm"
-        try:
-            if case.cell == "simple":
-                rout = impedance.rout_simple_ohm(case, vswon, vout)
-            else:
-                rout = impedance.rout_cascoded_ohm(case, vbc, vswon, vout)
-        except ModelError as error:
-            unavailable[name] = str(error)
-            continue
-        found[name] = rout * 1e-6
+        _group(found, unavailable, (f"rout_{_vout_name(vout)}_mohm",), lambda: _rout(case, found, vout), biases)
     return found, unavailable
 
 
-def window_figures(case, sigma_unit_rel, vswon_v, vbc_v):
-    """Windows, their sigmas, S, the yields of (22) and the margin that the sat row needs (R6)."""
-    found = {}
+def _target_size(case, target_rel, vod_v):
+    w_um, l_um = accuracy.size_for(case, target_rel, vod_v)
+    return {"target_w_um": w_um, "target_l_um": l_um, "target_area_um2": w_um * l_um}
+
+
+def _optimum(case):
+    if case.cell == "simple":
+        return {"vswon_opt_v": bias.optimum_simple(case)}
+    vbc, vswon = bias.optimum_cascoded(case)
+    return {"vbc_opt_v": vbc, "vswon_opt_v": vswon}
+
+
+def _margins(case, found):
+    if case.cell == "simple":
+        margins = impedance.margins_simple(case, found["vswon_v"], case.vout_max_v)
+    else:
+        margins = impedance.margins_cascoded(case, found["vbc_v"], found["vswon_v"], case.vout_max_v)
+    return {**{f"margin_{device}_v": value for device, value in margins.items()},
+            "margin_least_v": min(margins.values())}
+
+
+def _edge_figures(case, found, edges):
+    """Gate node voltages of the window edges; edges is filled with the edges from VDD down,
+    (upper, lower) of the switch, and of the cascode in the cascoded cell."""
     if case.cell == "simple":
         upper, lower = windows.edges_simple(case, case.vout_max_v)
-        sigma_upper = windows.sigma_upper_v(case, case.sigma_vswon_v)
-        sigma_lower = windows.sigma_lower_v(case, sigma_unit_rel, case.sigma_vswon_v)
-        found["vswon_low_v"] = windows.as_vswon_v(case, upper)
-        found["vswon_high_v"] = windows.as_vswon_v(case, lower)
-        found["vswon_mid_v"] = windows.as_vswon_v(case, (upper + lower) / 2)     # (14)
-        found["sigma_sw_upper_mv"] = sigma_upper * 1e3                            # (17)
-        found["sigma_sw_lower_mv"] = sigma_lower * 1e3                            # (18)
-        result = windows.window(upper, lower, sigma_upper, sigma_lower, case.cell)
-        halves = [result["half_window_v"]]
-        sigma_worst = result["sigma_max_v"]
-    else:
-        (sw_upper, sw_lower), (cas_upper, cas_lower) = windows.edges_cascoded(case, vbc_v, vswon_v, case.vout_max_v)
-        sigma_sw_upper, sigma_sw_lower, sigma_cas_lower = windows.sigmas_cascoded(case, sigma_unit_rel)   # (24)
-        found["vswon_low_v"] = windows.as_vswon_v(case, sw_upper)
-        found["vswon_high_v"] = windows.as_vswon_v(case, sw_lower)
-        found["vbc_low_v"] = windows.as_vswon_v(case, cas_upper)
-        found["vbc_high_v"] = windows.as_vswon_v(case, cas_lower)
-        found["sigma_sw_upper_mv"] = sigma_sw_upper * 1e3
-        found["sigma_sw_lower_mv"] = sigma_sw_lower * 1e3
-        found["sigma_cas_lower_mv"] = sigma_cas_lower * 1e3
-        switch = windows.window(sw_upper, sw_lower, sigma_sw_upper, sigma_sw_lower, case.cell)           # (25)
-        cascode = windows.window(cas_upper, cas_lower, sigma_sw_lower, sigma_cas_lower, case.cell)       # (25)
-        result = min(switch, cascode, key=lambda item: item["yield_sw"])
-        halves = [switch["half_window_v"], cascode["half_window_v"]]
-        sigma_worst = max(switch["sigma_max_v"], cascode["sigma_max_v"])
-        found["half_window_cas_mv"] = cascode["half_window_v"] * 1e3
-    found["half_window_mv"] = min(halves) * 1e3
+        edges.append((upper, lower))
+        return {"vswon_low_v": windows.as_vswon_v(case, upper),
+                "vswon_high_v": windows.as_vswon_v(case, lower),
+                "vswon_mid_v": windows.as_vswon_v(case, (upper + lower) / 2)}           # (14)
+    switch, cascode = windows.edges_cascoded(case, found["vbc_v"], found["vswon_v"], case.vout_max_v)
+    edges += [switch, cascode]
+    return {"vswon_low_v": windows.as_vswon_v(case, switch[0]),
+            "vswon_high_v": windows.as_vswon_v(case, switch[1]),
+            "vbc_low_v": windows.as_vswon_v(case, cascode[0]),
+            "vbc_high_v": windows.as_vswon_v(case, cascode[1])}
+
+
+def _sigmas(case, sigma_unit_rel):
+    """sigmas of the edges, V, (upper, lower) in the order of the windows. The lower switch edge
+    and the upper cascode edge of the cascoded cell are one event, so they share one sigma."""
+    if case.cell == "simple":
+        return [(windows.sigma_upper_v(case, case.sigma_vswon_v),                           # (17)
+                 windows.sigma_lower_v(case, sigma_unit_rel, case.sigma_vswon_v))]          # (18)
+    sw_upper, sw_lower, cas_lower = windows.sigmas_cascoded(case, sigma_unit_rel)           # (24)
+    return [(sw_upper, sw_lower), (sw_lower, cas_lower)]
+
+
+def _window_yields(case, edges, sigmas):
+    """Half-window, S and yields of the narrowest window, (22) and (25)."""
+    results = [windows.window(upper, lower, sigma_upper, sigma_lower, case.cell)
+               for (upper, lower), (sigma_upper, sigma_lower) in zip(edges, sigmas)]
+    found = {}
+    if case.cell == "cascoded":
+        found["half_window_cas_mv"] = results[1]["half_window_v"] * 1e3
+    result = min(results, key=lambda item: item["yield_sw"])
+    found["half_window_mv"] = min(item["half_window_v"] for item in results) * 1e3
     found["s_available"] = result["s_available"]
     found["yield_sw"] = result["yield_sw"]
     found["yield_cell"] = result["yield_cell"]                                   # (22)
+    return found
 
-    # Margin that the sat row needs: S from the count of bounds it judges, and its own margin (R6)
+
+def _row_margin(case, sigmas):
+    """Half-window that the sat row needs: S from the count of bounds it judges, times the largest
+    sigma, and its own margin."""
     count = case.row_samples * case.units * windows.BOUNDS[case.cell]
     s_row = windows.coverage_for_count(count, 0.05)
-    found["s_row"] = s_row
     # Count the row's margin at the gate, where it is widest at the CS edge (the lowest source voltage)
     gate_margin = case.row_margin_v * windows.gate_per_source(case, case.sw, overdrive_v(case.cs, case.iunit_a))
-    found["row_margin_at_gate_mv"] = gate_margin * 1e3
-    found["half_window_needed_mv"] = (s_row * sigma_worst + gate_margin) * 1e3
-    found["window_spare_mv"] = found["half_window_mv"] - found["half_window_needed_mv"]
-    return found
+    sigma_worst = max(max(pair) for pair in sigmas)
+    return {"s_row": s_row, "row_margin_at_gate_mv": gate_margin * 1e3,
+            "half_window_needed_mv": (s_row * sigma_worst + gate_margin) * 1e3}
+
+
+def _rout(case, found, vout_v):
+    if case.cell == "simple":
+        rout = impedance.rout_simple_ohm(case, found["vswon_v"], vout_v)
+    else:
+        rout = impedance.rout_cascoded_ohm(case, found["vbc_v"], found["vswon_v"], vout_v)
+    return {f"rout_{_vout_name(vout_v)}_mohm": rout * 1e-6}
 
 
 def worst(by_corner):
