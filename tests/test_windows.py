@@ -1,6 +1,8 @@
 """Saturation windows: relations against hand calculations and a numeric Monte Carlo"""
 
 import dataclasses
+import math
+import tomllib
 from pathlib import Path
 from statistics import NormalDist
 
@@ -149,3 +151,56 @@ def test_judge_just_either_side(offset, passed):
 def test_gate_per_source_slope():
     # 1 + 1.0 / (2 sqrt(1.1 + 0.3)) = 1 + 1 / 2.366432 = 1.422577
     assert windows.gate_per_source(case.load(CASES / "static_simple.toml"), None, 0.3) == pytest.approx(1.422577, rel=1e-6)
+
+
+def _inputs(name):
+    """The case file's own numbers, in V, um, A and per unit, with the unit sigma of (1) and (2)."""
+    table = tomllib.loads((CASES / name).read_text())
+    current_a = table["iunit_na"] * 1e-9
+
+    def overdrive_v(device):
+        # (2): V_OD = sqrt(2 I L / (K' W))
+        entry = table[device]
+        return math.sqrt(2 * current_a * entry["l_um"] / (entry["kprime_ua_per_v2"] * 1e-6 * entry["w_um"]))
+
+    a_vt_v_um = table["mismatch"]["a_vt_mv_um"] * 1e-3
+    a_beta_um = table["mismatch"]["a_beta_pct_um"] * 1e-2
+    area = {device: table[device]["w_um"] * table[device]["l_um"] for device in ("cs", "sw", "cas") if device in table}
+
+    # (1) for one half of W/2 x L with the spreads of W and L, and a unit of two halves
+    half_w_um, l_um = table["cs"]["w_um"] / table["cs"]["halves"], table["cs"]["l_um"]
+    half = ((a_beta_um ** 2 + 4 * a_vt_v_um ** 2 / overdrive_v("cs") ** 2) / (2 * half_w_um * l_um)
+            + (table["mismatch"]["sigma_w_nm"] * 1e-3 / half_w_um) ** 2 + (table["mismatch"]["sigma_l_nm"] * 1e-3 / l_um) ** 2)
+    return table, overdrive_v, a_vt_v_um, a_beta_um, area, half / table["cs"]["halves"]
+
+
+def test_printed_sigma_of_the_lower_switch_edge_holds_eq18():
+    # 43.56 / 180 + 43.56 / 2 + (0.126491 / 2)^2 (2.57723e-3^2 + 0.0056^2 / 2) 1e6 + 4.7^2
+    # = 0.242 + 21.78 + 0.0892884 + 22.09 = 44.2012884 mV^2, so 6.648405 mV
+    table, overdrive_v, a_vt, a_beta, area, sigma_i_sq = _inputs("static_simple.toml")
+    variance = (a_vt ** 2 / area["cs"]                                  # CS against the master
+                + a_vt ** 2 / (2 * area["sw"])                          # SW alone
+                + overdrive_v("sw") ** 2 / 4 * (sigma_i_sq + a_beta ** 2 / (2 * area["sw"]))
+                + (table["bias"]["sigma_vswon_mv"] * 1e-3) ** 2)        # VSWON generator
+    found, _ = evaluate.figures(case.load(CASES / "static_simple.toml"))
+    assert found["sigma_sw_lower_mv"] == pytest.approx(math.sqrt(variance) * 1e3, rel=1e-6)
+    assert found["sigma_sw_lower_mv"] == pytest.approx(6.648405, rel=1e-6)
+
+
+def test_printed_sigmas_of_the_lower_cascode_and_switch_edges_hold_eq24():
+    # CAS lower: 0.242 + 43.56 / 4 + (0.178885 / 2)^2 (2.57723e-3^2 + 0.0056^2 / 4) 1e6 + 3.3^2
+    # = 0.242 + 10.89 + 0.1158569 + 10.89 = 22.1378569 mV^2, so 4.705088 mV;
+    # SW lower: 21.78 + 10.89 + 0.0892884 + 22.09 + 10.89 = 65.7392884 mV^2, so 8.107977 mV
+    table, overdrive_v, a_vt, a_beta, area, sigma_i_sq = _inputs("static_cascoded.toml")
+    sigma_vswon_v = table["bias"]["sigma_vswon_mv"] * 1e-3
+    sigma_vbc_v = table["bias"]["sigma_vbc_mv"] * 1e-3
+    cascode = (a_vt ** 2 / area["cs"] + a_vt ** 2 / (2 * area["cas"])
+               + overdrive_v("cas") ** 2 / 4 * (sigma_i_sq + a_beta ** 2 / (2 * area["cas"])) + sigma_vbc_v ** 2)
+    switch = (a_vt ** 2 / (2 * area["sw"]) + a_vt ** 2 / (2 * area["cas"])
+              + overdrive_v("sw") ** 2 / 4 * (sigma_i_sq + a_beta ** 2 / (2 * area["sw"]))
+              + sigma_vswon_v ** 2 + sigma_vbc_v ** 2)
+    found, _ = evaluate.figures(case.load(CASES / "static_cascoded.toml"))
+    assert found["sigma_cas_lower_mv"] == pytest.approx(math.sqrt(cascode) * 1e3, rel=1e-6)
+    assert found["sigma_sw_lower_mv"] == pytest.approx(math.sqrt(switch) * 1e3, rel=1e-6)
+    assert (found["sigma_cas_lower_mv"], found["sigma_sw_lower_mv"]) == (pytest.approx(4.705088, rel=1e-6),
+                                                                         pytest.approx(8.107977, rel=1e-6))
