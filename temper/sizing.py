@@ -105,7 +105,6 @@ def _transistor(data, key, where):
 
 
 def load(path):
-    """Read and check design/fbdac4.sizing.json."""
     path = Path(path)
     data = jsonfile.read(path, SizingError)
     where = str(path)

@@ -82,7 +82,7 @@ def test_bound_refuses_no_spread():
 
 
 def test_coverage_for_the_count_of_the_sat_row():
-    # Design review R6: 40 samples x 15 cells x 4 bounds, inv_norm(1 - 0.05 / 2400) = 4.098
+    # 40 samples x 15 cells x 4 bounds of the sat row: inv_norm(1 - 0.05 / 2400) = 4.098
     assert windows.coverage_for_count(2400, 0.05) == pytest.approx(NormalDist().inv_cdf(1 - 0.05 / 2400))
     assert windows.coverage_for_count(2400, 0.05) == pytest.approx(4.098, abs=1e-3)
     with pytest.raises(ModelError):

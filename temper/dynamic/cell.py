@@ -9,7 +9,7 @@ from ..static.case import CaseError, number, read_toml
 from . import optimum, poles
 
 PMOS = "sg13_hv_pmos"
-# One unit settles to 1 % of itself, so an n-unit event has the bound 0.01/n of its step (R7)
+# One unit settles to 1 % of itself, so an n-unit event has the bound 0.01/n of its step
 UNIT_ERROR = 0.01
 
 
@@ -93,10 +93,10 @@ def cells(sizing_path, record_path, limits_path, spec_path):
         off_cgsol = number(off, "cgsol_ff", f"{where} sw off", positive=True)
         off_cjs = number(off, "cjs_ff", f"{where} sw off", positive=True)
 
-        # Node X: both CS drains, the on switch's source side, the off switch's source side
+        # Add up node X: both CS drains, the on switch's source side, the off switch's source side
         c_x_ff = (case.cs_halves * (half["cjd_ff"] + half["cgdol_ff"])
                   + on["cjs_ff"] + on["cgs_ff"] + on["cgsol_ff"] + off_cjs + off_cgsol)
-        # Each output: the drains of 15 switches
+        # Add up each output: the drains of 15 switches
         c_out_ff = case.units * (on["cjd_ff"] + on["cgdol_ff"])
         found.append(Cell(case.name, case.iunit_a, r_vg, c_vg, c_out_ff * 1e-15, c_x_ff * 1e-15,
                           (on["gm_us"] + on["gmb_us"]) * 1e-6, case.units, x_primed))

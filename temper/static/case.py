@@ -75,7 +75,8 @@ class Case:
 
 
 def number(table, key, where, low=None, high=None, positive=False, whole=False, nonnegative=False):
-    """A finite number of a table, with its range checked; anything else is a CaseError."""
+    """A finite number of a table, with its range checked; anything else is a CaseError. The bounds
+    low and high are exclusive."""
     if not isinstance(table, dict) or key not in table:
         raise CaseError(f"{where}: key {key!r} is missing")
     value = table[key]
@@ -95,14 +96,12 @@ def number(table, key, where, low=None, high=None, positive=False, whole=False, 
 
 
 def known(table, keys, where):
-    """Refuse a key of a table that is not one of keys."""
     unknown = sorted(set(table) - set(keys)) if isinstance(table, dict) else []
     if unknown:
         raise CaseError(f"{where}: unknown key {unknown[0]!r} (the keys are {', '.join(keys)})")
 
 
 def device(table, where, keys=DEVICE_KEYS):
-    """A Device from a table with the keys of the dataclass."""
     if not isinstance(table, dict):
         raise CaseError(f"{where}: not a table")
     known(table, keys, where)

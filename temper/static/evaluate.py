@@ -54,7 +54,7 @@ def figures(case):
     current = case.iunit_a
     simple = case.cell == "simple"
 
-    # Overdrives and transconductances, (2) and (6)
+    # Find overdrives and g_m, (2) and (6)
     found["vod_cs_v"] = overdrive_v(case.cs, current)
     found["vod_sw_v"] = overdrive_v(case.sw, current)
     found["gm_sw_us"] = transconductance_s(case.sw, current) * 1e6
@@ -62,7 +62,7 @@ def figures(case):
         found["vod_cas_v"] = overdrive_v(case.cas, current)
         found["gm_cas_us"] = transconductance_s(case.cas, current) * 1e6
 
-    # Accuracy, (1) and (3)
+    # Judge the accuracy, (1) and (3)
     sigma = accuracy.sigma_rel(case)
     found["area_cs_um2"] = case.cs.w_um * case.cs.l_um
     found["sigma_unit_rel"] = sigma
@@ -74,7 +74,7 @@ def figures(case):
     found["inl_endpoint_lsb"] = inl.inl_at_yield(sigma, case.yield_fraction, case.bits, endpoint=True)
     found["inl_met"] = float(sigma <= found["sigma_bound_rel"])
 
-    # Inverse of (1) and (2) for the wanted sigma
+    # Size the unit for the wanted sigma, the inverse of (1) and (2)
     target = min(case.sigma_target_rel, found["sigma_bound_rel"])
     found["sigma_target_rel"] = target
     _group(found, unavailable, ("target_w_um", "target_l_um", "target_area_um2"),
@@ -82,14 +82,14 @@ def figures(case):
     _group(found, unavailable, ("target_vod_v",),
            lambda: {"target_vod_v": accuracy.overdrive_for(case.mismatch, target, found["area_cs_um2"])})
 
-    # Window of (13) at the least output headroom
+    # Find the window of (13) at the least headroom
     headroom = bias.output_headroom_v(case, case.vout_max_v)
     stack = found["vod_cs_v"] + found["vod_sw_v"] + found.get("vod_cas_v", 0.0)
     found["headroom_v"] = headroom
     found["window_v"] = headroom - stack
     found["window_met"] = float(found["window_v"] >= 0)
 
-    # Optimum biases, (10) and (11), and the biases used
+    # Pick the biases, the optimum of (10) or (11) where the case leaves them open
     gates = ("vswon",) if simple else ("vbc", "vswon")
     _group(found, unavailable, [f"{gate}_opt_v" for gate in gates], lambda: _optimum(case))
     for gate in gates:
@@ -102,12 +102,12 @@ def figures(case):
             unavailable[f"{gate}_v"] = unavailable[f"{gate}_opt_v"]
     biases = [f"{gate}_v" for gate in gates]
 
-    # Margins at the highest output
+    # Find the margins at the highest output
     devices = ("cs", "sw") if simple else ("cs", "cas", "sw")
     _group(found, unavailable, [f"margin_{device}_v" for device in devices] + ["margin_least_v"],
            lambda: _margins(case, found), biases)
 
-    # Saturation windows, (12) to (25), at the least headroom
+    # Find the saturation windows at the least headroom, (12) to (25)
     if simple:
         edge_names, edge_needs = ("vswon_low_v", "vswon_high_v", "vswon_mid_v"), ()
     else:
@@ -127,7 +127,7 @@ def figures(case):
            lambda: {"window_spare_mv": found["half_window_mv"] - found["half_window_needed_mv"]},
            ("half_window_mv",))
 
-    # CS area at the largest V_OD each saturation rule allows: the margins of (15) and the spread of (21)
+    # Size the CS at the largest V_OD that the margins of (15) and the spread of (21) allow
     if simple:
         rules = {f"safe_{round(margin * 1e3)}mv": margin for margin in SAFETY_MARGINS_V}
         rules["rule21"] = 2 * found["half_window_needed_mv"] * 1e-3
@@ -140,7 +140,7 @@ def figures(case):
             _group(found, unavailable, (f"{name}_area_um2",),
                    lambda: {f"{name}_area_um2": math.prod(accuracy.size_for(case, target, vod))})
 
-    # Output resistance, (4) to (9)
+    # Find R_out, (4) to (9)
     for vout in outputs_v(case):
         _group(found, unavailable, (f"rout_{_vout_name(vout)}_mohm",), lambda: _rout(case, found, vout), biases)
     return found, unavailable

@@ -1,8 +1,7 @@
 """PMOS voltage frame"""
 
 # The cell hangs from VDD, so the procedure paper's NMOS relations hold as written for voltages
-# taken from VDD down: V' = VDD - V. This module is the one place where the project maps between
-# node voltages and that frame.
+# taken from VDD down, V' = VDD - V.
 
 
 def primed(vdd_v, node_v):

@@ -83,8 +83,8 @@ def cell_yield(yield_sw, cell):
 
 
 def coverage_for_count(bounds, miss_probability):
-    """One-sided S that keeps every one of `bounds` bounds with the probability 1 - miss_probability
-    (design review R6: inv_norm(1 - 0.05/2400) for 40 samples x 15 cells x 4 bounds)."""
+    """One-sided S that keeps every one of `bounds` bounds with the probability 1 - miss_probability,
+    inv_norm(1 - miss_probability / bounds), e.g. 4.098 for 40 samples x 15 cells x 4 bounds at 0.05."""
     if not (isinstance(bounds, int) and bounds >= 1 and 0 < miss_probability < 1):
         raise ModelError(f"bounds {bounds!r} and probability {miss_probability!r} are out of range")
     return NormalDist().inv_cdf(1 - miss_probability / bounds)
@@ -127,13 +127,13 @@ def edges_cascoded(case, vbc_v, vswon_v, vout_v):
     def vt(device, source_v):
         return threshold_v(device, case.gamma_sqrt_v, case.two_phi_f_v, source_v)
 
-    # SW window at the CAS bias
+    # Find the SW window at the CAS bias
     y_primed = source_primed(case, case.cas, vbc_v)
     vbc_primed = case.vdd_v - vbc_v
     sw_upper = headroom + vt(case.sw, headroom - vod_sw)
     sw_lower = vbc_primed - vt(case.cas, y_primed) + vod_sw + vt(case.sw, y_primed + vod_cas)
 
-    # CAS window at the SW bias
+    # Find the CAS window at the SW bias
     x_primed = source_primed(case, case.sw, vswon_v)
     vswon_primed = case.vdd_v - vswon_v
     cas_upper = vswon_primed - vod_sw - vt(case.sw, x_primed) + vt(case.cas, x_primed - vod_cas)
