@@ -169,8 +169,9 @@ def _inputs(name):
 
     # (1) for one half of W/2 x L with the spreads of W and L, and a unit of two halves
     half_w_um, l_um = table["cs"]["w_um"] / table["cs"]["halves"], table["cs"]["l_um"]
+    sigma_w_um, sigma_l_um = table["mismatch"]["sigma_w_nm"] * 1e-3, table["mismatch"]["sigma_l_nm"] * 1e-3
     half = ((a_beta_um ** 2 + 4 * a_vt_v_um ** 2 / overdrive_v("cs") ** 2) / (2 * half_w_um * l_um)
-            + (table["mismatch"]["sigma_w_nm"] * 1e-3 / half_w_um) ** 2 + (table["mismatch"]["sigma_l_nm"] * 1e-3 / l_um) ** 2)
+            + (sigma_w_um / half_w_um) ** 2 + (sigma_l_um / l_um) ** 2)
     return table, overdrive_v, a_vt_v_um, a_beta_um, area, half / table["cs"]["halves"]
 
 
