@@ -68,12 +68,19 @@ def _characterise(args):
 
 
 def _static(args):
+    from .static import design, tables
+
     if args.case:
-        results = report.case_results(args.case)
+        cases = report.file_cases(args.case)
     else:
         paths = {"sizing": args.sizing, "record": args.record, "limits": args.limits, "spec": args.spec}
-        results = report.design_results(paths)
-    for line in report.lines(results):
+        cases = report.design_cases(paths)
+    results = report.results(cases)
+    if args.lines:
+        printed = report.lines(results)
+    else:
+        printed = tables.lines(cases, results, design.limit(args.limits, "rout", "min", "Mohm"))
+    for line in printed:
         print(line)
     if args.json:
         print(f"temper static: wrote {report.write_json(results, args.json)}")
@@ -180,6 +187,8 @@ def main(argv=None):
     command = commands.add_parser("static", help="evaluate the static model of both cells at every corner, or a case file")
     command.add_argument("--case", help="TOML case file giving every input of the model")
     _design_arguments(command)
+    command.add_argument("--lines", action="store_true",
+                         help="print a corner.cell.name = value line for each figure, for scripts")
     command.add_argument("--json", help="also write the figures to this JSON file")
     command.set_defaults(run=_static)
 

@@ -80,7 +80,8 @@ def test_design_spec_errors(tmp_path, text, reason):
 
 
 def test_static_command_on_a_case_file(run_temper, tmp_path):
-    result = run_temper("static", "--case", "tests/cases/static_simple.toml", "--json", str(tmp_path / "out.json"))
+    result = run_temper("static", "--case", "tests/cases/static_simple.toml", "--lines",
+                        "--json", str(tmp_path / "out.json"))
     assert result.returncode == 0, result.stderr
     assert "static_simple.simple.vswon_opt_v = 1.7087" in result.stdout
     table = json.loads((tmp_path / "out.json").read_text())
@@ -88,7 +89,7 @@ def test_static_command_on_a_case_file(run_temper, tmp_path):
 
 
 def test_static_command_on_the_design_names_the_worst_corners(run_temper):
-    result = run_temper("static")
+    result = run_temper("static", "--lines")
     assert result.returncode == 0, result.stderr
     assert "worst.simple.sigma_unit_rel" in result.stdout
     assert "tt.cascoded.vbc_opt_v" in result.stdout

@@ -38,6 +38,21 @@ def _limits(path):
             "samples": samples}
 
 
+def limit(path, row, key, unit):
+    """One bound (min or max) of a row of the locked specification, in the unit the row must give."""
+    where = str(path)
+    table = read_toml(path)
+    entries = table.get("spec", [])
+    if not isinstance(entries, list):
+        entries = []
+    rows = {entry.get("name"): entry for entry in entries if isinstance(entry, dict)}
+    if row not in rows:
+        raise CaseError(f"{where}: no {row} row")
+    if rows[row].get("unit") != unit:
+        raise CaseError(f"{where}: the {row} row gives unit = {rows[row].get('unit')!r}, not {unit!r}")
+    return number(rows[row], key, f"{where} {row} row", positive=True)
+
+
 def _device(entry, name, w_um, l_um, where):
     """Constants of one cell device, characterised at its own drawn size and current; a record made
     for another size is an error."""

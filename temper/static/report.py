@@ -8,17 +8,31 @@ from . import case, design, evaluate
 CELLS = ("simple", "cascoded")
 
 
+def design_cases(paths):
+    """Cases of both cells at every corner of the design: {cell: [case of each corner]}."""
+    return {cell: design.cases(paths["sizing"], paths["record"], paths["limits"], paths["spec"], cell)
+            for cell in CELLS}
+
+
+def file_cases(path):
+    """The case of one case file: {cell: [case]}."""
+    item = case.load(path)
+    return {item.cell: [item]}
+
+
+def results(cases):
+    """Figures of the cases of each cell: {cell: {case name: (figures, unavailable)}}."""
+    return {cell: {item.name: evaluate.figures(item) for item in items} for cell, items in cases.items()}
+
+
 def design_results(paths):
     """Figures of both cells at every corner of the design: {cell: {corner: (figures, unavailable)}}."""
-    return {cell: {item.name: evaluate.figures(item)
-                   for item in design.cases(paths["sizing"], paths["record"], paths["limits"], paths["spec"], cell)}
-            for cell in CELLS}
+    return results(design_cases(paths))
 
 
 def case_results(path):
     """Figures of one case file: {cell: {case name: (figures, unavailable)}}."""
-    item = case.load(path)
-    return {item.cell: {item.name: evaluate.figures(item)}}
+    return results(file_cases(path))
 
 
 def lines(results):
