@@ -89,7 +89,8 @@ def _static(args):
 
 def _dynamic(args):
     from . import crossing
-    from .dynamic import case as dynamic_case, cell, skew
+    from .dynamic import case as dynamic_case, cell, report as dynamic_report
+    from .static import design
 
     # Take the committed calibration for the design only; a case names its own
     calibration = args.calibration
@@ -97,18 +98,17 @@ def _dynamic(args):
         calibration = args.committed_calibration
 
     # Gather every line first, so that a failure prints no part of the report
-    lines = []
     try:
-        calibrations = crossing.read(calibration)[1] if calibration else {}
+        calibrations = crossing.read(calibration)[1] if calibration else None
         if args.case:
             items = [dynamic_case.load(args.case)]
         else:
             items = cell.cells(args.sizing, args.record, args.limits, args.spec)
-        for item in items:
-            found = cell.figures(item)
-            lines += [f"{item.corner}.{name} = {float(value):.6g}" for name, value in found.items()]
-            if calibration:
-                lines += skew.lines(item.corner, found, calibrations)
+        if args.lines:
+            lines = dynamic_report.lines(items, calibrations)
+        else:
+            settle_max_ns = design.limit(args.limits, "settle", "max", "ns")
+            lines = dynamic_report.table_lines(items, settle_max_ns, calibrations, calibration)
     except crossing.CrossingError as error:
         print(f"temper dynamic: error: {error}", file=sys.stderr)
         return 1
@@ -197,6 +197,8 @@ def main(argv=None):
     command.add_argument("--case", help="TOML case file giving every input of the model")
     command.add_argument("--calibration", help="crossing calibration of `temper compare-dynamic` (default "
                                                "data/crossing_calibration.json when it exists and no case is given)")
+    command.add_argument("--lines", action="store_true",
+                         help="print a corner.name = value line for each figure, for scripts")
     _design_arguments(command)
     command.set_defaults(run=_dynamic, committed_calibration="data/crossing_calibration.json")
 

@@ -87,7 +87,7 @@ def test_case_file_by_hand():
 
 
 def test_case_command_matches_the_module():
-    result = _run("dynamic", "--case", str(CASE))
+    result = _run("dynamic", "--case", str(CASE), "--lines")
     assert result.returncode == 0, result.stderr
     printed = _values(result.stdout)
     for name, value in cell.figures(case.load(CASE)).items():
@@ -169,7 +169,7 @@ def test_calibrated_skews_of_a_linear_curve(tmp_path):
 
 def test_calibration_lines_of_the_case(tmp_path):
     path = _calibration(tmp_path / "cal.json")
-    result = _run("dynamic", "--case", str(CASE), "--calibration", str(path))
+    result = _run("dynamic", "--case", str(CASE), "--calibration", str(path), "--lines")
     assert result.returncode == 0, result.stderr
     printed = _values(result.stdout)
     gamma = float(printed["tt.gamma_opt_full"])
@@ -199,7 +199,7 @@ def test_calibration_short_of_the_optimum(tmp_path):
 
 def test_corner_missing_from_the_calibration(tmp_path):
     path = _calibration(tmp_path / "cal.json", corners=("tt", "ss_hot"))
-    result = _run("dynamic", "--calibration", str(path), *DESIGN)
+    result = _run("dynamic", "--calibration", str(path), "--lines", *DESIGN)
     assert result.returncode == 0, result.stderr
     printed = _values(result.stdout)
     for corner in ("fs_hot", "ff_cold", "sf_cold"):
@@ -212,7 +212,8 @@ def test_corner_missing_from_the_calibration(tmp_path):
             (float(printed[f"{corner}.gamma_common"]) + 0.23) / 0.1, rel=1e-5)
 
     # A case whose corner the file does not hold
-    result = _run("dynamic", "--case", str(CASE), "--calibration", str(_calibration(tmp_path / "ss.json", ("ss_hot",))))
+    result = _run("dynamic", "--case", str(CASE), "--calibration", str(_calibration(tmp_path / "ss.json", ("ss_hot",))),
+                  "--lines")
     assert result.returncode == 0, result.stderr
     assert "tt.skew = not calibrated" in result.stdout.splitlines()
 
@@ -229,27 +230,28 @@ def test_garbled_calibration_fails(tmp_path):
     falling = crossing.write(tmp_path / "falling.json", {"tt": _rows(directions=crossing.DIRECTIONS[1:])}, 1.65,
                              {"tt": 1.73})
     for path in [tmp_path / name for name in cases] + [falling, tmp_path / "none.json"]:
-        result = _run("dynamic", "--case", str(CASE), "--calibration", str(path))
-        assert result.returncode == 1, path
-        assert result.stdout == ""
-        assert len(result.stderr.strip().splitlines()) == 1, result.stderr
-        assert result.stderr.startswith("temper dynamic: error: ")
+        for flags in ((), ("--lines",)):
+            result = _run("dynamic", "--case", str(CASE), "--calibration", str(path), *flags)
+            assert result.returncode == 1, path
+            assert result.stdout == ""
+            assert len(result.stderr.strip().splitlines()) == 1, result.stderr
+            assert result.stderr.startswith("temper dynamic: error: ")
 
 
 def test_committed_calibration_serves_the_design_only(tmp_path):
     # data/crossing_calibration.json is looked up where the command runs; a case takes it only when given
     (tmp_path / "data").mkdir()
     _calibration(tmp_path / "data" / "crossing_calibration.json", corners=("tt",))
-    design = _values(_run("dynamic", *DESIGN, cwd=tmp_path).stdout)
+    design = _values(_run("dynamic", "--lines", *DESIGN, cwd=tmp_path).stdout)
     assert float(design["tt.gamma_at_zero_skew"]) == pytest.approx(-0.23, rel=1e-5)
     assert design["ss_hot.skew"] == "not calibrated"
-    result = _run("dynamic", "--case", str(CASE), cwd=tmp_path)
+    result = _run("dynamic", "--case", str(CASE), "--lines", cwd=tmp_path)
     assert result.returncode == 0, result.stderr
     assert "skew" not in result.stdout
 
     # Without the file the design has no skew lines
     (tmp_path / "data" / "crossing_calibration.json").unlink()
-    result = _run("dynamic", *DESIGN, cwd=tmp_path)
+    result = _run("dynamic", "--lines", *DESIGN, cwd=tmp_path)
     assert result.returncode == 0, result.stderr
     assert len(result.stdout.splitlines()) == 18 * len(DESIGN_CORNERS)
     assert "skew" not in result.stdout

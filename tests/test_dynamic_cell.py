@@ -58,7 +58,7 @@ def test_figures_at_tt():
 
 
 def test_dynamic_command(run_temper):
-    result = run_temper("dynamic")
+    result = run_temper("dynamic", "--lines")
     assert result.returncode == 0, result.stderr
     assert "ss_hot.gamma_common" in result.stdout
 
