@@ -8,7 +8,8 @@ from . import corners, kit, netlist, placement, sizing, spice
 from .characterise import mismatch, pelgrom, record, study, technology
 from .check import extract, layers, matching
 from .layout import array, magic
-from .static import case, compare_cell, compare_sat, inl, inl_compare, report
+from .compare import cell as compare_cell, inl as inl_compare, sat as compare_sat
+from .static import case, inl, report
 from .static.device import ModelError
 from .dynamic.response import DynamicError
 
@@ -129,7 +130,7 @@ def _compare_sat(args):
 
 
 def _compare_dynamic(args):
-    from . import compare_dynamic
+    from .compare import dynamic as compare_dynamic
 
     extra = [option for name in ("plot", "calibration") if getattr(args, name)
              for option in (f"--{name}", str(getattr(args, name)))]

@@ -2,7 +2,7 @@
 
 import pytest
 
-from temper.static import compare_cell
+from temper.compare import cell as compare_cell
 
 
 @pytest.mark.parametrize("quotient, passed", [(1.49, True), (1.51, False), (1 / 1.49, True), (1 / 1.51, False)])

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from temper import compare_dynamic as compare
+from temper.compare import dynamic as compare
 from temper import transient
 from temper.dynamic import optimum
 from temper.dynamic.cell import Cell

@@ -8,7 +8,8 @@ import pytest
 
 from temper import spice
 from temper.characterise import mismatch
-from temper.static import inl, inl_compare
+from temper.compare import inl as inl_compare
+from temper.static import inl
 
 ARRAY = inl_compare.ARRAY
 SIGMA_REL = 0.0023

@@ -6,7 +6,7 @@ import re
 import pytest
 
 from temper import corners, netlist, spice
-from temper.static import sat_runs
+from temper.compare import sat_runs
 
 SOURCE = "design/fbdac4.sizing.json"
 UNITS = 15

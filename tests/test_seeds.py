@@ -4,9 +4,9 @@ from itertools import combinations
 
 from temper import spice
 from temper.characterise import mismatch
-from temper.static import inl_compare, sat_runs
+from temper.compare import inl as inl_compare, sat_runs
 
-USERS = {"temper/characterise/mismatch.py", "temper/static/inl_compare.py", "temper/static/sat_runs.py"}
+USERS = {"temper/characterise/mismatch.py", "temper/compare/inl.py", "temper/compare/sat_runs.py"}
 
 
 def slices():

@@ -7,7 +7,8 @@ from statistics import NormalDist
 import numpy as np
 import pytest
 
-from temper.static import case, compare_sat, evaluate, windows
+from temper.compare import sat as compare_sat
+from temper.static import case, evaluate, windows
 from temper.static.device import ModelError
 
 CASES = Path(__file__).resolve().parent / "cases"

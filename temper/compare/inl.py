@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit, spice, template
-from . import inl
+from ..static import inl
 
 BITS = 4
 UNITS = 2 ** BITS - 1

@@ -8,18 +8,18 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, crossing, kit, sizing, spice, transient
-from .characterise.record import RecordError
-from .crossing import NS, CrossingError
-from .dynamic import cell as dynamic_cell
-from .dynamic import optimum
-from .dynamic.response import DynamicError
-from .dynamic.settling import settling_simple
-from .static import bias
-from .static import design as static_design
-from .static.case import CaseError
-from .static.compare_cell import PATHS, CompareError
-from .static.device import ModelError
+from .. import corners, crossing, kit, sizing, spice, transient
+from ..characterise.record import RecordError
+from ..crossing import NS, CrossingError
+from ..dynamic import cell as dynamic_cell
+from ..dynamic import optimum
+from ..dynamic.response import DynamicError
+from ..dynamic.settling import settling_simple
+from ..static import bias
+from ..static import design as static_design
+from ..static.case import CaseError
+from ..static.device import ModelError
+from .cell import PATHS, CompareError
 
 # tt, and ss_hot, whose switch has the least g_m and so the slowest P_X of the five corners
 CORNERS = ("tt", "ss_hot")

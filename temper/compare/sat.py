@@ -8,11 +8,12 @@ from pathlib import Path
 import numpy as np
 
 from .. import corners, kit, sizing, spice, template
-from . import design, sat_runs, windows
-from .accuracy import sigma_rel
-from .case import CaseError
-from .compare_cell import CELL_FILES, PATHS, CompareError, single_crossing, sweep
-from .device import ModelError
+from ..static import design, windows
+from ..static.accuracy import sigma_rel
+from ..static.case import CaseError
+from ..static.device import ModelError
+from . import sat_runs
+from .cell import CELL_FILES, PATHS, CompareError, single_crossing, sweep
 
 CORNER = "tt"
 # Stress points: the supply lowered, and the output raised until (22) predicts the target yield

@@ -4,8 +4,8 @@ import math
 from pathlib import Path
 
 from .. import corners, sizing, spice, template
-from . import design, evaluate
-from .case import CaseError, at_output
+from ..static import design, evaluate
+from ..static.case import CaseError, at_output
 
 CORNER = "tt"
 # A model within 1.5 times of ngspice passes, so a factor of 2 in either direction fails

@@ -1,0 +1,1 @@
+"""Comparisons of the models against ngspice"""
