@@ -5,7 +5,9 @@ import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -129,13 +131,42 @@ def run(job, folder, kit_name=kit.KIT, limit_s=LIMIT_S):
         raise SpiceError(f"{job.name}: {error}") from error
 
 
-def run_all(jobs, folder, workers=None, kit_name=kit.KIT):
-    """Run jobs in parallel, one folder and one ngspice thread each; figures in the jobs' order."""
+def available_workers():
+    """CPUs this process may run on; unlike os.cpu_count this follows taskset and cgroup limits."""
+    return len(os.sched_getaffinity(0))
+
+
+def progress_line(command):
+    """Progress callback that prints 'temper COMMAND: done of total runs done, elapsed s' to stderr."""
+    started = time.monotonic()
+
+    def report(done, total):
+        print(f"temper {command}: {done} of {total} runs done, {time.monotonic() - started:.1f} s", file=sys.stderr,
+              flush=True)
+
+    return report
+
+
+def run_all(jobs, folder, workers=None, kit_name=kit.KIT, progress=None):
+    """Run jobs in parallel, one folder and one ngspice thread each; figures in the jobs' order.
+
+    progress is a command name, whose progress line goes to stderr as each job finishes, or a
+    callable taking (done, total); None prints nothing.
+    """
     folder = Path(folder)
-    workers = workers or os.cpu_count() or 1
+    workers = available_workers() if workers is None else workers
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise SpiceError(f"worker count {workers!r} is not a whole number of at least 1")
     names = [job.name for job in jobs]
     if len(set(names)) != len(names):
         raise SpiceError("two jobs share a name, so they would share a folder")
+    if isinstance(progress, str):
+        progress = progress_line(progress)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run, job, folder / job.name, kit_name) for job in jobs]
+
+        # Count finished runs, failed ones too, and raise the first failure in job order
+        for done, _ in enumerate(as_completed(futures), 1):
+            if progress:
+                progress(done, len(futures))
         return [future.result() for future in futures]

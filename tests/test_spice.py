@@ -1,6 +1,7 @@
 """ngspice runner tests"""
 
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -161,6 +162,42 @@ def test_run_all_one_folder_per_job(tmp_path):
     for job in jobs:
         assert (tmp_path / job.name / "deck.sp").read_text() == job.deck
         assert f"{job.name} = " in (tmp_path / job.name / "run.log").read_text()
+
+
+def test_run_all_reports_each_finished_run(tmp_path):
+    seen = []
+    jobs = [printing("low", 1.0), printing("high", 2.0), printing("top", 3.0)]
+    spice.run_all(jobs, tmp_path, workers=2, progress=lambda done, total: seen.append((done, total)))
+    assert seen == [(1, 3), (2, 3), (3, 3)]
+
+
+def test_run_all_prints_progress_lines_to_stderr(tmp_path, capsys):
+    spice.run_all([printing("low", 1.0), printing("high", 2.0)], tmp_path, workers=1, progress="check")
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    lines = captured.err.splitlines()
+    assert len(lines) == 2
+    for done, line in enumerate(lines, 1):
+        assert re.fullmatch(rf"temper check: {done} of 2 runs done, \d+\.\d s", line), line
+
+
+def test_run_all_counts_a_failed_run_and_raises_it(tmp_path):
+    seen = []
+    jobs = [spice.Job("broken", deck(title="broken").replace("R2 mid 0 3k", "X1 mid 0 nosuch")), printing("low", 1.0)]
+    with pytest.raises(spice.SpiceError, match="broken"):
+        spice.run_all(jobs, tmp_path, progress=lambda done, total: seen.append(done))
+    assert seen == [1, 2]
+
+
+@pytest.mark.parametrize("workers", [0, -1, True, 2.0])
+def test_run_all_bad_worker_count_raises(tmp_path, workers):
+    with pytest.raises(spice.SpiceError, match="worker count"):
+        spice.run_all([printing("low", 1.0)], tmp_path, workers=workers)
+    assert not (tmp_path / "low").exists()
+
+
+def test_available_workers_follow_the_affinity():
+    assert spice.available_workers() == len(os.sched_getaffinity(0)) >= 1
 
 
 def test_parse_value_with_unit_raises():

@@ -516,7 +516,7 @@ def fake_rounds(committed, body_changes):
     decks = {}
     sweeps = cell_record_figures(committed)
 
-    def run_all(jobs, folder, workers=None):
+    def run_all(jobs, folder, workers=None, progress=None):
         found = []
         for job in jobs:
             decks[job.name] = job.deck

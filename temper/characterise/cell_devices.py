@@ -1,7 +1,6 @@
 """Technology constants of the cell's own devices"""
 
 import math
-import os
 from pathlib import Path
 
 import numpy as np
@@ -181,17 +180,16 @@ def off_deck(corner, probe):
     return spice.Job(off_name(corner.name), deck, tuple(expected))
 
 
-def run(corner_list, design, folder, workers=None):
+def run(corner_list, design, folder, workers=None, progress=None):
     """Gate sweeps and the off switch, then drain sweeps at the V_OD they give; figures of every job by job name."""
     folder = Path(folder)
-    workers = workers or os.cpu_count() or 1
     probes = devices(design)
     switch = next(probe for probe in probes if probe["name"] == OFF_DEVICE)
 
     # Run the gate sweeps, with the bulk on the source and biased, and the off switch
     first = [transfer_deck(corner, probes, body) for corner in corner_list for body in (False, True)]
     first += [off_deck(corner, switch) for corner in corner_list]
-    figures = dict(zip([job.name for job in first], spice.run_all(first, folder, workers)))
+    figures = dict(zip([job.name for job in first], spice.run_all(first, folder, workers, progress=progress)))
 
     # Run the drain sweeps from saturation at each bulk bias
     second = []
@@ -204,7 +202,7 @@ def run(corner_list, design, folder, workers=None):
             for source_bulk_v in source_bulk_biases(name):
                 vt_v = body[body_name(name, source_bulk_v)]["vt_v"] if source_bulk_v > 0 else square[name]["vt_v"]
                 second.append(output_deck(corner, probe, vt_v, vod_v, source_bulk_v))
-    figures.update(zip([job.name for job in second], spice.run_all(second, folder, workers)))
+    figures.update(zip([job.name for job in second], spice.run_all(second, folder, workers, progress=progress)))
     return figures
 
 

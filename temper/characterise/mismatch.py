@@ -1,6 +1,5 @@
 """Mismatch runs of the hv MOS devices"""
 
-import os
 from dataclasses import dataclass
 
 import numpy as np
@@ -119,9 +118,9 @@ def jobs(decks):
     return found
 
 
-def run(decks, folder, workers=None):
-    """Figures of every job of the decks, one ngspice run a core."""
-    return spice.run_all(jobs(decks), folder, workers=workers or os.cpu_count())
+def run(decks, folder, workers=None, progress=None):
+    """Figures of every job of the decks, one ngspice run a worker."""
+    return spice.run_all(jobs(decks), folder, workers, progress=progress)
 
 
 def _positive(figures, name, where):

@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from .. import numbers
+
 Z95 = 1.96
 PASSES = 5
 TOLERANCE = 0.15
@@ -20,14 +22,8 @@ class PelgromError(Exception):
     """Mismatch figures that cannot be fitted or checked."""
 
 
-def _number(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise PelgromError(f"{what} = {value!r} is not a finite number")
-    return float(value)
-
-
 def _positive(value, what):
-    value = _number(value, what)
+    value = numbers.finite(value, what, PelgromError)
     if value <= 0:
         raise PelgromError(f"{what} = {value!r} is not positive")
     return value
@@ -218,7 +214,7 @@ def fit_per_width(observations):
 def _squares(constants, bound):
     """Squares in the fit's units from the reported value, low or high of each constant."""
     try:
-        found = {key: _number(constants[key][bound], f"{key} {bound}") / factor for key, _, factor in CONSTANTS}
+        found = {key: numbers.finite(constants[key][bound], f"{key} {bound}", PelgromError) / factor for key, _, factor in CONSTANTS}
     except (KeyError, TypeError) as error:
         raise PelgromError(f"constants lack {error}") from error
     if any(value < 0 for value in found.values()):

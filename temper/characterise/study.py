@@ -10,14 +10,14 @@ from . import cell_devices, mismatch, pelgrom, record, technology
 RATIO_FACTOR = math.sqrt(1 + 1 / 14)
 
 
-def characterise(sizing_path, work, workers=None):
+def characterise(sizing_path, work, workers=None, progress=None):
     """Mismatch of both hv devices at tt and their technology constants at every corner, as one record."""
     design = sizing.load(sizing_path)
     work = Path(work)
 
     # Mismatch pairs and constant-current decks
     decks = [deck for device in mismatch.DEVICES for deck in mismatch.plan(device, sizing_path)]
-    observations = mismatch.reduce(decks, mismatch.run(decks, work / "mismatch", workers))
+    observations = mismatch.reduce(decks, mismatch.run(decks, work / "mismatch", workers, progress))
     fits = {}
     for device in mismatch.DEVICES:
         own = [entry for entry in observations if entry["device"] == device]
@@ -31,11 +31,11 @@ def characterise(sizing_path, work, workers=None):
 
     # Technology constants per corner
     corner_list = corners.load()
-    figures = technology.run(corner_list, design, work / "technology", workers)
+    figures = technology.run(corner_list, design, work / "technology", workers, progress=progress)
     constants = technology.reduce(corner_list, figures, design)
 
     # Cell devices at their own geometry and current
-    cells = cell_devices.run(corner_list, design, work / "cell_devices", workers)
+    cells = cell_devices.run(corner_list, design, work / "cell_devices", workers, progress)
     for name, found in cell_devices.reduce(corner_list, cells, design).items():
         constants[technology.PMOS][name]["cell_devices"] = found
 
@@ -62,13 +62,13 @@ def predicted_unit(constants, technology_pmos, design):
     return found
 
 
-def rerun_check(record_path, sizing_path, work, workers=None):
+def rerun_check(record_path, sizing_path, work, workers=None, progress=None):
     """The sized CS half drawn again with other fixed seeds, against the committed constants."""
     committed = record.load(record_path)
     design = sizing.load(sizing_path)
     only = [(design.half_w_um, design.l_um)]
     decks = mismatch.plan(technology.PMOS, sizing_path, purpose="rerun", only=only)
-    measurement = mismatch.reduce(decks, mismatch.run(decks, Path(work) / "rerun", workers))[0]
+    measurement = mismatch.reduce(decks, mismatch.run(decks, Path(work) / "rerun", workers, progress))[0]
     try:
         constants = committed["mismatch"][technology.PMOS]["fit"]
     except (KeyError, TypeError) as error:

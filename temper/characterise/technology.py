@@ -1,7 +1,6 @@
 """Technology constants of the hv MOS devices"""
 
 import math
-import os
 from pathlib import Path
 
 import numpy as np
@@ -174,20 +173,19 @@ def output_jobs(corner_list, thresholds, devices=DEVICES):
     return jobs
 
 
-def run(corner_list, design, folder, workers=None, devices=DEVICES):
+def run(corner_list, design, folder, workers=None, devices=DEVICES, progress=None):
     """Both rounds of runs; figures of every job by job name. The drain sweeps need V_T per length from the first."""
     folder = Path(folder)
-    workers = workers or os.cpu_count() or 1
 
     # Run the gate sweeps
     first = transfer_jobs(corner_list, design, devices)
-    figures = dict(zip([job.name for job in first], spice.run_all(first, folder, workers)))
+    figures = dict(zip([job.name for job in first], spice.run_all(first, folder, workers, progress=progress)))
 
     # Run the drain sweeps at V_T + V_OD
     thresholds = {device: {corner.name: lengths_vt(figures[transfer_name(device, corner.name)])
                            for corner in corner_list} for device in devices}
     second = output_jobs(corner_list, thresholds, devices)
-    figures.update(zip([job.name for job in second], spice.run_all(second, folder, workers)))
+    figures.update(zip([job.name for job in second], spice.run_all(second, folder, workers, progress=progress)))
     return figures
 
 
