@@ -4,6 +4,9 @@ VENV ?= .venv
 PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 TEMPER = $(PYTHON) -m temper.cli
 SIZING = design/fbdac4.sizing.json
+# Parallel ngspice runs of each simulating target; empty takes every CPU the process may use
+WORKERS ?=
+WORKER_OPTION = $(if $(WORKERS),--workers $(WORKERS))
 
 .PHONY: all netlists layout check-layout characterise check-characterisation static dynamic transient compare-inl compare-cell compare-sat compare-dynamic crossing \
 	signoff promote test clean
@@ -15,7 +18,7 @@ netlists:
 	$(TEMPER) netlist --sizing $(SIZING) --out build/cells
 
 layout:
-	$(TEMPER) layout --sizing $(SIZING) --out build/layout
+	$(TEMPER) layout --sizing $(SIZING) --script-dir build/layout --out build/gds
 
 # Check rings, centroids and dummies of the drawn array
 check-layout:
@@ -24,10 +27,10 @@ check-layout:
 # Extract the kit constants. The full run rewrites data/sg13g2_hv.json and its plots, and the
 # check reruns one geometry.
 characterise:
-	$(TEMPER) characterise --sizing $(SIZING)
+	$(TEMPER) characterise --sizing $(SIZING) $(WORKER_OPTION)
 
 check-characterisation:
-	$(TEMPER) characterise --check --sizing $(SIZING)
+	$(TEMPER) characterise --check --sizing $(SIZING) $(WORKER_OPTION)
 
 # Evaluate the static model of the design, and hold it against ngspice
 static:
@@ -37,24 +40,24 @@ dynamic:
 	$(TEMPER) dynamic
 
 transient:
-	$(TEMPER) transient --work build/transient
+	$(TEMPER) transient --work build/transient $(WORKER_OPTION)
 
 compare-inl:
-	$(TEMPER) compare-inl --work build/compare/inl
+	$(TEMPER) compare-inl --work build/compare/inl $(WORKER_OPTION)
 
 compare-cell:
-	$(TEMPER) compare-cell --work build/compare/cell
+	$(TEMPER) compare-cell --work build/compare/cell $(WORKER_OPTION)
 
 compare-sat:
-	$(TEMPER) compare-sat --work build/compare/sat
+	$(TEMPER) compare-sat --work build/compare/sat $(WORKER_OPTION)
 
 compare-dynamic:
-	$(TEMPER) compare-dynamic --work build/compare/dynamic
+	$(TEMPER) compare-dynamic --work build/compare/dynamic $(WORKER_OPTION)
 
 # Rewrite the committed crossing calibration and its curve from a run of the comparison
 crossing:
 	$(TEMPER) compare-dynamic --work build/compare/dynamic --calibration data/crossing_calibration.json \
-		--plot doc/dynamic-model/crossing.png
+		--plot doc/dynamic-model/crossing.png $(WORKER_OPTION)
 
 # Run the whole sign-off. Only a last line of SIGNOFF PASS counts as signed off.
 signoff: netlists layout

@@ -7,8 +7,9 @@ from pathlib import Path
 from . import corners, kit, netlist, placement, sizing, spice
 from .characterise import mismatch, pelgrom, record, study, technology
 from .check import extract, layers, matching
+from .compare import cell as compare_cell, inl as compare_inl, sat as compare_sat, sat_runs
+from .compare.common import CompareError
 from .layout import array, magic
-from .compare import cell as compare_cell, inl as inl_compare, sat as compare_sat
 from .static import case, inl, report
 from .static.device import ModelError
 from .dynamic.response import DynamicError
@@ -16,8 +17,8 @@ from .dynamic.response import DynamicError
 SIZING = "design/fbdac4.sizing.json"
 ERRORS = (sizing.SizingError, kit.KitError, placement.PlacementError, magic.LayoutError, extract.CheckError,
           layers.LayerError, spice.SpiceError, corners.CornerError, mismatch.MismatchError, pelgrom.PelgromError,
-          record.RecordError, technology.TechnologyError, case.CaseError, ModelError, inl.InlError,
-          compare_cell.CompareError, DynamicError)
+          record.RecordError, technology.TechnologyError, case.CaseError, ModelError, inl.InlError, CompareError,
+          DynamicError)
 
 
 def _netlist(args):
@@ -29,7 +30,7 @@ def _netlist(args):
 def _layout(args):
     design = sizing.load(args.sizing)
     plan = array.plan_for(design)
-    script, gds = magic.write_script(plan, args.sizing, args.out)
+    script, gds = magic.write_script(plan, args.sizing, args.script_dir, args.out)
     print(f"temper layout: wrote {script}")
     if not args.script_only:
         magic.run(script, gds, design.kit)
@@ -53,7 +54,7 @@ def _characterise(args):
     from .characterise import plots
 
     if args.check:
-        result = study.rerun_check(args.record, args.sizing, args.work)
+        result = study.rerun_check(args.record, args.sizing, args.work, args.workers, "characterise")
         for bias in result["biases"]:
             print(f"temper characterise: W {result['w_um']} um L {result['l_um']} um gm/I {bias['gm_over_id_per_v']:.2f} /V: "
                   f"var {bias['var_rel']:.3e}, interval {bias['low_var_rel']:.3e} to {bias['high_var_rel']:.3e}: "
@@ -61,7 +62,7 @@ def _characterise(args):
         print(f"temper characterise: rerun {'PASS' if result['passed'] else 'FAIL'}")
         return 0 if result["passed"] else 1
 
-    data = study.characterise(args.sizing, args.work)
+    data = study.characterise(args.sizing, args.work, args.workers, "characterise")
     print(f"temper characterise: wrote {record.write(data, args.record)}")
     for path in plots.write_all(data, args.plots):
         print(f"temper characterise: wrote {path}")
@@ -118,23 +119,43 @@ def _transient(args):
 
 
 def _compare_inl(args):
-    return inl_compare.main(["--work", args.work])
+    return compare_inl.compare(work=args.work, array=args.array, samples=args.samples, workers=args.workers,
+                               progress="compare-inl")
 
 
 def _compare_cell(args):
-    return compare_cell.main(["--work", args.work])
+    return compare_cell.compare(work=args.work, workers=args.workers, progress="compare-cell")
 
 
 def _compare_sat(args):
-    return compare_sat.main(["--work", args.work])
+    return compare_sat.compare(work=args.work, samples=args.samples, workers=args.workers, progress="compare-sat")
+
+
+def _sat_runs(args):
+    return sat_runs.margins(work=args.work, corner=args.corner, vdd_v=args.vdd, vout_v=args.vout, vswon_v=args.vswon,
+                            samples=args.samples, mismatch=not args.nominal, workers=args.workers, progress="sat-runs")
 
 
 def _compare_dynamic(args):
     from .compare import dynamic as compare_dynamic
 
-    extra = [option for name in ("plot", "calibration") if getattr(args, name)
-             for option in (f"--{name}", str(getattr(args, name)))]
-    return compare_dynamic.main(["--work", args.work, *extra])
+    return compare_dynamic.compare(work=args.work, plot=args.plot, calibration=args.calibration,
+                                   workers=args.workers, sizing_path=args.sizing, progress="compare-dynamic")
+
+
+def _workers(text):
+    try:
+        count = int(text)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from error
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count} is fewer than 1 worker")
+    return count
+
+
+def _add_workers(command):
+    command.add_argument("--workers", type=_workers, default=None,
+                         help=f"parallel ngspice runs (default: the {spice.available_workers()} CPUs this process may use)")
 
 
 def _design_arguments(command):
@@ -158,7 +179,8 @@ def main(argv=None):
     # Add the layout command
     command = commands.add_parser("layout", help="write the array's Magic script and run it to GDS")
     command.add_argument("--sizing", default=SIZING)
-    command.add_argument("--out", default="build/layout")
+    command.add_argument("--out", default="build/gds", help="folder of the GDS")
+    command.add_argument("--script-dir", default="build/layout", help="folder of the Magic Tcl, its log and cells")
     command.add_argument("--script-only", action="store_true", help="write the Tcl and do not run Magic")
     command.set_defaults(run=_layout)
 
@@ -175,6 +197,7 @@ def main(argv=None):
     command.add_argument("--plots", default="doc/characterisation")
     command.add_argument("--work", default="build/characterise")
     command.add_argument("--check", action="store_true", help="rerun the sized CS half with other seeds against the record")
+    _add_workers(command)
     command.set_defaults(run=_characterise)
 
     # Add the static model
@@ -201,20 +224,42 @@ def main(argv=None):
 
     # Add the comparisons of the static model with ngspice
     command = commands.add_parser("compare-inl", help="Monte Carlo INL yield of the array against relation (3)")
-    command.add_argument("--work", default="build/compare/inl")
+    command.add_argument("--work", default=str(compare_inl.WORK), help="folder of the ngspice runs")
+    command.add_argument("--array", default=str(compare_inl.ARRAY), help="array netlist")
+    command.add_argument("--samples", type=int, default=compare_inl.SAMPLES,
+                         help=f"Monte Carlo samples, at most {compare_inl.SAMPLES}")
+    _add_workers(command)
     command.set_defaults(run=_compare_inl)
     command = commands.add_parser("compare-cell", help="output resistance and optimum SW bias against ngspice at tt")
-    command.add_argument("--work", default="build/compare/cell")
+    command.add_argument("--work", default=str(compare_cell.WORK))
+    _add_workers(command)
     command.set_defaults(run=_compare_cell)
     command = commands.add_parser("compare-sat", help="saturation yield of (22) against a Monte Carlo of the switched array")
-    command.add_argument("--work", default="build/compare/sat")
+    command.add_argument("--work", default=str(compare_sat.WORK))
+    command.add_argument("--samples", type=int, default=compare_sat.SAMPLES,
+                         help=f"Monte Carlo samples a stress point, at most {sat_runs.SAMPLES}")
+    _add_workers(command)
     command.set_defaults(run=_compare_sat)
+
+    # Add the saturation margins of one point
+    command = commands.add_parser("sat-runs", help="least saturation margins of a Monte Carlo of the switched array at one point")
+    command.add_argument("--work", default=str(sat_runs.WORK))
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--vdd", type=float, required=True, help="supply, V")
+    command.add_argument("--vout", type=float, required=True, help="OUTP and OUTN, V")
+    command.add_argument("--vswon", type=float, required=True, help="gate of the on switch, V")
+    command.add_argument("--samples", type=int, default=sat_runs.SAMPLES, help=f"at most {sat_runs.SAMPLES}")
+    command.add_argument("--nominal", action="store_true", help="models without mismatch")
+    _add_workers(command)
+    command.set_defaults(run=_sat_runs)
 
     # Add the comparison of the dynamic model with ngspice
     command = commands.add_parser("compare-dynamic", help="crossing calibration, and settling of (27) at gamma_X zero and at the optimum against ngspice")
     command.add_argument("--work", default="build/compare/dynamic")
     command.add_argument("--plot", help="also write the calibration curves to this PNG")
     command.add_argument("--calibration", help="also write the calibration to this JSON file")
+    command.add_argument("--sizing", default=SIZING)
+    _add_workers(command)
     command.set_defaults(run=_compare_dynamic)
 
     args = parser.parse_args(argv)

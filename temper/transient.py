@@ -353,7 +353,7 @@ def job_name(event_plan, stop_s, held, generator=False, vswon_held=True, vswon_d
 
 
 def events(work, corner_name, vout_v, vswon_v, requests, workers=None, sizing_path=SIZING, limits=corners.LIMITS,
-           array=ARRAY, switched=SWITCHED, load=LOAD):
+           array=ARRAY, switched=SWITCHED, load=LOAD, progress=None):
     """Run events in parallel, one folder and one ngspice thread each; a list of Event in the requests' order.
 
     Each request is a dict with code_from, code_to and skew_s, and optionally edge_s, stop_s,
@@ -385,7 +385,8 @@ def events(work, corner_name, vout_v, vswon_v, requests, workers=None, sizing_pa
 
     # Run them and read each
     work = Path(work)
-    figures = spice.run_all([job for *_, job in prepared], work, workers or len(os.sched_getaffinity(0)))
+    figures = spice.run_all([job for *_, job in prepared], work, workers or len(os.sched_getaffinity(0)),
+                            progress=progress)
     found = []
     for (event_plan, stop_s, held, (generator, vswon_held, decap_f), job), printed in zip(prepared, figures):
         try:

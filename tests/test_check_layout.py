@@ -157,7 +157,8 @@ def drawn_array(run_temper, root, tmp_path):
     built = root / "build" / "gds" / "fbdac4_array.gds"
     if built.is_file():
         return built
-    result = run_temper("layout", "--out", str(tmp_path / "layout"), limit_s=TEMPER_LIMIT_S)
+    result = run_temper("layout", "--script-dir", str(tmp_path / "layout"), "--out", str(tmp_path / "gds"),
+                        limit_s=TEMPER_LIMIT_S)
     assert result.returncode == 0, result.stderr
     return tmp_path / "gds" / "fbdac4_array.gds"
 

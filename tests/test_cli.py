@@ -1,5 +1,7 @@
 """Command line tests"""
 
+import pytest
+
 
 def test_missing_sizing_exits_1(run_temper, tmp_path):
     missing = tmp_path / "absent.json"
@@ -19,7 +21,7 @@ def test_netlist_writes_file(run_temper, root, tmp_path):
 
 
 def test_layout_script_only(run_temper, tmp_path):
-    result = run_temper("layout", "--script-only", "--out", str(tmp_path / "layout"))
+    result = run_temper("layout", "--script-only", "--script-dir", str(tmp_path / "layout"), "--out", str(tmp_path / "gds"))
     assert result.returncode == 0, result.stderr
     assert "getcell cs_half" in (tmp_path / "layout" / "fbdac4_array.tcl").read_text()
 
@@ -33,3 +35,41 @@ def test_four_halves_give_one_line_error(run_temper, sizing_table, write_sizing,
     result = run_temper("netlist", "--sizing", str(write_sizing(sizing_table)), "--out", str(tmp_path))
     assert result.returncode == 1
     assert "error:" in result.stderr and "Traceback" not in result.stderr
+
+
+def test_layout_writes_the_gds_into_out(run_temper, tmp_path):
+    result = run_temper("layout", "--script-dir", str(tmp_path / "script"), "--out", str(tmp_path / "chip"))
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "chip" / "fbdac4_array.gds").stat().st_size > 0
+    assert "gds write ../chip/fbdac4_array.gds" in (tmp_path / "script" / "fbdac4_array.tcl").read_text()
+
+    # Expect nothing beside the script folder but the GDS folder
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["chip", "script"]
+
+
+@pytest.mark.parametrize("command, options", [
+    ("characterise", ["--workers", "--check", "--work"]),
+    ("compare-inl", ["--workers", "--work", "--array", "--samples"]),
+    ("compare-cell", ["--workers", "--work"]),
+    ("compare-sat", ["--workers", "--work", "--samples"]),
+    ("compare-dynamic", ["--workers", "--work", "--plot", "--calibration", "--sizing"]),
+    ("sat-runs", ["--workers", "--work", "--corner", "--vdd", "--vout", "--vswon", "--samples", "--nominal"]),
+])
+def test_every_option_is_reachable(run_temper, command, options):
+    result = run_temper(command, "--help")
+    assert result.returncode == 0, result.stderr
+    for option in options:
+        assert option in result.stdout, option
+
+
+@pytest.mark.parametrize("count", ["0", "-2", "two"])
+def test_workers_below_one_or_garbled_are_refused(run_temper, tmp_path, count):
+    result = run_temper("compare-inl", "--work", str(tmp_path), "--workers", count)
+    assert result.returncode == 2
+    assert "--workers" in result.stderr and "Traceback" not in result.stderr
+    assert not any(tmp_path.iterdir())
+
+
+def test_sat_runs_without_a_point_is_refused(run_temper):
+    result = run_temper("sat-runs", "--vdd", "3.3", "--vout", "1.65")
+    assert result.returncode == 2 and "--vswon" in result.stderr

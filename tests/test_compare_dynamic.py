@@ -176,5 +176,5 @@ def test_report_prints_a_listed_miss_without_failing():
 
 
 def test_main_with_a_missing_sizing_file_fails(tmp_path, capsys):
-    assert compare.main(["--work", str(tmp_path), "--sizing", str(tmp_path / "none.json")]) == 2
+    assert compare.compare(work=tmp_path, sizing_path=tmp_path / "none.json") == 2
     assert "ERROR dynamic settling" in capsys.readouterr().out

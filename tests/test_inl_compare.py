@@ -38,8 +38,12 @@ def on_target():
 
 # Seeds
 
+def seeds(samples=inl_compare.SAMPLES):
+    return spice.seed_slice(inl_compare.SEED_FIRST, samples, inl_compare.SAMPLES)
+
+
 def test_seeds_are_forty_of_the_project_seeds():
-    chosen = inl_compare.seeds()
+    chosen = seeds()
     assert len(chosen) == 40 and len(set(chosen)) == 40
     assert set(chosen) <= set(spice.SEEDS)
 
@@ -50,13 +54,13 @@ def test_seeds_avoid_the_characterisation_blocks(root):
     used = {seed for device in mismatch.DEVICES for purpose in mismatch.SEED_BLOCKS
             for deck in mismatch.plan(device, root / "design" / "fbdac4.sizing.json", purpose=purpose)
             for seed in (deck.pairs_seed, deck.vgs_seed)}
-    assert not used & set(inl_compare.seeds())
+    assert not used & set(seeds())
 
 
 @pytest.mark.parametrize("samples", [0, 41, True, 2.0])
-def test_seeds_bad_count_raises(samples):
+def test_seeds_bad_count_raises(samples, root):
     with pytest.raises(inl_compare.CompareError, match="sample count"):
-        inl_compare.seeds(samples)
+        inl_compare.jobs(root / ARRAY, samples)
 
 
 # Array netlist
@@ -236,8 +240,8 @@ def test_judge_bad_input_raises(yields):
 # Entry point, with the runs replaced
 
 def test_main_passes_on_drawn_currents(monkeypatch, capsys):
-    monkeypatch.setattr(inl_compare, "simulate", lambda *args: currents())
-    assert inl_compare.main(["--work", "unused"]) == 0
+    monkeypatch.setattr(inl_compare, "simulate", lambda *args, **options: currents())
+    assert inl_compare.compare(work="unused") == 0
     lines = capsys.readouterr().out.splitlines()
     names = {line.split(" = ")[0] for line in lines if " = " in line}
     for suffix in ("y0p90", "y0p99"):
@@ -248,28 +252,28 @@ def test_main_passes_on_drawn_currents(monkeypatch, capsys):
 
 
 def test_main_fails_on_one_sided_coverage(monkeypatch, capsys):
-    monkeypatch.setattr(inl_compare, "simulate", lambda *args: currents())
+    monkeypatch.setattr(inl_compare, "simulate", lambda *args, **options: currents())
     monkeypatch.setattr(inl, "coverage", lambda yield_fraction: NormalDist().inv_cdf(yield_fraction))
-    assert inl_compare.main(["--work", "unused"]) == 1
+    assert inl_compare.compare(work="unused") == 1
     assert capsys.readouterr().out.splitlines()[-1].startswith("FAIL inl yield")
 
 
 def test_main_missing_current_is_an_error(monkeypatch, capsys, root):
     samples = [figures(row) for row in currents(samples=2)]
     del samples[1]["i3_na"]
-    monkeypatch.setattr(spice, "run_all", lambda *args: samples)
-    assert inl_compare.main(["--work", "unused", "--samples", "2", "--array", str(root / ARRAY)]) == 2
+    monkeypatch.setattr(spice, "run_all", lambda *args, **options: samples)
+    assert inl_compare.compare(work="unused", samples=2, array=root / ARRAY) == 2
     output = capsys.readouterr().out
     assert "ERROR inl yield: sample 2: i3_na is missing" in output
     assert "PASS" not in output and "FAIL" not in output
 
 
 def test_main_spice_failure_is_an_error(monkeypatch, capsys):
-    def fail(*args):
+    def fail(*args, **options):
         raise spice.SpiceError("sample01_seed7401: ngspice exited with 1 (no convergence)")
 
     monkeypatch.setattr(inl_compare, "simulate", fail)
-    assert inl_compare.main(["--work", "unused"]) == 2
+    assert inl_compare.compare(work="unused") == 2
     assert capsys.readouterr().out.splitlines()[-1].startswith("ERROR inl yield")
 
 

@@ -109,37 +109,37 @@ def test_no_multiplier_in_switched_cell(root):
 # Seeds and inputs
 
 def test_seeds_are_the_runner_slice():
-    assert sat_runs.seeds() == spice.SEEDS[440:480]
-    assert sat_runs.seeds(2) == spice.SEEDS[440:442]
+    assert spice.seed_slice(sat_runs.SEED_FIRST, sat_runs.SAMPLES, sat_runs.SAMPLES) == spice.SEEDS[440:480]
+    assert spice.seed_slice(sat_runs.SEED_FIRST, 2, sat_runs.SAMPLES) == spice.SEEDS[440:442]
 
 
 @pytest.mark.parametrize("samples", [0, 41, True, 2.0])
-def test_seeds_bad_count_raises(samples):
-    with pytest.raises(sat_runs.SatRunError, match="sample count"):
-        sat_runs.seeds(samples)
+def test_seeds_bad_count_raises(samples, root, tmp_path):
+    with pytest.raises(sat_runs.CompareError, match="sample count"):
+        sat_runs.run(tmp_path, "tt", 3.3, 1.65, 1.7, samples=samples, **cells(root))
 
 
 def test_unknown_corner_raises(root, tmp_path):
-    with pytest.raises(sat_runs.SatRunError, match="no corner 'hot'"):
+    with pytest.raises(sat_runs.CompareError, match="no corner 'hot'"):
         sat_runs.run(tmp_path, "hot", 3.3, 1.65, 1.7, samples=1, **cells(root))
 
 
 @pytest.mark.parametrize("vdd_v", [math.nan, math.inf, "3.3"])
 def test_bad_supply_raises(root, tmp_path, vdd_v):
-    with pytest.raises(sat_runs.SatRunError, match="vdd_v"):
+    with pytest.raises(sat_runs.CompareError, match="vdd_v"):
         sat_runs.run(tmp_path, "tt", vdd_v, 1.65, 1.7, samples=1, **cells(root))
 
 
 def test_missing_switched_cell_raises(root, tmp_path):
     paths = {**cells(root), "switched": tmp_path / "absent.spice"}
-    with pytest.raises(sat_runs.SatRunError, match="netlist is missing"):
+    with pytest.raises(sat_runs.CompareError, match="netlist is missing"):
         sat_runs.run(tmp_path, "tt", 3.3, 1.65, 1.7, samples=1, **paths)
 
 
 def test_switched_cell_with_swapped_ports_raises(root, tmp_path):
     path = tmp_path / "switched.spice"
     path.write_text((root / sat_runs.SWITCHED).read_text().replace("OUTP OUTN GP1", "OUTN OUTP GP1", 1))
-    with pytest.raises(sat_runs.SatRunError, match="the bench expects"):
+    with pytest.raises(sat_runs.CompareError, match="the bench expects"):
         sat_runs.check_cell(path, netlist.SWITCHED, netlist.switched_ports(UNITS))
 
 
@@ -158,7 +158,7 @@ def test_reader_takes_the_lesser_half(committed):
 @pytest.mark.parametrize("name", ["c15_sw8_mv", "c0_cs15b_mv", "c0_ioutn_na"])
 def test_reader_missing_figure_raises(committed, name):
     text = "\n".join(line for line in log_text(committed).splitlines() if not line.startswith(f"{name} "))
-    with pytest.raises(sat_runs.SatRunError, match=f"missing from the log: {name}"):
+    with pytest.raises(sat_runs.CompareError, match=f"missing from the log: {name}"):
         sat_runs.read_log(text, committed)
 
 
@@ -166,7 +166,7 @@ def test_reader_missing_figure_raises(committed, name):
                                            ("12 mV", "more than a number")])
 def test_reader_garbled_value_raises(committed, value, reason):
     text = log_text(committed).replace("c0_swb8_mv = 100.0", f"c0_swb8_mv = {value}")
-    with pytest.raises(sat_runs.SatRunError, match=reason):
+    with pytest.raises(sat_runs.CompareError, match=reason):
         sat_runs.read_log(text, committed)
 
 
@@ -174,7 +174,7 @@ def test_reader_garbled_value_raises(committed, value, reason):
 def test_reader_bad_figure_value_raises(committed, value):
     figures = spice.parse(log_text(committed))
     figures["c15_cs4b_mv"] = value
-    with pytest.raises(sat_runs.SatRunError, match="c15_cs4b_mv"):
+    with pytest.raises(sat_runs.CompareError, match="c15_cs4b_mv"):
         sat_runs.read(figures, committed)
 
 
@@ -195,7 +195,7 @@ def test_least_over_units(order):
 
 
 def test_least_of_nothing_raises():
-    with pytest.raises(sat_runs.SatRunError, match="no samples"):
+    with pytest.raises(sat_runs.CompareError, match="no samples"):
         sat_runs.least([])
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 from .. import corners, sizing, spice, template
 from ..static import design, evaluate
 from ..static.case import CaseError, at_output
+from .common import FAILED, NOT_RUN, PASSED, PATHS, CompareError, error_line, point
 
 CORNER = "tt"
 # A model within 1.5 times of ngspice passes, so a factor of 2 in either direction fails
@@ -20,13 +21,10 @@ BIAS_OUTPUTS_V = (1.65, 2.3)
 GATE_STEP_V = 0.002
 FREQUENCY_HZ = 1e-3
 CELL_FILES = {"simple": "cells/fbdac4_unit.spice", "cascoded": "cells/fbdac4_unit_cascoded.spice"}
+WORK = Path("build/compare/cell")
 
 # Points that fail and stay in, each with its reason; they are printed as misses and do not fail
 MISSES = {}
-
-
-class CompareError(Exception):
-    """A comparison could not be made: an input, a run or a figure is missing or out of range."""
 
 
 def _inputs(paths, cell):
@@ -137,16 +135,12 @@ def judge_bias(predicted_v, measured_v, tolerance_v=BIAS_TOLERANCE_V):
     return abs(error) <= tolerance_v, error
 
 
-PATHS = {"sizing": "design/fbdac4.sizing.json", "record": "data/sg13g2_hv.json",
-         "limits": "signoff/fbdac4.limits.toml", "spec": "spec/fbdac4.toml"}
-
-
-def run(work, paths=PATHS, workers=None):
+def run(work, paths=PATHS, workers=None, progress=None):
     """Every comparison point: (name, model, ngspice, passed, quotient or error) rows, in order."""
     rout = {cell: rout_jobs(paths, cell) for cell in CELL_FILES}
     biases = [bias_job(paths, vout) for vout in BIAS_OUTPUTS_V]
     jobs = [job for cell in CELL_FILES for job in rout[cell][0]] + [job for job, _ in biases]
-    results = dict(zip([job.name for job in jobs], spice.run_all(jobs, Path(work), workers)))
+    results = dict(zip([job.name for job in jobs], spice.run_all(jobs, Path(work), workers, progress=progress)))
     rows = []
     for cell in CELL_FILES:
         jobs_of_cell, predicted, _ = rout[cell]
@@ -161,20 +155,17 @@ def run(work, paths=PATHS, workers=None):
     return rows
 
 
-def main(argv=None):
-    import argparse
-    parser = argparse.ArgumentParser(prog="temper compare-cell")
-    parser.add_argument("--work", default="build/compare/cell")
-    args = parser.parse_args(argv)
+def compare(work=WORK, workers=None, progress=None):
+    """Run the comparison and print its lines; returns 0 on PASS, 1 on FAIL and 2 when it cannot run."""
     print(f"temper compare-cell: R_out within {ROUT_RATIO} times and the SW bias within "
           f"{BIAS_TOLERANCE_V * 1e3:.0f} mV of ngspice at {CORNER}", flush=True)
     try:
-        rows = run(args.work)
+        rows = run(work, workers=workers, progress=progress)
     except (CompareError, spice.SpiceError, CaseError) as error:
-        print(f"ERROR compare-cell: {error}")
-        return 2
+        print(error_line("compare-cell", error))
+        return NOT_RUN
     print("\n".join(report(rows)))
-    return 1 if any(not passed and name not in MISSES for name, _, _, passed, _ in rows) else 0
+    return FAILED if any(not passed and name not in MISSES for name, _, _, passed, _ in rows) else PASSED
 
 
 def report(rows, misses=MISSES):
@@ -185,14 +176,5 @@ def report(rows, misses=MISSES):
         found.append(f"{name}_ngspice = {measured:.6g}")
         if quotient is not None:
             found.append(f"{name}_{'ratio' if name.startswith('rout') else 'error_v'} = {quotient:.4g}")
-        if passed:
-            found.append(f"PASS {name}" + (" (listed as a miss, now passing: take it off the list)" if name in misses else ""))
-        elif name in misses:
-            found.append(f"MISS {name}: {misses[name]}")
-        else:
-            found.append(f"FAIL {name}")
+        found.append(point(name, passed, misses))
     return found
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())

@@ -1,9 +1,5 @@
 """Predicted settling against ngspice"""
 
-import argparse
-import math
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -15,11 +11,12 @@ from ..dynamic import cell as dynamic_cell
 from ..dynamic import optimum
 from ..dynamic.response import DynamicError
 from ..dynamic.settling import settling_simple
+from ..numbers import finite
 from ..static import bias
 from ..static import design as static_design
 from ..static.case import CaseError
 from ..static.device import ModelError
-from .cell import PATHS, CompareError
+from .common import FAILED, NOT_RUN, PASSED, PATHS, CompareError, error_line, point, verdict
 
 # tt, and ss_hot, whose switch has the least g_m and so the slowest P_X of the five corners
 CORNERS = ("tt", "ss_hot")
@@ -62,14 +59,8 @@ MISSES = {
 }
 
 
-def _finite(value, name):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise CompareError(f"{name} = {value!r} is not a finite number")
-    return float(value)
-
-
 def bound(units, codes):
-    """Error bound of an event relative to its step: 1 % of one unit (review R7)."""
+    """Error bound of an event relative to its step: 1 % of one unit."""
     changed = abs(codes[1] - codes[0])
     if not 1 <= changed <= units:
         raise CompareError(f"event {codes} changes {changed} of {units} units")
@@ -79,7 +70,8 @@ def bound(units, codes):
 def predicted_s(cell, start_s, gamma_x, error_bound):
     """Settling time from t = 0 (s): the end of the later edge plus that of (27) at gamma_X."""
     p = cell.px_rad_per_s / cell.po_rad_per_s
-    return _finite(start_s, "start_s") + settling_simple(p, gamma_x, error_bound) / cell.po_rad_per_s
+    start_s = finite(start_s, "start_s", CompareError)
+    return start_s + settling_simple(p, gamma_x, error_bound) / cell.po_rad_per_s
 
 
 def settings(cell, rows, codes, edge_s=transient.EDGE_S):
@@ -104,7 +96,8 @@ def settings(cell, rows, codes, edge_s=transient.EDGE_S):
 def scan_skews(center_s, half_width_s=COARSE_HALF_WIDTH_S, step_s=COARSE_STEP_S):
     """Skews (s) of a scan from center_s - half_width_s to center_s + half_width_s, on a grid of step_s, to 1 ps."""
     count = int(round(half_width_s / step_s))
-    return [round((_finite(center_s, "center_s") + k * step_s) / 1e-12) * 1e-12 for k in range(-count, count + 1)]
+    center_s = finite(center_s, "center_s", CompareError)
+    return [round((center_s + k * step_s) / 1e-12) * 1e-12 for k in range(-count, count + 1)]
 
 
 def least(skews_s, times_s):
@@ -114,7 +107,7 @@ def least(skews_s, times_s):
     """
     if len(skews_s) != len(times_s) or len(skews_s) < 3:
         raise CompareError(f"a scan needs at least 3 skews with a time each, got {len(skews_s)} and {len(times_s)}")
-    times = [_finite(value, "settling time") for value in times_s]
+    times = [finite(value, "settling time", CompareError) for value in times_s]
     index = int(np.argmin(times))
     if index in (0, len(times) - 1):
         raise CompareError(f"the least settling time of the scan lies at its end, skew {skews_s[index] / NS:g} ns")
@@ -123,10 +116,10 @@ def least(skews_s, times_s):
 
 def relative_error(simulated_s, predicted_s):
     """|simulated - predicted| / predicted."""
-    predicted_s = _finite(predicted_s, "predicted time")
+    predicted_s = finite(predicted_s, "predicted time", CompareError)
     if predicted_s <= 0:
         raise CompareError(f"the predicted time {predicted_s} s must be positive")
-    return abs(_finite(simulated_s, "simulated time") - predicted_s) / predicted_s
+    return abs(finite(simulated_s, "simulated time", CompareError) - predicted_s) / predicted_s
 
 
 def judge(row):
@@ -136,7 +129,8 @@ def judge(row):
     predicted one. skew: where ngspice finds it against the predicted skew. at_skew: ngspice's time at the
     predicted skew itself. ordering: at the predicted skew ngspice settles before the zero setting.
     """
-    skew_error = abs(_finite(row["least_skew_s"], "least skew") - _finite(row["optimum_skew_s"], "optimum skew"))
+    skew_error = abs(finite(row["least_skew_s"], "least skew", CompareError)
+                     - finite(row["optimum_skew_s"], "optimum skew", CompareError))
     return {"zero": relative_error(row["zero_simulated_s"], row["zero_predicted_s"]) <= ZERO_TOLERANCE,
             "optimum": relative_error(row["least_simulated_s"], row["optimum_predicted_s"]) <= OPTIMUM_TOLERANCE,
             "skew": skew_error <= SKEW_TOLERANCE_S,
@@ -152,8 +146,9 @@ def charge_slope_a(rows, c_o_f, skews_s=SLOPE_SKEWS_S):
         raise CompareError(f"the charge slope needs 3 calibration skews from {low / NS:g} to {high / NS:g} ns, "
                            f"found {len(inside)}")
     skews = np.array([item["skew_s"] for item in inside])
-    charges = np.array([_finite(item["gamma_charge"], "gamma_charge") * _finite(c_o_f, "C_o")
-                        * _finite(item["v_oi_v"], "v_oi") for item in inside])
+    c_o_f = finite(c_o_f, "C_o", CompareError)
+    charges = np.array([finite(item["gamma_charge"], "gamma_charge", CompareError) * c_o_f
+                        * finite(item["v_oi_v"], "v_oi", CompareError) for item in inside])
     return float(np.polyfit(skews, charges, 1)[0])
 
 
@@ -172,24 +167,23 @@ def _settled(results, iunit_a):
     return [transient.settling(result, iunit_a)["receiving"] for result in results]
 
 
-def calibrate(work, paths, corner, workers):
+def calibrate(work, paths, corner, workers, progress=None):
     """(cell, VSWON level (V), calibration rows) of one corner, both directions, VSWON at (10)."""
     cell, vswon_v = _corner_inputs(paths, corner)
     rows = crossing.calibrate(Path(work) / corner / "calibration", corner, VOUT_V, vswon_v, cell, workers=workers,
-                              sizing_path=paths["sizing"], limits=paths["limits"])
+                              sizing_path=paths["sizing"], limits=paths["limits"], progress=progress)
     return cell, vswon_v, rows
 
 
-def run(work, paths=PATHS, corner_names=CORNERS, workers=None):
+def run(work, paths=PATHS, corner_names=CORNERS, workers=None, progress=None):
     """(calibrations, rows, slopes): the calibration rows of each corner, one comparison row per corner and event,
     and the charge slope of each corner."""
     work = Path(work)
-    workers = workers or len(os.sched_getaffinity(0))
-    options = {"sizing_path": paths["sizing"], "limits": paths["limits"]}
+    options = {"sizing_path": paths["sizing"], "limits": paths["limits"], "progress": progress}
     calibrations, rows, slopes = {}, [], {}
     for corner in corner_names:
         # Calibrate both directions
-        cell, vswon_v, calibration = calibrate(work, paths, corner, workers)
+        cell, vswon_v, calibration = calibrate(work, paths, corner, workers, progress)
         calibrations[corner] = calibration
         rising = crossing.direction_rows(calibration, crossing.DIRECTIONS[0])
         slope = charge_slope_a(rising, cell.c_o_f)
@@ -242,12 +236,8 @@ def _label(row):
 
 
 def _verdict(name, passed, lines, failed, misses):
-    if passed:
-        lines.append(f"PASS {name}")
-    elif name in misses:
-        lines.append(f"MISS {name}: {misses[name]}")
-    else:
-        lines.append(f"FAIL {name}")
+    lines.append(point(name, passed, misses))
+    if not passed and name not in misses:
         failed.append(name)
 
 
@@ -270,49 +260,40 @@ def report(rows, slopes, misses=MISSES):
         lines.append(f"{label}_least_simulated_ns = {row['least_simulated_s'] / NS:.2f}")
         for check, passed in row["verdicts"].items():
             _verdict(f"{label}_{check}", passed, lines, failed, misses)
-    lines.append(f"{'FAIL' if failed else 'PASS'} {VERDICT}" + (f": {', '.join(failed)}" if failed else ""))
+    lines.append(verdict(VERDICT, not failed) + (f": {', '.join(failed)}" if failed else ""))
     return lines, not failed
 
 
-def main(argv=None):
-    """Run the comparison; 0 on PASS, 1 on FAIL, 2 when it cannot run."""
-    parser = argparse.ArgumentParser(prog="temper compare-dynamic",
-                                     description="Settling of (27) at the calibrated crossings against ngspice")
-    parser.add_argument("--work", type=Path, default=WORK)
-    parser.add_argument("--plot", type=Path, help="also write the calibration curves to this PNG")
-    parser.add_argument("--calibration", type=Path, help="also write the calibration to this JSON file")
-    parser.add_argument("--workers", type=int, default=None)
-    parser.add_argument("--sizing", default=PATHS["sizing"])
-    args = parser.parse_args(argv)
-    paths = {**PATHS, "sizing": args.sizing}
+def compare(work=WORK, plot=None, calibration=None, workers=None, sizing_path=PATHS["sizing"], progress=None):
+    """Run the comparison and print its lines; returns 0 on PASS, 1 on FAIL and 2 when it cannot run.
+
+    plot and calibration, when given, are the PNG of the calibration curves and the calibration file to write.
+    """
+    paths = {**PATHS, "sizing": sizing_path}
     print(f"temper compare-dynamic: {', '.join(CORNERS)}, events {EVENTS}, vout {VOUT_V} V", flush=True)
     try:
-        calibrations, rows, slopes = run(args.work, paths, workers=args.workers)
-        for corner, calibration in calibrations.items():
-            for item in calibration:
+        calibrations, rows, slopes = run(work, paths, workers=workers, progress=progress)
+        for corner, found in calibrations.items():
+            for item in found:
                 print(f"{corner}_calibration c{item['codes'][0]}to{item['codes'][1]} skew "
                       f"{item['skew_s'] / NS:+.1f} ns: v_xi {item['v_xi_v'] * 1e3:+.2f} mV, "
                       f"v_oi {item['v_oi_v'] * 1e3:.4f} mV, gamma_X (28) {item['gamma_voltage']:+.4f}, "
                       f"charge {item['gamma_charge']:+.4f}, fitted P_X {item['px_fit_rad_per_s']:.4g} rad/s")
-        if args.plot:
-            print(f"temper compare-dynamic: wrote {crossing.plot(calibrations, args.plot)}")
-        if args.calibration:
+        if plot:
+            print(f"temper compare-dynamic: wrote {crossing.plot(calibrations, plot)}")
+        if calibration:
             # Calibrate the corners that are not compared as well, so that the file serves every corner
             levels = {row["corner"]: row["vswon_v"] for row in rows}
             every = dict(calibrations)
             for corner in (item.name for item in corners.load(paths["limits"])):
                 if corner not in every:
-                    _, levels[corner], every[corner] = calibrate(args.work, paths, corner, args.workers)
+                    _, levels[corner], every[corner] = calibrate(work, paths, corner, workers, progress)
                     print(f"temper compare-dynamic: calibrated {corner}, VSWON {levels[corner]:.4f} V", flush=True)
-            print(f"temper compare-dynamic: wrote {crossing.write(args.calibration, every, VOUT_V, levels)}")
+            print(f"temper compare-dynamic: wrote {crossing.write(calibration, every, VOUT_V, levels)}")
     except (CompareError, CrossingError, transient.TransientError, DynamicError, CaseError, ModelError, RecordError,
             sizing.SizingError, corners.CornerError, spice.SpiceError, kit.KitError, OSError) as error:
-        print(f"ERROR {VERDICT}: {error}")
-        return 2
+        print(error_line(VERDICT, error))
+        return NOT_RUN
     lines, passed = report(rows, slopes)
     print("\n".join(lines))
-    return 0 if passed else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    return PASSED if passed else FAILED

@@ -1,16 +1,14 @@
 """INL yield comparison"""
 
-import argparse
 import math
-import os
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .. import kit, spice, template
+from .. import kit, numbers, spice, template
 from ..static import inl
+from .common import FAILED, NOT_RUN, PASSED, CompareError, error_line, verdict
 
 BITS = 4
 UNITS = 2 ** BITS - 1
@@ -45,10 +43,6 @@ WORK = Path("build/compare/inl")
 VERDICT = "inl yield"
 
 
-class CompareError(Exception):
-    """The comparison cannot be run or its inputs cannot be read."""
-
-
 @dataclass(frozen=True)
 class Verdict:
     """Outcome of the yield comparison; worst is the (yield, method) furthest off, in tolerances."""
@@ -58,14 +52,6 @@ class Verdict:
     measured: float
     tolerance: float
     excess: float
-
-
-def seeds(samples=SAMPLES):
-    """ngspice seeds of the first samples of the comparison's own slice of spice.SEEDS."""
-    try:
-        return spice.seed_slice(SEED_FIRST, samples, SAMPLES)
-    except spice.SpiceError as error:
-        raise CompareError(str(error)) from error
 
 
 def check_array(path):
@@ -84,9 +70,13 @@ def current_names():
 def jobs(array_path, samples=SAMPLES):
     """One op deck per sample, each with its own seed."""
     array = check_array(array_path)
+    try:
+        seeds = spice.seed_slice(SEED_FIRST, samples, SAMPLES)
+    except spice.SpiceError as error:
+        raise CompareError(str(error)) from error
     models = spice.models(PROCESS, mismatch=True)
     found = []
-    for index, seed in enumerate(seeds(samples), 1):
+    for index, seed in enumerate(seeds, 1):
         deck = template.render("inl_units.sp.j2", models=models, array=array, seed=seed,
                                temperature_c=TEMPERATURE_C, vdd_v=f"{VDD_V:g}", drop_v=f"{DROP_V:g}",
                                drain_v=f"{VDD_V - DROP_V:g}", iref_na=f"{IREF_NA:g}", units=UNITS)
@@ -105,9 +95,10 @@ def unit_currents(figures):
             value = sample.get(name)
             if value is None:
                 raise CompareError(f"sample {index}: {name} is missing")
-            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-                raise CompareError(f"sample {index}: {name} = {value!r} is not a positive finite current")
-            row.append(float(value))
+            value = numbers.finite(value, f"sample {index}: {name}", CompareError)
+            if value <= 0:
+                raise CompareError(f"sample {index}: {name} = {value!r} is not a positive current")
+            row.append(value)
         rows.append(row)
     return np.array(rows)
 
@@ -175,7 +166,8 @@ def judge(yields, draws=DRAWS):
         target = key[0]
         if not (isinstance(target, (int, float)) and 0 < target < 1):
             raise CompareError(f"target yield {target!r} is not strictly between 0 and 1")
-        if not (isinstance(measured, (int, float)) and math.isfinite(measured) and 0 <= measured <= 1):
+        measured = numbers.finite(measured, f"measured yield of {key}", CompareError)
+        if not 0 <= measured <= 1:
             raise CompareError(f"measured yield {measured!r} of {key} is not a fraction")
         allowed = tolerance(target, draws)
         excess = abs(measured - target) / allowed
@@ -189,7 +181,7 @@ def label(target):
     return f"y{target:.2f}".replace(".", "p")
 
 
-def report(sigma_rel, bounds, yields, verdict, samples, draws=DRAWS):
+def report(sigma_rel, bounds, yields, outcome, samples, draws=DRAWS):
     """Lines of figures, name = value, then the verdict line."""
     lines = [f"samples = {samples}", f"errors = {samples * UNITS}", f"draws = {draws}", f"sigma_pool = {sigma_rel:.6g}"]
     for target in YIELDS:
@@ -198,42 +190,30 @@ def report(sigma_rel, bounds, yields, verdict, samples, draws=DRAWS):
         for method in METHODS:
             lines.append(f"yield_{method}_{suffix} = {yields[(target, method)]:.6g}")
         lines.append(f"tolerance_{suffix} = {tolerance(target, draws):.6g}")
-    target, method = verdict.worst
-    detail = (f"worst yield_{method}_{label(target)} = {verdict.measured:.4f} against {target:g}, "
-              f"{verdict.excess:.2f} of its tolerance {verdict.tolerance:.4f}")
-    lines.append(f"{'PASS' if verdict.passed else 'FAIL'} {VERDICT}: {detail}")
+    target, method = outcome.worst
+    detail = (f"worst yield_{method}_{label(target)} = {outcome.measured:.4f} against {target:g}, "
+              f"{outcome.excess:.2f} of its tolerance {outcome.tolerance:.4f}")
+    lines.append(f"{verdict(VERDICT, outcome.passed)}: {detail}")
     return lines
 
 
-def simulate(work, samples=SAMPLES, array_path=ARRAY, workers=None):
+def simulate(work, samples=SAMPLES, array_path=ARRAY, workers=None, progress=None):
     """Unit currents, nA, of the Monte Carlo samples, one ngspice run each."""
-    workers = workers or len(os.sched_getaffinity(0))
-    return unit_currents(spice.run_all(jobs(array_path, samples), Path(work), workers))
+    return unit_currents(spice.run_all(jobs(array_path, samples), Path(work), workers, progress=progress))
 
 
-def main(argv=None):
-    """Run the comparison; returns 0 on PASS, 1 on FAIL and 2 when it cannot run."""
-    parser = argparse.ArgumentParser(prog="temper compare-inl",
-                                     description="Monte Carlo INL yield against relation (3)")
-    parser.add_argument("--work", type=Path, default=WORK, help="folder of the ngspice runs")
-    parser.add_argument("--array", type=Path, default=ARRAY, help="array netlist")
-    parser.add_argument("--samples", type=int, default=SAMPLES, help=f"Monte Carlo samples, at most {SAMPLES}")
-    parser.add_argument("--workers", type=int, default=None, help="parallel ngspice runs (default: available cores)")
-    args = parser.parse_args(argv)
-
-    # Simulate, pool the errors and draw the DACs
+def compare(work=WORK, array=ARRAY, samples=SAMPLES, workers=None, progress=None):
+    """Run the comparison and print its lines; returns 0 on PASS, 1 on FAIL and 2 when it cannot run."""
     try:
-        print(f"temper compare-inl: {args.samples} samples in {args.work}", flush=True)
-        currents = simulate(args.work, args.samples, args.array, args.workers)
+        print(f"temper compare-inl: {samples} samples in {work}", flush=True)
+
+        # Simulate, pool the errors and draw the DACs
+        currents = simulate(work, samples, array, workers, progress)
         sigma_rel, bounds, yields = measure(element_errors(currents))
-        verdict = judge(yields)
+        outcome = judge(yields)
     except (CompareError, spice.SpiceError, kit.KitError, inl.InlError, OSError) as error:
-        print(f"ERROR {VERDICT}: {error}")
-        return 2
+        print(error_line(VERDICT, error))
+        return NOT_RUN
 
-    print("\n".join(report(sigma_rel, bounds, yields, verdict, args.samples)))
-    return 0 if verdict.passed else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    print("\n".join(report(sigma_rel, bounds, yields, outcome, samples)))
+    return PASSED if outcome.passed else FAILED

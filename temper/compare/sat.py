@@ -1,19 +1,18 @@
 """Saturation yield against an ngspice Monte Carlo"""
 
-import argparse
 import dataclasses
-import math
 from pathlib import Path
 
 import numpy as np
 
-from .. import corners, kit, sizing, spice, template
+from .. import corners, kit, numbers, sizing, spice, template
 from ..static import design, windows
 from ..static.accuracy import sigma_rel
 from ..static.case import CaseError
 from ..static.device import ModelError
 from . import sat_runs
-from .cell import CELL_FILES, PATHS, CompareError, single_crossing, sweep
+from .cell import CELL_FILES, single_crossing, sweep
+from .common import FAILED, NOT_RUN, PASSED, PATHS, CompareError, error_line, verdict
 
 CORNER = "tt"
 # Stress points: the supply lowered, and the output raised until (22) predicts the target yield
@@ -103,11 +102,11 @@ def good_cells(samples):
         count = 0
         for unit, margins in sample.items():
             try:
-                values = [margins[name] for name in ("sw", "swb", "cs15", "cs0")]
+                values = {name: margins[name] for name in ("sw", "swb", "cs15", "cs0")}
             except (KeyError, TypeError) as error:
                 raise CompareError(f"sample {index} unit {unit}: margin {error} is missing") from error
-            if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
-                raise CompareError(f"sample {index} unit {unit}: a margin is not a finite number")
+            values = [numbers.finite(value, f"sample {index} unit {unit}: margin {name}", CompareError)
+                      for name, value in values.items()]
             count += all(value >= 0 for value in values)
         counts.append(count)
     return counts
@@ -130,7 +129,7 @@ def judge(prediction, measurement, spread):
     return abs(prediction - measurement) <= tolerance, tolerance
 
 
-def run(work, paths=PATHS, samples=SAMPLES, workers=None):
+def run(work, paths=PATHS, samples=SAMPLES, workers=None, progress=None):
     """Every stress point: its conditions, prediction, the square's prediction and the measurement."""
     case = next(item for item in design.cases(paths["sizing"], paths["record"], paths["limits"], paths["spec"])
                 if item.name == CORNER)
@@ -147,7 +146,7 @@ def run(work, paths=PATHS, samples=SAMPLES, workers=None):
         shared = (2 * prediction["yield_sw"] - 1) ** 2
         vswon = (low + high) / 2                                                           # (14)
         runs = sat_runs.run(Path(work) / f"mc_{vdd:.2f}", CORNER, vdd, vout, vswon, samples=samples,
-                            workers=workers)
+                            workers=workers, progress=progress)
         counts = good_cells(runs["margins"])
         yield_measured, spread = measured(counts, len(runs["margins"][0]))
         passed, tolerance = judge(prediction["yield_cell"], yield_measured, spread)
@@ -167,25 +166,20 @@ def report(rows):
         for name in ("vdd_v", "vout_v", "vswon_v", "edge_low_v", "edge_high_v", "half_window_mv", "sigma_mv",
                      "yield_sw", "predicted", "square", "shared_threshold", "measured", "spread", "tolerance"):
             lines.append(f"point{number}_{name} = {row[name]:.6g}")
-        lines.append(f"{'PASS' if row['passed'] else 'FAIL'} point{number}: predicted {row['predicted']:.3f}, "
+        lines.append(f"{verdict(f'point{number}', row['passed'])}: predicted {row['predicted']:.3f}, "
                      f"measured {row['measured']:.3f}, tolerance {row['tolerance']:.3f}")
     failed = [number for number, row in enumerate(rows, 1) if not row["passed"]]
-    lines.append(f"{'FAIL' if failed else 'PASS'} {VERDICT}" + (f": points {failed}" if failed else ""))
+    lines.append(verdict(VERDICT, not failed) + (f": points {failed}" if failed else ""))
     return lines
 
 
-def main(argv=None):
-    """Run the comparison; 0 on PASS, 1 on FAIL, 2 when it cannot run."""
-    parser = argparse.ArgumentParser(prog="temper compare-sat",
-                                     description="Monte Carlo saturation yield against (17), (18) and (22)")
-    parser.add_argument("--work", type=Path, default=WORK)
-    parser.add_argument("--samples", type=int, default=SAMPLES)
-    args = parser.parse_args(argv)
-    print(f"temper compare-sat: {len(STRESS)} stress points at {CORNER}, {args.samples} samples each", flush=True)
+def compare(work=WORK, samples=SAMPLES, workers=None, progress=None):
+    """Run the comparison and print its lines; returns 0 on PASS, 1 on FAIL and 2 when it cannot run."""
+    print(f"temper compare-sat: {len(STRESS)} stress points at {CORNER}, {samples} samples each", flush=True)
     try:
-        rows = run(args.work, samples=args.samples)
-    except (CompareError, CaseError, ModelError, spice.SpiceError, kit.KitError, sat_runs.SatRunError, OSError) as error:
-        print(f"ERROR {VERDICT}: {error}")
-        return 2
+        rows = run(work, samples=samples, workers=workers, progress=progress)
+    except (CompareError, CaseError, ModelError, spice.SpiceError, kit.KitError, OSError) as error:
+        print(error_line(VERDICT, error))
+        return NOT_RUN
     print("\n".join(report(rows)))
-    return 0 if all(row["passed"] for row in rows) else 1
+    return PASSED if all(row["passed"] for row in rows) else FAILED

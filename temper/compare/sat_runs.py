@@ -1,13 +1,10 @@
 """Saturation margins in ngspice"""
 
-import argparse
-import math
-import os
-import sys
 import time
 from pathlib import Path
 
-from .. import corners, kit, netlist, sizing, spice, template
+from .. import corners, kit, netlist, numbers, sizing, spice, template
+from .common import NOT_RUN, PASSED, CompareError, error_line
 
 SAMPLES = 40
 # Samples take spice.SEEDS[440:480]. The characterisation holds indices 0-399 and the INL comparison 400-439.
@@ -21,25 +18,12 @@ KINDS = ("sw", "swb", "cs15", "cs0")
 WORK = Path("build/sat")
 
 
-
-class SatRunError(Exception):
-    """A margins run cannot be set up, did not converge, or printed what cannot be read."""
-
-
-def seeds(samples=SAMPLES):
-    """ngspice seeds of the first samples of this runner's slice of spice.SEEDS."""
-    try:
-        return spice.seed_slice(SEED_FIRST, samples, SAMPLES)
-    except spice.SpiceError as error:
-        raise SatRunError(str(error)) from error
-
-
 def check_cell(path, cell, ports):
     """Absolute path of a netlist whose subcircuit has the bench's ports in order."""
     try:
         return spice.subcircuit_file(path, cell, ports)
     except spice.SpiceError as error:
-        raise SatRunError(str(error)) from error
+        raise CompareError(str(error)) from error
 
 
 def _halves(design):
@@ -69,14 +53,10 @@ def figure_names(design):
     return tuple(figure for figure, _ in full + zero) + current_names(design)
 
 
-def _volts(value):
-    return f"{value:.6g}"
-
-
 def deck(design, corner, vdd_v, vout_v, vswon_v, seed, mismatch, array, switched):
     """Text of one sample's deck: op at the full code, then every gate swapped and op at code 0."""
     roles = netlist.switched_devices(design)
-    lift_v = _volts(vdd_v - vswon_v)
+    lift_v = numbers.deck(vdd_v - vswon_v, 6)
 
     # Drive each switch gate from VSWON, the off one lifted to VDD
     gates = []
@@ -95,10 +75,10 @@ def deck(design, corner, vdd_v, vout_v, vswon_v, seed, mismatch, array, switched
                       "current": current, "output": f"v{output.lower()}"})
     return template.render(
         "sat_margins.sp.j2", full=design.units, models=spice.models(corner.process, mismatch), mismatch=mismatch,
-        array=array, switched=switched, seed=seed, temperature_c=_volts(corner.temp),
-        vbp_guess_v=_volts(vdd_v - VSG_GUESS_V), vdd_v=_volts(vdd_v), vswon_v=_volts(vswon_v),
-        iunit_na=_volts(design.iunit_na), vout_v=_volts(vout_v), gates=gates,
-        ports=[port.lower() for port in netlist.switched_ports(design.units)], cell=netlist.SWITCHED,
+        array=array, switched=switched, seed=seed, temperature_c=numbers.deck(corner.temp, 6),
+        vbp_guess_v=numbers.deck(vdd_v - VSG_GUESS_V, 6), vdd_v=numbers.deck(vdd_v, 6),
+        vswon_v=numbers.deck(vswon_v, 6), iunit_na=numbers.deck(design.iunit_na, 6), vout_v=numbers.deck(vout_v, 6),
+        gates=gates, ports=[port.lower() for port in netlist.switched_ports(design.units)], cell=netlist.SWITCHED,
         full_code=codes[0], zero_code=codes[1])
 
 
@@ -107,10 +87,8 @@ def read(figures, design):
     def value(name):
         found = figures.get(name)
         if found is None:
-            raise SatRunError(f"figure {name} is missing")
-        if isinstance(found, bool) or not isinstance(found, (int, float)) or not math.isfinite(found):
-            raise SatRunError(f"figure {name} = {found!r} is not a finite number")
-        return float(found)
+            raise CompareError(f"figure {name} is missing")
+        return numbers.finite(found, f"figure {name}", CompareError)
 
     full = design.units
     margins = {}
@@ -129,14 +107,14 @@ def read_log(text, design):
     try:
         figures = spice.parse(text, figure_names(design))
     except spice.SpiceError as error:
-        raise SatRunError(str(error)) from error
+        raise CompareError(str(error)) from error
     return read(figures, design)
 
 
 def least(margins):
     """Least margin of each kind over samples and units, as (mV, sample, unit); samples count from 1."""
     if not margins:
-        raise SatRunError("no samples to read")
+        raise CompareError("no samples to read")
     found = {}
     for index, sample in enumerate(margins, 1):
         for unit, kinds in sample.items():
@@ -147,23 +125,25 @@ def least(margins):
 
 
 def run(work, corner_name, vdd_v, vout_v, vswon_v, samples=SAMPLES, mismatch=True, workers=None,
-        sizing_path=SIZING, limits=corners.LIMITS, array=ARRAY, switched=SWITCHED):
+        sizing_path=SIZING, limits=corners.LIMITS, array=ARRAY, switched=SWITCHED, progress=None):
     """Margins of every sample, a list of {unit: {kind: mV}}, and its currents, a list of {name: nA}.
 
     Process and temperature come from the corner of that name; the supply is given, so a stress point
     can lower it.
     """
     for name, voltage in (("vdd_v", vdd_v), ("vout_v", vout_v), ("vswon_v", vswon_v)):
-        if isinstance(voltage, bool) or not isinstance(voltage, (int, float)) or not math.isfinite(voltage):
-            raise SatRunError(f"{name} = {voltage!r} is not a finite number")
-    chosen = seeds(samples)
+        numbers.finite(voltage, name, CompareError)
+    try:
+        chosen = spice.seed_slice(SEED_FIRST, samples, SAMPLES)
+    except spice.SpiceError as error:
+        raise CompareError(str(error)) from error
     try:
         design = sizing.load(sizing_path)
         corner = next((item for item in corners.load(limits) if item.name == corner_name), None)
     except (sizing.SizingError, corners.CornerError) as error:
-        raise SatRunError(str(error)) from error
+        raise CompareError(str(error)) from error
     if corner is None:
-        raise SatRunError(f"{limits} has no corner {corner_name!r}")
+        raise CompareError(f"{limits} has no corner {corner_name!r}")
 
     # Check the cells and write a deck per sample
     array = check_cell(array, netlist.ARRAY, netlist.ports(design.units))
@@ -174,39 +154,29 @@ def run(work, corner_name, vdd_v, vout_v, vswon_v, samples=SAMPLES, mismatch=Tru
 
     # Run them and read every sample
     work = Path(work)
-    figures = spice.run_all(jobs, work, workers or len(os.sched_getaffinity(0)))
+    figures = spice.run_all(jobs, work, workers, progress=progress)
     result = {"margins": [], "currents": []}
     for job, found in zip(jobs, figures):
         try:
             margins, currents = read(found, design)
-        except SatRunError as error:
-            raise SatRunError(f"{job.name}: {error}") from error
+        except CompareError as error:
+            raise CompareError(f"{job.name}: {error}") from error
         result["margins"].append(margins)
         result["currents"].append(currents)
     return result
 
 
-def main(argv=None):
-    """Run one point and print the least margin of each kind; 0 when it ran, 2 when it cannot run."""
-    parser = argparse.ArgumentParser(prog="temper sat-runs", description="Monte Carlo saturation margins")
-    parser.add_argument("--work", type=Path, default=WORK)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--vdd", type=float, required=True, help="supply, V")
-    parser.add_argument("--vout", type=float, required=True, help="OUTP and OUTN, V")
-    parser.add_argument("--vswon", type=float, required=True, help="gate of the on switch, V")
-    parser.add_argument("--samples", type=int, default=SAMPLES)
-    parser.add_argument("--nominal", action="store_true", help="models without mismatch")
-    parser.add_argument("--workers", type=int, default=None)
-    args = parser.parse_args(argv)
-    print(f"temper sat-runs: {args.samples} samples at {args.corner}, VDD {args.vdd:g} V, output {args.vout:g} V, "
-          f"VSWON {args.vswon:g} V", flush=True)
+def margins(*, vdd_v, vout_v, vswon_v, work=WORK, corner="tt", samples=SAMPLES, mismatch=True, workers=None,
+            progress=None):
+    """Run one point and print the least margin of each kind; returns 0 when it ran and 2 when it cannot run."""
+    print(f"temper sat-runs: {samples} samples at {corner}, VDD {vdd_v:g} V, output {vout_v:g} V, "
+          f"VSWON {vswon_v:g} V", flush=True)
     started = time.monotonic()
     try:
-        result = run(args.work, args.corner, args.vdd, args.vout, args.vswon, args.samples, not args.nominal,
-                     args.workers)
-    except (SatRunError, spice.SpiceError, kit.KitError, OSError) as error:
-        print(f"ERROR sat runs: {error}")
-        return 2
+        result = run(work, corner, vdd_v, vout_v, vswon_v, samples, mismatch, workers, progress=progress)
+    except (CompareError, spice.SpiceError, kit.KitError, OSError) as error:
+        print(error_line("sat runs", error))
+        return NOT_RUN
     for kind, (margin, sample, unit) in least(result["margins"]).items():
         print(f"least_{kind}_mv = {margin:.6g}")
         print(f"least_{kind}_sample = {sample}")
@@ -216,8 +186,4 @@ def main(argv=None):
         print(f"{name}_min = {min(values):.6g}")
         print(f"{name}_max = {max(values):.6g}")
     print(f"run_s = {time.monotonic() - started:.1f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    return PASSED

@@ -22,13 +22,13 @@ def render(plan, source, gds):
         instances=plan.instances, boxes=plan.boxes, labels=plan.labels, gds=gds)
 
 
-def write_script(plan, source, folder):
-    """Write fbdac4_array.tcl into folder (build/layout); the GDS goes to ../gds/ beside it."""
+def write_script(plan, source, folder, gds_folder):
+    """Write fbdac4_array.tcl into folder; the Tcl names the GDS in gds_folder by its path from folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    gds = (folder.parent / "gds" / "fbdac4_array.gds").resolve()
+    gds = (Path(gds_folder) / "fbdac4_array.gds").resolve()
     script = folder / "fbdac4_array.tcl"
-    script.write_text(render(plan, source, os.path.relpath(gds, folder)))
+    script.write_text(render(plan, source, os.path.relpath(gds, folder.resolve())))
     return script, gds
 
 
