@@ -73,3 +73,14 @@ def test_workers_below_one_or_garbled_are_refused(run_temper, tmp_path, count):
 def test_sat_runs_without_a_point_is_refused(run_temper):
     result = run_temper("sat-runs", "--vdd", "3.3", "--vout", "1.65")
     assert result.returncode == 2 and "--vswon" in result.stderr
+
+
+@pytest.mark.ngspice
+def test_sat_runs_prints_margins_and_progress(run_temper, tmp_path):
+    result = run_temper("sat-runs", "--vdd", "3.3", "--vout", "1.65", "--vswon", "1.7", "--samples", "2", "--workers", "1",
+                        "--work", str(tmp_path))
+    assert result.returncode == 0, result.stdout + result.stderr
+    names = {line.split(" = ")[0] for line in result.stdout.splitlines() if " = " in line}
+    assert {"least_sw_mv", "least_cs0_unit", "c15_ioutp_na_min", "run_s"} <= names
+    assert [line.split(",")[0] for line in result.stderr.splitlines()] == [
+        "temper sat-runs: 1 of 2 runs done", "temper sat-runs: 2 of 2 runs done"]

@@ -57,3 +57,37 @@ def test_report_lists_misses_and_fails_the_rest():
     assert "MISS rout_a: known" in lines
     assert "FAIL rout_b" in lines
     assert "PASS bias_c" in lines
+
+
+# Exit codes, with the runs replaced
+
+ROWS = [("rout_a", 1.1e12, 1e12, True, 1.1), ("bias_c", 1.7, 1.65, True, 0.05)]
+
+
+def test_compare_passes_when_every_point_passes(monkeypatch, capsys):
+    monkeypatch.setattr(compare_cell, "run", lambda *args, **options: ROWS)
+    assert compare_cell.compare(work="unused") == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "PASS bias_c"
+
+
+def test_compare_fails_on_a_point_that_is_not_listed(monkeypatch):
+    monkeypatch.setattr(compare_cell, "run", lambda *args, **options: [ROWS[0], ("bias_c", 1.9, 1.65, False, 0.25)])
+    assert compare_cell.compare(work="unused") == 1
+
+
+def test_compare_passes_with_a_listed_miss(monkeypatch, capsys):
+    monkeypatch.setattr(compare_cell, "run", lambda *args, **options: [ROWS[0], ("bias_c", 1.9, 1.65, False, 0.25)])
+    monkeypatch.setitem(compare_cell.MISSES, "bias_c", "known")
+    assert compare_cell.compare(work="unused") == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "MISS bias_c: known"
+
+
+def test_compare_that_cannot_run_is_an_error(monkeypatch, capsys):
+    def fail(*args, **options):
+        raise compare_cell.CompareError("the sweep has fewer than two points")
+
+    monkeypatch.setattr(compare_cell, "run", fail)
+    assert compare_cell.compare(work="unused") == 2
+    output = capsys.readouterr().out
+    assert output.splitlines()[-1] == "ERROR compare-cell: the sweep has fewer than two points"
+    assert "PASS" not in output and "FAIL" not in output

@@ -143,7 +143,7 @@ def test_judge_garbled_time_raises():
         row(zero_predicted_s=0.0)
 
 
-# Hand calculation of the calibration
+# Charge balance of the calibration
 
 def test_charge_slope_of_a_gap_that_stores_the_unit_current():
     # Each ns of gap stores I_u 1 ns of charge on X: gamma_X C_o v_oi rises by 0.2 fC a ns of skew

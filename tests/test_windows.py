@@ -150,3 +150,27 @@ def test_judge_just_either_side(offset, passed):
 def test_gate_per_source_slope():
     # 1 + 1.0 / (2 sqrt(1.1 + 0.3)) = 1 + 1 / 2.366432 = 1.422577
     assert windows.gate_per_source(case.load(CASES / "static_simple.toml"), None, 0.3) == pytest.approx(1.422577, rel=1e-6)
+
+
+def stress_row(passed):
+    names = ("vdd_v", "vout_v", "vswon_v", "edge_low_v", "edge_high_v", "half_window_mv", "sigma_mv", "yield_sw",
+             "predicted", "square", "shared_threshold", "measured", "spread", "tolerance")
+    return {**{name: 0.5 for name in names}, "passed": passed}
+
+
+@pytest.mark.parametrize("passes, code, last", [((True, True), 0, "PASS sat yield"),
+                                                ((True, False), 1, "FAIL sat yield: points [2]"),
+                                                ((False, True), 1, "FAIL sat yield: points [1]")])
+def test_compare_sat_exit_code(monkeypatch, capsys, passes, code, last):
+    monkeypatch.setattr(compare_sat, "run", lambda *args, **options: [stress_row(passed) for passed in passes])
+    assert compare_sat.compare(work="unused") == code
+    assert capsys.readouterr().out.splitlines()[-1] == last
+
+
+def test_compare_sat_that_cannot_run_is_an_error(monkeypatch, capsys):
+    def fail(*args, **options):
+        raise compare_sat.CompareError("no samples to read")
+
+    monkeypatch.setattr(compare_sat, "run", fail)
+    assert compare_sat.compare(work="unused") == 2
+    assert capsys.readouterr().out.splitlines()[-1] == "ERROR sat yield: no samples to read"

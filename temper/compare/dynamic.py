@@ -37,8 +37,8 @@ SCAN_STOP_S = 150e-9
 # record value the fitted runs bracket within 7 %, and by the nonlinear discharge of a 0.3 V excursion of X,
 # so 35 % of the predicted time; a factor of 2 still fails. The optimum skew must lie within 1 ns, about
 # 0.09 in gamma_X on the calibration's slope.
-# The hand calculation of the calibration: during a short gap the CS current charges X, so the charge that X
-# hands on grows by I_u for each second of gap. It is held over gaps where the CS stays saturated.
+# Charge balance of the calibration: during a short gap the CS current charges X, so the charge that X hands
+# on grows by I_u for each second of gap. It holds over gaps where the CS stays saturated.
 SLOPE_SKEWS_S = (-3e-9, -1e-9)
 SLOPE_TOLERANCE = 0.15
 ZERO_TOLERANCE = 0.10

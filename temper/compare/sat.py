@@ -102,7 +102,7 @@ def good_cells(samples):
         count = 0
         for unit, margins in sample.items():
             try:
-                values = {name: margins[name] for name in ("sw", "swb", "cs15", "cs0")}
+                values = {name: margins[name] for name in sat_runs.KINDS}
             except (KeyError, TypeError) as error:
                 raise CompareError(f"sample {index} unit {unit}: margin {error} is missing") from error
             values = [numbers.finite(value, f"sample {index} unit {unit}: margin {name}", CompareError)

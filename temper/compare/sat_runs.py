@@ -48,7 +48,6 @@ def current_names(design):
 
 
 def figure_names(design):
-    """Every figure a deck prints."""
     full, zero = probes(design)
     return tuple(figure for figure, _ in full + zero) + current_names(design)
 
@@ -103,7 +102,6 @@ def read(figures, design):
 
 
 def read_log(text, design):
-    """Margins and currents of one ngspice log."""
     try:
         figures = spice.parse(text, figure_names(design))
     except spice.SpiceError as error:
