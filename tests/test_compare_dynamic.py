@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from temper import compare_dynamic as compare
+from temper.compare import dynamic as compare
 from temper import transient
 from temper.dynamic import optimum
 from temper.dynamic.cell import Cell
@@ -143,7 +143,7 @@ def test_judge_garbled_time_raises():
         row(zero_predicted_s=0.0)
 
 
-# Hand calculation of the calibration
+# Charge balance of the calibration
 
 def test_charge_slope_of_a_gap_that_stores_the_unit_current():
     # Each ns of gap stores I_u 1 ns of charge on X: gamma_X C_o v_oi rises by 0.2 fC a ns of skew
@@ -176,5 +176,5 @@ def test_report_prints_a_listed_miss_without_failing():
 
 
 def test_main_with_a_missing_sizing_file_fails(tmp_path, capsys):
-    assert compare.main(["--work", str(tmp_path), "--sizing", str(tmp_path / "none.json")]) == 2
+    assert compare.compare(work=tmp_path, sizing_path=tmp_path / "none.json") == 2
     assert "ERROR dynamic settling" in capsys.readouterr().out

@@ -9,7 +9,8 @@ from statistics import NormalDist
 import numpy as np
 import pytest
 
-from temper.static import case, compare_sat, evaluate, windows
+from temper.compare import sat as compare_sat
+from temper.static import case, evaluate, windows
 from temper.static.device import ModelError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -205,3 +206,25 @@ def test_printed_sigmas_of_the_lower_cascode_and_switch_edges_hold_eq24():
     assert found["sigma_sw_lower_mv"] == pytest.approx(math.sqrt(switch) * 1e3, rel=1e-6)
     assert (found["sigma_cas_lower_mv"], found["sigma_sw_lower_mv"]) == (pytest.approx(4.705088, rel=1e-6),
                                                                          pytest.approx(8.107977, rel=1e-6))
+def stress_row(passed):
+    names = ("vdd_v", "vout_v", "vswon_v", "edge_low_v", "edge_high_v", "half_window_mv", "sigma_mv", "yield_sw",
+             "predicted", "square", "shared_threshold", "measured", "spread", "tolerance")
+    return {**{name: 0.5 for name in names}, "passed": passed}
+
+
+@pytest.mark.parametrize("passes, code, last", [((True, True), 0, "PASS sat yield"),
+                                                ((True, False), 1, "FAIL sat yield: points [2]"),
+                                                ((False, True), 1, "FAIL sat yield: points [1]")])
+def test_compare_sat_exit_code(monkeypatch, capsys, passes, code, last):
+    monkeypatch.setattr(compare_sat, "run", lambda *args, **options: [stress_row(passed) for passed in passes])
+    assert compare_sat.compare(work="unused") == code
+    assert capsys.readouterr().out.splitlines()[-1] == last
+
+
+def test_compare_sat_that_cannot_run_is_an_error(monkeypatch, capsys):
+    def fail(*args, **options):
+        raise compare_sat.CompareError("no samples to read")
+
+    monkeypatch.setattr(compare_sat, "run", fail)
+    assert compare_sat.compare(work="unused") == 2
+    assert capsys.readouterr().out.splitlines()[-1] == "ERROR sat yield: no samples to read"
