@@ -1,6 +1,7 @@
 """Command line of temper"""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -11,6 +12,7 @@ from .layout import array, magic
 from .static import case, compare_cell, compare_sat, inl, inl_compare, report
 from .static.device import ModelError
 from .dynamic.response import DynamicError
+from .transient import analysis as transient_analysis, events as transient_events, report as transient_report
 
 SIZING = "design/fbdac4.sizing.json"
 ERRORS = (sizing.SizingError, kit.KitError, placement.PlacementError, magic.LayoutError, extract.CheckError,
@@ -81,7 +83,7 @@ def _static(args):
 
 
 def _dynamic(args):
-    from . import crossing
+    from .dynamic import calibration as crossing
     from .dynamic import case as dynamic_case, cell, skew
 
     # Take the committed calibration for the design only; a case names its own
@@ -110,10 +112,17 @@ def _dynamic(args):
 
 
 def _transient(args):
-    from . import transient
+    return transient_report.report(args.work, args.corner, args.vout, args.vswon, args.edge * 1e-9,
+                                   [skew * 1e-9 for skew in args.skews], args.disturbance_stop * 1e-9,
+                                   [decap * 1e-12 for decap in args.decaps], args.disturbance_limit * 1e-9,
+                                   args.workers)
 
-    return transient.main(["--work", args.work, "--corner", args.corner]
-                          + (["--workers", str(args.workers)] if args.workers else []))
+
+def _number_list(text):
+    try:
+        return [float(item) for item in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of numbers separated by commas") from None
 
 
 def _compare_inl(args):
@@ -193,9 +202,27 @@ def main(argv=None):
 
     # Add the switching transients
     command = commands.add_parser("transient", help="run switching events of the switched array in ngspice and report settling")
-    command.add_argument("--work", default="build/transient")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--workers", type=int, default=None)
+    command.add_argument("--work", type=Path, default=Path("build/transient"), metavar="DIR")
+    command.add_argument("--corner", default="tt", metavar="NAME")
+    command.add_argument("--vout", type=float, default=transient_report.VOUT_V, metavar="V",
+                         help="DC level of both loads, V (%(default)g)")
+    command.add_argument("--vswon", type=float, default=transient_report.VSWON_V, metavar="V",
+                         help="gate of an on switch, V (%(default)g)")
+    command.add_argument("--edge", type=float, default=transient_events.EDGE_S * 1e9, metavar="NS",
+                         help="full gate ramp, ns (%(default)g)")
+    command.add_argument("--skews", type=_number_list, default="-2,-1,0,1,2", metavar="LIST_NS",
+                         help="turn-off minus turn-on edge times, ns, written --skews=-2,-1 when the list "
+                              "begins with a minus sign (%(default)s)")
+    command.add_argument("--disturbance-stop", type=float, default=transient_report.DISTURBANCE_STOP_S * 1e9,
+                         metavar="NS", help="end of the disturbance runs, ns after the event (%(default)g)")
+    command.add_argument("--decaps", type=_number_list, metavar="LIST_PF",
+                         default=",".join(f"{value * 1e12:g}" for value in transient_report.VSWON_DECAPS_F),
+                         help="capacitors from VSWON to VDD, pF (%(default)s)")
+    command.add_argument("--disturbance-limit", type=float, default=transient_analysis.DISTURBANCE_LIMIT_S * 1e9,
+                         metavar="NS", help="settling of the output error that the decoupling must reach, ns "
+                                            "(%(default)g)")
+    command.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)), metavar="N",
+                         help="ngspice runs at a time (%(default)s, the CPUs this process may use)")
     command.set_defaults(run=_transient)
 
     # Add the comparisons of the static model with ngspice

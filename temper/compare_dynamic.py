@@ -8,11 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, crossing, kit, sizing, spice, transient
+from . import corners, kit, sizing, spice
 from .characterise.record import RecordError
-from .crossing import NS, CrossingError
+from .dynamic import calibration as calibration_file
 from .dynamic import cell as dynamic_cell
 from .dynamic import optimum
+from .dynamic.calibration import NS, CrossingError
 from .dynamic.response import DynamicError
 from .dynamic.settling import settling_simple
 from .static import bias
@@ -20,6 +21,7 @@ from .static import design as static_design
 from .static.case import CaseError
 from .static.compare_cell import PATHS, CompareError
 from .static.device import ModelError
+from .transient import analysis, crossing, events
 
 # tt, and ss_hot, whose switch has the least g_m and so the slowest P_X of the five corners
 CORNERS = ("tt", "ss_hot")
@@ -82,7 +84,7 @@ def predicted_s(cell, start_s, gamma_x, error_bound):
     return _finite(start_s, "start_s") + settling_simple(p, gamma_x, error_bound) / cell.po_rad_per_s
 
 
-def settings(cell, rows, codes, edge_s=transient.EDGE_S):
+def settings(cell, rows, codes, edge_s=events.EDGE_S):
     """The zero and optimum settings of one event: skew (s), gamma_X and predicted settling time (s) of each.
 
     The zero setting is the calibrated skew of least |gamma_X|, because the cell does not reach zero. The
@@ -90,13 +92,13 @@ def settings(cell, rows, codes, edge_s=transient.EDGE_S):
     """
     error_bound = bound(cell.units, codes)
     p = cell.px_rad_per_s / cell.po_rad_per_s
-    zero_skew = crossing.least_gamma_skew(rows)
-    zero_gamma = crossing.gamma_at(rows, zero_skew)
+    zero_skew = calibration_file.least_gamma_skew(rows)
+    zero_gamma = calibration_file.gamma_at(rows, zero_skew)
     optimum_gamma = optimum.optimum_gamma(p, error_bound)
-    optimum_skew = crossing.skew_for_gamma(rows, optimum_gamma)
+    optimum_skew = calibration_file.skew_for_gamma(rows, optimum_gamma)
     found = {}
     for name, skew, gamma in (("zero", zero_skew, zero_gamma), ("optimum", optimum_skew, optimum_gamma)):
-        start = transient.plan(codes[0], codes[1], skew, edge_s, cell.units).start_s
+        start = events.plan(codes[0], codes[1], skew, edge_s, cell.units).start_s
         found[name] = {"skew_s": skew, "gamma_x": gamma, "predicted_s": predicted_s(cell, start, gamma, error_bound)}
     return found
 
@@ -169,7 +171,7 @@ def _corner_inputs(paths, corner):
 
 
 def _settled(results, iunit_a):
-    return [transient.settling(result, iunit_a)["receiving"] for result in results]
+    return [analysis.settling(result, iunit_a)["receiving"] for result in results]
 
 
 def calibrate(work, paths, corner, workers):
@@ -191,7 +193,7 @@ def run(work, paths=PATHS, corner_names=CORNERS, workers=None):
         # Calibrate both directions
         cell, vswon_v, calibration = calibrate(work, paths, corner, workers)
         calibrations[corner] = calibration
-        rising = crossing.direction_rows(calibration, crossing.DIRECTIONS[0])
+        rising = calibration_file.direction_rows(calibration, calibration_file.DIRECTIONS[0])
         slope = charge_slope_a(rising, cell.c_o_f)
         slopes[corner] = {"slope_a": slope, "iunit_a": cell.iunit_a,
                           "passed": relative_error(slope, cell.iunit_a) <= SLOPE_TOLERANCE}
@@ -205,8 +207,8 @@ def run(work, paths=PATHS, corner_names=CORNERS, workers=None):
                           "stop_s": RUN_STOP_S} for name in ("zero", "optimum")]
             requests += [{"code_from": codes[0], "code_to": codes[1], "skew_s": skew, "stop_s": SCAN_STOP_S}
                          for skew in coarse[codes]]
-        results = iter(transient.events(work / corner / "coarse", corner, VOUT_V, vswon_v, requests, workers,
-                                        **options))
+        results = iter(events.events(work / corner / "coarse", corner, VOUT_V, vswon_v, requests, workers,
+                                     **options))
         settings_runs, coarse_least = {}, {}
         for codes in EVENTS:
             settings_runs[codes] = (next(results), next(results))
@@ -217,8 +219,8 @@ def run(work, paths=PATHS, corner_names=CORNERS, workers=None):
         fine = {codes: scan_skews(coarse_least[codes], COARSE_STEP_S, FINE_STEP_S) for codes in EVENTS}
         requests = [{"code_from": codes[0], "code_to": codes[1], "skew_s": skew, "stop_s": SCAN_STOP_S}
                     for codes in EVENTS for skew in fine[codes]]
-        results = iter(transient.events(work / corner / "fine", corner, VOUT_V, vswon_v, requests, workers,
-                                        **options))
+        results = iter(events.events(work / corner / "fine", corner, VOUT_V, vswon_v, requests, workers,
+                                     **options))
 
         # Read the receiving output of each run
         for codes in EVENTS:
@@ -227,7 +229,7 @@ def run(work, paths=PATHS, corner_names=CORNERS, workers=None):
                    "po_rad_per_s": cell.po_rad_per_s, "px_rad_per_s": cell.px_rad_per_s,
                    "least_skew_s": least_skew, "least_simulated_s": least_time}
             for name, result in zip(("zero", "optimum"), settings_runs[codes]):
-                times = transient.settling(result, cell.iunit_a)
+                times = analysis.settling(result, cell.iunit_a)
                 row.update({f"{name}_skew_s": chosen[codes][name]["skew_s"],
                             f"{name}_gamma_x": chosen[codes][name]["gamma_x"],
                             f"{name}_predicted_s": chosen[codes][name]["predicted_s"],
@@ -304,8 +306,9 @@ def main(argv=None):
                 if corner not in every:
                     _, levels[corner], every[corner] = calibrate(args.work, paths, corner, args.workers)
                     print(f"temper compare-dynamic: calibrated {corner}, VSWON {levels[corner]:.4f} V", flush=True)
-            print(f"temper compare-dynamic: wrote {crossing.write(args.calibration, every, VOUT_V, levels)}")
-    except (CompareError, CrossingError, transient.TransientError, DynamicError, CaseError, ModelError, RecordError,
+            written = calibration_file.write(args.calibration, every, VOUT_V, levels, events.EDGE_S)
+            print(f"temper compare-dynamic: wrote {written}")
+    except (CompareError, CrossingError, events.TransientError, DynamicError, CaseError, ModelError, RecordError,
             sizing.SizingError, corners.CornerError, spice.SpiceError, kit.KitError, OSError) as error:
         print(f"ERROR {VERDICT}: {error}")
         return 2

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from temper import compare_dynamic as compare
-from temper import transient
+from temper.transient import events
 from temper.dynamic import optimum
 from temper.dynamic.cell import Cell
 
@@ -66,7 +66,7 @@ def test_settings_from_a_linear_calibration():
     # The least |gamma_X| of the curve is -0.05, first reached at the skew nearest zero
     assert found["zero"]["skew_s"] == pytest.approx(0.5 * NS)
     assert found["zero"]["gamma_x"] == pytest.approx(-0.05)
-    start_s = transient.plan(7, 8, found["optimum"]["skew_s"]).start_s
+    start_s = events.plan(7, 8, found["optimum"]["skew_s"]).start_s
     assert found["optimum"]["predicted_s"] == pytest.approx(compare.predicted_s(item, start_s, gamma, 0.01))
 
 

@@ -6,9 +6,10 @@ import math
 import numpy as np
 import pytest
 
-from temper import crossing, transient
+from temper.dynamic import calibration
 from temper.dynamic import cell as dynamic_cell
 from temper.dynamic.response import simple_normalised
+from temper.transient import crossing, events
 
 NS = 1e-9
 PO_RAD_PER_S = 1.0e8
@@ -86,15 +87,15 @@ def test_charge_ratio_bad_inputs_raise(change, message):
 
 def test_skew_for_gamma_interpolates():
     rows = linear_rows()
-    assert crossing.skew_for_gamma(rows, -0.85) == pytest.approx(-7.5 * NS)
-    assert crossing.skew_for_gamma(rows, -0.6) == pytest.approx(-5.0 * NS)
+    assert calibration.skew_for_gamma(rows, -0.85) == pytest.approx(-7.5 * NS)
+    assert calibration.skew_for_gamma(rows, -0.6) == pytest.approx(-5.0 * NS)
 
 
 def test_skew_for_gamma_outside_the_curve_raises():
     rows = linear_rows()
-    assert crossing.skew_for_gamma(rows, -1.1) == pytest.approx(-10 * NS)
-    with pytest.raises(crossing.CrossingError, match="outside the calibrated"):
-        crossing.skew_for_gamma(rows, -1.1001)
+    assert calibration.skew_for_gamma(rows, -1.1) == pytest.approx(-10 * NS)
+    with pytest.raises(calibration.CrossingError, match="outside the calibrated"):
+        calibration.skew_for_gamma(rows, -1.1001)
 
 
 @pytest.mark.parametrize("crossings_ns, expected_ns", [((-3.0, 1.0), 1.0), ((-1.0, 3.0), -1.0)])
@@ -104,20 +105,20 @@ def test_skew_for_gamma_takes_the_crossing_nearest_zero_skew(crossings_ns, expec
     middle = (low + high) / 2
     rows = [{"codes": (7, 8), "skew_s": skew * NS, "gamma_charge": -0.5 + 0.1 * (abs(skew - middle) - (high - middle))}
             for skew in np.arange(-6.0, 6.5, 0.5)]
-    assert crossing.skew_for_gamma(rows, -0.5) == pytest.approx(expected_ns * NS)
+    assert calibration.skew_for_gamma(rows, -0.5) == pytest.approx(expected_ns * NS)
 
 
 def test_skew_for_gamma_needs_rising_skews():
     rows = linear_rows()[::-1]
-    with pytest.raises(crossing.CrossingError, match="rising order"):
-        crossing.skew_for_gamma(rows, -0.5)
+    with pytest.raises(calibration.CrossingError, match="rising order"):
+        calibration.skew_for_gamma(rows, -0.5)
 
 
 def test_gamma_at_inside_and_outside():
     rows = linear_rows()
-    assert crossing.gamma_at(rows, -2.25 * NS) == pytest.approx(-0.325)
-    with pytest.raises(crossing.CrossingError, match="outside the calibration"):
-        crossing.gamma_at(rows, 4.1 * NS)
+    assert calibration.gamma_at(rows, -2.25 * NS) == pytest.approx(-0.325)
+    with pytest.raises(calibration.CrossingError, match="outside the calibration"):
+        calibration.gamma_at(rows, 4.1 * NS)
 
 
 @pytest.mark.parametrize("values", [(-0.05, -0.04), (-0.04, -0.05)])
@@ -125,32 +126,32 @@ def test_least_gamma_skew_in_both_orders(values):
     rows = [{"skew_s": 1 * NS, "gamma_charge": values[0]}, {"skew_s": 2 * NS, "gamma_charge": values[1]},
             {"skew_s": -1 * NS, "gamma_charge": -0.2}]
     expected = 1 * NS if abs(values[0]) < abs(values[1]) else 2 * NS
-    assert crossing.least_gamma_skew(rows) == expected
+    assert calibration.least_gamma_skew(rows) == expected
 
 
 def test_least_gamma_skew_tie_takes_the_skew_nearer_zero():
     rows = [{"skew_s": 2 * NS, "gamma_charge": -0.05}, {"skew_s": -1 * NS, "gamma_charge": 0.05}]
-    assert crossing.least_gamma_skew(rows) == -1 * NS
-    with pytest.raises(crossing.CrossingError, match="empty"):
-        crossing.least_gamma_skew([])
+    assert calibration.least_gamma_skew(rows) == -1 * NS
+    with pytest.raises(calibration.CrossingError, match="empty"):
+        calibration.least_gamma_skew([])
 
 
 def test_direction_rows_filter_and_sort():
     rows = linear_rows(codes=(8, 7))[::-1] + linear_rows(skews_ns=[0.0])
-    found = crossing.direction_rows(rows, (8, 7))
+    found = calibration.direction_rows(rows, (8, 7))
     assert [item["skew_s"] for item in found] == sorted(item["skew_s"] for item in found)
     assert all(item["codes"] == (8, 7) for item in found)
-    with pytest.raises(crossing.CrossingError, match="at least 2"):
-        crossing.direction_rows(rows, (7, 8))
+    with pytest.raises(calibration.CrossingError, match="at least 2"):
+        calibration.direction_rows(rows, (7, 8))
 
 
 # Calibration file and curve
 
 def test_write_and_read_round_trip(tmp_path):
     rows = linear_rows() + linear_rows(codes=(8, 7))
-    path = crossing.write(tmp_path / "cal.json", {"tt": rows}, 1.65, {"tt": 1.73})
+    path = calibration.write(tmp_path / "cal.json", {"tt": rows}, 1.65, {"tt": 1.73}, events.EDGE_S)
     assert "temper compare-dynamic --calibration" in json.loads(path.read_text())["generated_by"]
-    conditions, calibrations = crossing.read(path)
+    conditions, calibrations = calibration.read(path)
     assert conditions == {"vout_v": 1.65, "edge_s": 1e-9, "vswon_v": {"tt": 1.73}}
     assert calibrations["tt"][3]["skew_s"] == rows[3]["skew_s"]
     assert calibrations["tt"][-1]["codes"] == (8, 7)
@@ -164,20 +165,20 @@ def test_write_and_read_round_trip(tmp_path):
     (lambda data: data.update(corners={}), "no corner"),
 ])
 def test_read_garbled_file_raises(tmp_path, change, message):
-    path = crossing.write(tmp_path / "cal.json", {"tt": linear_rows()}, 1.65, {"tt": 1.73})
+    path = calibration.write(tmp_path / "cal.json", {"tt": linear_rows()}, 1.65, {"tt": 1.73}, events.EDGE_S)
     data = json.loads(path.read_text())
     change(data)
     path.write_text(json.dumps(data))
-    with pytest.raises(crossing.CrossingError, match=message):
-        crossing.read(path)
+    with pytest.raises(calibration.CrossingError, match=message):
+        calibration.read(path)
 
 
 def test_read_missing_or_broken_file_raises(tmp_path):
-    with pytest.raises(crossing.CrossingError):
-        crossing.read(tmp_path / "none.json")
+    with pytest.raises(calibration.CrossingError):
+        calibration.read(tmp_path / "none.json")
     (tmp_path / "broken.json").write_text("{\"vout_v\": 1.65,")
-    with pytest.raises(crossing.CrossingError, match="not a calibration file"):
-        crossing.read(tmp_path / "broken.json")
+    with pytest.raises(calibration.CrossingError, match="not a calibration file"):
+        calibration.read(tmp_path / "broken.json")
 
 
 def test_plot_writes_a_png(tmp_path):
@@ -193,8 +194,8 @@ def design_cell(root):
     item = next(found for found in dynamic_cell.cells(root / "design/fbdac4.sizing.json", root / "data/sg13g2_hv.json",
                                                       root / "signoff/fbdac4.limits.toml", root / "spec/fbdac4.toml")
                 if found.corner == "tt")
-    files = {"sizing_path": root / transient.SIZING, "limits": root / "signoff/fbdac4.limits.toml",
-             "array": root / transient.ARRAY, "switched": root / transient.SWITCHED, "load": root / transient.LOAD}
+    files = {"sizing_path": root / events.SIZING, "limits": root / "signoff/fbdac4.limits.toml",
+             "array": root / events.ARRAY, "switched": root / events.SWITCHED, "load": root / events.LOAD}
     return item, files
 
 

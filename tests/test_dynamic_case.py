@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from temper import crossing
-from temper.crossing import NS
+from temper.dynamic import calibration
+from temper.dynamic.calibration import NS
 from temper.dynamic import case, cell, skew
 from temper.static.case import CaseError
 
@@ -22,14 +22,15 @@ DESIGN_CORNERS = ("tt", "ss_hot", "fs_hot", "ff_cold", "sf_cold")
 OFFSET = -0.23
 SLOPE_PER_NS = 0.1
 SKEWS_NS = tuple(range(-16, 5))
+EDGE_S = 1e-9
 SKEW_LINES = ("gamma_at_zero_skew", "skew_least_ns", "gamma_least", "skew_opt_unit_ns", "skew_opt_full_ns",
               "skew_common_ns")
 
 
-def _rows(skews_ns=SKEWS_NS, directions=crossing.DIRECTIONS):
+def _rows(skews_ns=SKEWS_NS, directions=calibration.DIRECTIONS):
     rows = []
     for codes in directions:
-        rising = codes == crossing.DIRECTIONS[0]
+        rising = codes == calibration.DIRECTIONS[0]
         for skew_ns in skews_ns:
             gamma = OFFSET + SLOPE_PER_NS * skew_ns if rising else 0.5 + 0.05 * skew_ns
             rows.append({"codes": codes, "skew_s": skew_ns * NS, "start_s": 2 * NS, "v_xi_v": -0.1, "v_oi_v": 8e-4,
@@ -39,8 +40,8 @@ def _rows(skews_ns=SKEWS_NS, directions=crossing.DIRECTIONS):
 
 
 def _calibration(path, corners=("tt",), **options):
-    return crossing.write(path, {corner: _rows(**options) for corner in corners}, 1.65,
-                          {corner: 1.73 for corner in corners})
+    return calibration.write(path, {corner: _rows(**options) for corner in corners}, 1.65,
+                             {corner: 1.73 for corner in corners}, EDGE_S)
 
 
 def _run(*args, cwd=ROOT):
@@ -155,7 +156,7 @@ def test_calibrated_skews_of_a_linear_curve(tmp_path):
     # gamma_X = -0.23 + 0.1 skew_ns: -0.23 at zero skew, least |gamma_X| on the grid at 2 ns (-0.03),
     # and gamma_X is reached at (gamma_X + 0.23)/0.1 ns
     found = cell.figures(case.load(CASE))
-    calibrations = crossing.read(_calibration(tmp_path / "cal.json"))[1]
+    calibrations = calibration.read(_calibration(tmp_path / "cal.json"))[1]
     values = skew.figures(found, calibrations["tt"])
     assert values["gamma_at_zero_skew"] == pytest.approx((-0.23, None))
     assert values["skew_least_ns"] == pytest.approx((2.0, None))
@@ -185,12 +186,12 @@ def test_calibration_lines_of_the_case(tmp_path):
 def test_calibration_short_of_the_optimum(tmp_path):
     # -2 to 4 ns reaches gamma_X -0.43 to 0.17 only, short of the optimum near -0.9; -16 to -1 ns misses zero skew
     found = cell.figures(case.load(CASE))
-    short = crossing.read(_calibration(tmp_path / "short.json", skews_ns=range(-2, 5)))[1]["tt"]
+    short = calibration.read(_calibration(tmp_path / "short.json", skews_ns=range(-2, 5)))[1]["tt"]
     lines = skew.lines("tt", found, {"tt": short})
     missing = {line.split(" = ")[0] for line in lines if " = no value: gamma_X" in line}
     assert missing == {"tt.skew_opt_unit_ns", "tt.skew_opt_full_ns", "tt.skew_common_ns"}
     assert len(lines) == len(SKEW_LINES)
-    gapped = crossing.read(_calibration(tmp_path / "gap.json", skews_ns=range(-16, 0)))[1]["tt"]
+    gapped = calibration.read(_calibration(tmp_path / "gap.json", skews_ns=range(-16, 0)))[1]["tt"]
     values = skew.figures(found, gapped)
     assert values["gamma_at_zero_skew"][0] is None and "outside the calibration" in values["gamma_at_zero_skew"][1]
     assert values["skew_least_ns"] == pytest.approx((-1.0, None))
@@ -226,8 +227,8 @@ def test_garbled_calibration_fails(tmp_path):
              "empty.json": '{"vout_v": 1.65, "edge_s": 1e-9, "corners": {}}'}
     for name, text in cases.items():
         (tmp_path / name).write_text(text)
-    falling = crossing.write(tmp_path / "falling.json", {"tt": _rows(directions=crossing.DIRECTIONS[1:])}, 1.65,
-                             {"tt": 1.73})
+    falling = calibration.write(tmp_path / "falling.json", {"tt": _rows(directions=calibration.DIRECTIONS[1:])}, 1.65,
+                                {"tt": 1.73}, EDGE_S)
     for path in [tmp_path / name for name in cases] + [falling, tmp_path / "none.json"]:
         result = _run("dynamic", "--case", str(CASE), "--calibration", str(path))
         assert result.returncode == 1, path

@@ -1,12 +1,16 @@
 """Switching transient tests"""
 
 import math
+import os
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from temper import corners, netlist, spice, transient
+from temper import cli, corners, netlist, spice
+from temper.static import frame
+from temper.transient import analysis, events, report
 
 UNITS = 15
 UNIT_CURRENT_A = 200e-9
@@ -18,15 +22,15 @@ NS = 1e-9
 
 
 def files(root):
-    return {"sizing_path": root / transient.SIZING, "limits": root / corners.LIMITS, "array": root / transient.ARRAY,
-            "switched": root / transient.SWITCHED, "load": root / transient.LOAD}
+    return {"sizing_path": root / events.SIZING, "limits": root / corners.LIMITS, "array": root / events.ARRAY,
+            "switched": root / events.SWITCHED, "load": root / events.LOAD}
 
 
 def render(root, committed, code_from, code_to, skew_s, held=True, stop_s=20 * NS, **vswon):
     corner = next(item for item in corners.load(root / corners.LIMITS) if item.name == "tt")
-    plan = transient.plan(code_from, code_to, skew_s, stop_s=stop_s)
-    paths = [(root / path).resolve() for path in (transient.ARRAY, transient.SWITCHED, transient.LOAD)]
-    return transient.deck(committed, corner, VOUT_V, VSWON_V, plan, stop_s, held, *paths, **vswon)
+    plan = events.plan(code_from, code_to, skew_s, stop_s=stop_s)
+    paths = [(root / path).resolve() for path in (events.ARRAY, events.SWITCHED, events.LOAD)]
+    return events.deck(committed, corner, VOUT_V, VSWON_V, plan, stop_s, held, *paths, **vswon)
 
 
 def ramps(text):
@@ -53,25 +57,25 @@ def port_nets(text):
 def synthetic(plan, final, signals, stop_s=20 * NS, held=True, **vswon):
     """Event on the print grid from functions of t (s) for each signal, with the given final values;
     vswon takes the Event's generator, vswon_held and vswon_decap_f."""
-    count = transient.points(stop_s)
-    t_s = (np.arange(count) - round(transient.LEAD_S / transient.GRID_S)) * transient.GRID_S
+    count = events.points(stop_s)
+    t_s = (np.arange(count) - round(events.LEAD_S / events.GRID_S)) * events.GRID_S
     arrays = {name: np.asarray(signals.get(name, lambda t: 0 * t)(t_s), dtype=float)
               for name in ("i_outp_a", "i_outn_a", "v_x_v", "v_bp_v", "v_swon_v")}
     values = {"ioutp": 0.0, "ioutn": 0.0, "vx": 2.7, "vbp": 2.4, "vswon": VSWON_V, "gm_sw": 3e-6, "gmb_sw": 1e-6,
               "gds_sw": 0.0, "vds_sw": 1.0, "vdss_sw": 0.14, "rvg_ohm": 3980.0, "cvg_f": 2.5e-12, **final}
-    return transient.Event(plan, "tt", VDD_V, VOUT_V, VSWON_V, held, t_s, final=values, **arrays, **vswon)
+    return events.Event(plan, "tt", VDD_V, VOUT_V, VSWON_V, held, t_s, final=values, **arrays, **vswon)
 
 
 def log_text(stop_s, change=None):
     """Synthetic ngspice log of a run to stop_s: every figure present, the grid times right."""
     lines = ["Note: No compatibility mode selected!"]
-    for name in transient.FINALS:
+    for name in events.FINALS:
         lines.append(f"{name} = 1.0e-06")
-    count = transient.points(stop_s)
+    count = events.points(stop_s)
     lines.append(f"points = {count}")
     for k in range(count):
-        lines.append(f"time_{k} = {k * transient.GRID_S:.12e}")
-        for signal in transient.GRID_SIGNALS[1:]:
+        lines.append(f"time_{k} = {k * events.GRID_S:.12e}")
+        for signal in events.GRID_SIGNALS[1:]:
             lines.append(f"{signal}_{k} = {1e-6 + k * 1e-12:.12e}")
     text = "\n".join(lines) + "\n"
     return change(text) if change else text
@@ -82,44 +86,44 @@ def log_text(stop_s, change=None):
 @pytest.mark.parametrize("skew_s, on_s, off_s", [(1 * NS, 0.0, 1 * NS), (-1 * NS, 1 * NS, 0.0), (0.0, 0.0, 0.0)])
 def test_plan_puts_the_first_edge_at_zero(skew_s, on_s, off_s):
     for code_from, code_to in ((7, 8), (8, 7)):
-        plan = transient.plan(code_from, code_to, skew_s)
+        plan = events.plan(code_from, code_to, skew_s)
         assert (plan.turn_on_s, plan.turn_off_s) == (on_s, off_s)
         assert plan.turn_off_s - plan.turn_on_s == skew_s
-        assert plan.start_s == max(on_s, off_s) + transient.EDGE_S / 2
+        assert plan.start_s == max(on_s, off_s) + events.EDGE_S / 2
 
 
 def test_plan_roles_by_direction():
-    rising = transient.plan(0, 15, 0.0)
+    rising = events.plan(0, 15, 0.0)
     assert rising.units == tuple(range(1, UNITS + 1))
     assert (rising.receiving, rising.turn_on, rising.turn_off) == ("outp", "gp", "gn")
-    falling = transient.plan(9, 6, 0.0)
+    falling = events.plan(9, 6, 0.0)
     assert (falling.units, falling.receiving, falling.turn_on, falling.turn_off) == ((7, 8, 9), "outn", "gn", "gp")
     assert falling.probe_unit == 7
 
 
 @pytest.mark.parametrize("codes", [(7, 7), (-1, 3), (3, 16), (True, 3), (2.0, 3)])
 def test_plan_bad_codes_raise(codes):
-    with pytest.raises(transient.TransientError, match="code"):
-        transient.plan(*codes, 0.0)
+    with pytest.raises(events.TransientError, match="code"):
+        events.plan(*codes, 0.0)
 
 
 def test_plan_edge_just_past_its_limit_raises():
-    longest_s = 2 * (transient.LEAD_S - transient.QUIET_S)
-    assert transient.plan(7, 8, 0.0, edge_s=longest_s).edge_s == longest_s
-    with pytest.raises(transient.TransientError, match="too long"):
-        transient.plan(7, 8, 0.0, edge_s=longest_s * 1.001)
+    longest_s = 2 * (events.LEAD_S - events.QUIET_S)
+    assert events.plan(7, 8, 0.0, edge_s=longest_s).edge_s == longest_s
+    with pytest.raises(events.TransientError, match="too long"):
+        events.plan(7, 8, 0.0, edge_s=longest_s * 1.001)
 
 
 def test_plan_skew_just_past_the_run_raises():
-    transient.plan(7, 8, 8.9 * NS, edge_s=1 * NS, stop_s=10 * NS)
-    with pytest.raises(transient.TransientError, match="do not fit"):
-        transient.plan(7, 8, -9.0 * NS, edge_s=1 * NS, stop_s=10 * NS)
+    events.plan(7, 8, 8.9 * NS, edge_s=1 * NS, stop_s=10 * NS)
+    with pytest.raises(events.TransientError, match="do not fit"):
+        events.plan(7, 8, -9.0 * NS, edge_s=1 * NS, stop_s=10 * NS)
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf, "1n", None])
 def test_plan_garbled_skew_raises(value):
-    with pytest.raises(transient.TransientError, match="skew_s"):
-        transient.plan(7, 8, value)
+    with pytest.raises(events.TransientError, match="skew_s"):
+        events.plan(7, 8, value)
 
 
 # Deck
@@ -137,9 +141,9 @@ def test_deck_rising_code_edges(root, committed, skew_s):
     assert found["gn8"][2][0][1] == pytest.approx(-LIFT_V) and found["gn8"][2][-1][1] == 0.0
     turn_on_s, turn_off_s = middle_s(found["gp8"][2]), middle_s(found["gn8"][2])
     assert turn_off_s - turn_on_s == pytest.approx(skew_s, abs=1e-15)
-    assert min(turn_on_s, turn_off_s) == pytest.approx(transient.LEAD_S, abs=1e-15)
+    assert min(turn_on_s, turn_off_s) == pytest.approx(events.LEAD_S, abs=1e-15)
     for *_, points in found.values():
-        assert points[2][0] - points[1][0] == pytest.approx(transient.EDGE_S, abs=1e-15)
+        assert points[2][0] - points[1][0] == pytest.approx(events.EDGE_S, abs=1e-15)
 
     # Tie the gates that stay put
     nets = port_nets(text)
@@ -165,16 +169,16 @@ def test_deck_full_scale_moves_every_gate(root, committed):
     assert len(found) == 2 * UNITS
     assert {found[f"gn{k}"][0] for k in range(1, UNITS + 1)} == {"vswon"}
     assert {found[f"gp{k}"][0] for k in range(1, UNITS + 1)} == {"vdd"}
-    assert [middle_s(found[f"gn{k}"][2]) for k in range(1, UNITS + 1)] == pytest.approx([transient.LEAD_S] * UNITS)
-    assert [middle_s(found[f"gp{k}"][2]) for k in range(1, UNITS + 1)] == pytest.approx([transient.LEAD_S + NS] * UNITS)
+    assert [middle_s(found[f"gn{k}"][2]) for k in range(1, UNITS + 1)] == pytest.approx([events.LEAD_S] * UNITS)
+    assert [middle_s(found[f"gp{k}"][2]) for k in range(1, UNITS + 1)] == pytest.approx([events.LEAD_S + NS] * UNITS)
     assert "v(xdut.x1)" in text and "@n.xdut.xswb1.nsg13_hv_pmos[gm]" in text
 
 
 def test_deck_solver_and_load(root, committed):
     text = render(root, committed, 7, 8, 0.0)
     assert re.search(r"(?m)^\.option reltol=1e-06 abstol=1e-15$", text)
-    assert re.search(rf"(?m)^tran {transient.GRID_S:.9g} {transient.LEAD_S + 20 * NS:.9g} 0 1e-10$", text)
-    assert f".include {(root / transient.LOAD).resolve()}" in text
+    assert re.search(rf"(?m)^tran {events.GRID_S:.9g} {events.LEAD_S + 20 * NS:.9g} 0 1e-10$", text)
+    assert f".include {(root / events.LOAD).resolve()}" in text
     assert re.search(r"(?m)^xloadp outp refp integrator_load$", text)
     assert re.search(r"(?m)^iref vbp 0 dc 200n$", text)
     assert not re.search(r"(?i)\bm\s*=", text)
@@ -232,31 +236,31 @@ def test_deck_generator_free_and_decoupled(root, committed):
     ({"generator": "yes"}, "not true or false"),
 ])
 def test_deck_bad_vswon_options_raise(root, committed, options, reason):
-    with pytest.raises(transient.TransientError, match=reason):
+    with pytest.raises(events.TransientError, match=reason):
         render(root, committed, 0, 15, 0.0, **options)
 
 
 def test_bad_vswon_request_raises_before_any_run(root, tmp_path):
     request = {"code_from": 0, "code_to": 15, "skew_s": 0.0, "vswon_held": False}
-    with pytest.raises(transient.TransientError, match="only on its generator"):
-        transient.events(tmp_path, "tt", VOUT_V, VSWON_V, [request], **files(root))
+    with pytest.raises(events.TransientError, match="only on its generator"):
+        events.events(tmp_path, "tt", VOUT_V, VSWON_V, [request], **files(root))
     assert not any(tmp_path.iterdir())
 
 
 def test_job_names_tell_the_vswon_feeds_apart():
-    plan = transient.plan(0, 15, 0.0)
-    names = {transient.job_name(plan, transient.STOP_S, True),
-             transient.job_name(plan, transient.STOP_S, True, True),
-             transient.job_name(plan, transient.STOP_S, True, True, False),
-             transient.job_name(plan, transient.STOP_S, True, True, False, 1e-12),
-             transient.job_name(plan, transient.STOP_S, True, True, False, 0.1e-12),
-             transient.job_name(plan, transient.STOP_S, False, True, False, 1e-12)}
+    plan = events.plan(0, 15, 0.0)
+    names = {events.job_name(plan, events.STOP_S, True),
+             events.job_name(plan, events.STOP_S, True, True),
+             events.job_name(plan, events.STOP_S, True, True, False),
+             events.job_name(plan, events.STOP_S, True, True, False, 1e-12),
+             events.job_name(plan, events.STOP_S, True, True, False, 0.1e-12),
+             events.job_name(plan, events.STOP_S, False, True, False, 1e-12)}
     assert len(names) == 6
-    assert transient.job_name(plan, transient.STOP_S, True, True, False, 0.1e-12).endswith("_vswonfree_decap100ff")
+    assert events.job_name(plan, events.STOP_S, True, True, False, 0.1e-12).endswith("_vswonfree_decap100ff")
 
 
 def test_load_model_values(root):
-    text = (root / transient.LOAD).read_text()
+    text = (root / events.LOAD).read_text()
     assert re.search(r"(?m)^\.subckt integrator_load IN REF$", text)
     assert re.search(r"(?m)^R_VG IN REF 3\.98k$", text) and re.search(r"(?m)^C_VG IN REF 2\.5p$", text)
     # R_vg = 1/(2 pi f_u C_int), C_vg = C_int + C_par
@@ -265,69 +269,69 @@ def test_load_model_values(root):
 
 def test_missing_load_model_raises(root, tmp_path):
     paths = {**files(root), "load": tmp_path / "absent.sp"}
-    with pytest.raises(transient.TransientError, match="netlist is missing"):
-        transient.events(tmp_path, "tt", VOUT_V, VSWON_V, [{"code_from": 7, "code_to": 8, "skew_s": 0.0}], **paths)
+    with pytest.raises(events.TransientError, match="netlist is missing"):
+        events.events(tmp_path, "tt", VOUT_V, VSWON_V, [{"code_from": 7, "code_to": 8, "skew_s": 0.0}], **paths)
 
 
 def test_unknown_request_key_raises(root, tmp_path):
-    with pytest.raises(transient.TransientError, match="unknown keys"):
-        transient.events(tmp_path, "tt", VOUT_V, VSWON_V, [{"code_from": 7, "code_to": 8, "skew": 0.0}], **files(root))
+    with pytest.raises(events.TransientError, match="unknown keys"):
+        events.events(tmp_path, "tt", VOUT_V, VSWON_V, [{"code_from": 7, "code_to": 8, "skew": 0.0}], **files(root))
 
 
 def test_unknown_corner_raises(root, tmp_path):
-    with pytest.raises(transient.TransientError, match="no corner 'hot'"):
-        transient.events(tmp_path, "hot", VOUT_V, VSWON_V, [{"code_from": 7, "code_to": 8, "skew_s": 0.0}],
-                         **files(root))
+    with pytest.raises(events.TransientError, match="no corner 'hot'"):
+        events.events(tmp_path, "hot", VOUT_V, VSWON_V, [{"code_from": 7, "code_to": 8, "skew_s": 0.0}],
+                      **files(root))
 
 
 # Reader
 
 def test_reader_takes_a_synthetic_log():
-    arrays = transient.read_log(log_text(10 * NS), 10 * NS)
-    count = transient.points(10 * NS)
+    arrays = events.read_log(log_text(10 * NS), 10 * NS)
+    count = events.points(10 * NS)
     assert count == 61 and arrays["t_s"].size == count
-    assert arrays["t_s"][0] == pytest.approx(-transient.LEAD_S) and arrays["t_s"][20] == 0.0
+    assert arrays["t_s"][0] == pytest.approx(-events.LEAD_S) and arrays["t_s"][20] == 0.0
     assert arrays["i_outp_a"][-1] == pytest.approx(1e-6 + 60e-12)
     assert arrays["final"]["ioutp"] == 1e-6 and arrays["final"]["rvg_ohm"] == 1e-6
 
 
 def test_reader_copes_with_a_full_run():
-    arrays = transient.read_log(log_text(transient.STOP_S), transient.STOP_S)
-    assert arrays["t_s"][-1] == pytest.approx(transient.STOP_S)
+    arrays = events.read_log(log_text(events.STOP_S), events.STOP_S)
+    assert arrays["t_s"][-1] == pytest.approx(events.STOP_S)
 
 
 @pytest.mark.parametrize("name", ["ioutp_17", "vx_60", "vswon_33", "final_ioutn", "final_vswon", "points", "rvg_ohm"])
 def test_reader_missing_figure_raises(name):
     text = log_text(10 * NS, lambda text: re.sub(rf"(?m)^{name} = .*\n", "", text))
-    with pytest.raises(transient.TransientError, match=f"missing from the log: {name}"):
-        transient.read_log(text, 10 * NS)
+    with pytest.raises(events.TransientError, match=f"missing from the log: {name}"):
+        events.read_log(text, 10 * NS)
 
 
 @pytest.mark.parametrize("value, reason", [("abc", "not a number"), ("nan", "not finite"), ("1e-6 A", "more than")])
 def test_reader_garbled_value_raises(value, reason):
     text = log_text(10 * NS, lambda text: re.sub(r"(?m)^vbp_5 = .*$", f"vbp_5 = {value}", text))
-    with pytest.raises(transient.TransientError, match=reason):
-        transient.read_log(text, 10 * NS)
+    with pytest.raises(events.TransientError, match=reason):
+        events.read_log(text, 10 * NS)
 
 
 def test_reader_wrong_grid_raises():
     shifted = log_text(10 * NS, lambda text: text.replace("time_30 = 7.5", "time_30 = 7.6"))
-    with pytest.raises(transient.TransientError, match="not the print grid"):
-        transient.read_log(shifted, 10 * NS)
+    with pytest.raises(events.TransientError, match="not the print grid"):
+        events.read_log(shifted, 10 * NS)
     short = log_text(10 * NS, lambda text: text.replace("points = 61", "points = 60"))
-    with pytest.raises(transient.TransientError, match="printed 60 grid points"):
-        transient.read_log(short, 10 * NS)
+    with pytest.raises(events.TransientError, match="printed 60 grid points"):
+        events.read_log(short, 10 * NS)
 
 
 def test_reader_error_line_raises():
     text = log_text(10 * NS) + "doAnalyses: TRAN:  Timestep too small; time = 5.5e-09\n"
-    with pytest.raises(transient.TransientError, match="ngspice error"):
-        transient.read_log(text, 10 * NS)
+    with pytest.raises(events.TransientError, match="ngspice error"):
+        events.read_log(text, 10 * NS)
 
 
 def test_elapsed_time_without_a_log_raises(tmp_path):
-    with pytest.raises(transient.TransientError, match="no deck or log"):
-        transient.elapsed_s(tmp_path)
+    with pytest.raises(events.TransientError, match="no deck or log"):
+        events.elapsed_s(tmp_path)
 
 
 # Settling
@@ -339,64 +343,64 @@ def step(final, size, tau_s):
 
 @pytest.mark.parametrize("taus_s", [(10 * NS, 6 * NS), (6 * NS, 10 * NS)], ids=["receiving_slower", "other_slower"])
 def test_settling_reports_both_outputs(taus_s):
-    plan = transient.plan(7, 8, 0.0, stop_s=200 * NS)
+    plan = events.plan(7, 8, 0.0, stop_s=200 * NS)
     result = synthetic(plan, {"ioutp": 1.6e-6, "ioutn": 1.4e-6},
                        {"i_outp_a": step(1.6e-6, UNIT_CURRENT_A, taus_s[0]),
                         "i_outn_a": step(1.4e-6, -UNIT_CURRENT_A, taus_s[1])}, stop_s=200 * NS)
-    times = transient.settling(result, UNIT_CURRENT_A)
+    times = analysis.settling(result, UNIT_CURRENT_A)
     assert times["receiving_output"] == "outp"
     assert times["receiving"] == pytest.approx(taus_s[0] * math.log(100), rel=2e-3)
     assert times["other"] == pytest.approx(taus_s[1] * math.log(100), rel=2e-3)
 
 
 def test_settling_bound_is_one_unit_whatever_the_step():
-    plan = transient.plan(15, 0, 0.0, stop_s=200 * NS)
+    plan = events.plan(15, 0, 0.0, stop_s=200 * NS)
     size = UNITS * UNIT_CURRENT_A
     result = synthetic(plan, {"ioutp": 0.0, "ioutn": 3e-6},
                        {"i_outn_a": step(3e-6, size, 10 * NS), "i_outp_a": step(0.0, -size, 10 * NS)}, stop_s=200 * NS)
-    times = transient.settling(result, UNIT_CURRENT_A)
+    times = analysis.settling(result, UNIT_CURRENT_A)
     assert times["receiving_output"] == "outn"
     assert times["receiving"] == pytest.approx(10 * NS * math.log(1500), rel=2e-3)
 
 
 def test_settling_just_inside_and_outside_at_the_end():
-    plan = transient.plan(7, 8, 0.0, stop_s=20 * NS)
+    plan = events.plan(7, 8, 0.0, stop_s=20 * NS)
     bound = 0.01 * UNIT_CURRENT_A
     for offset, settles in ((0.99 * bound, True), (1.01 * bound, False)):
         result = synthetic(plan, {"ioutp": 1.6e-6, "ioutn": 1.4e-6},
                            {"i_outp_a": lambda t, offset=offset: 1.6e-6 - offset + 0 * t,
                             "i_outn_a": lambda t: 1.4e-6 + 0 * t}, stop_s=20 * NS)
         if settles:
-            assert transient.settling(result, UNIT_CURRENT_A)["receiving"] == 0.0
+            assert analysis.settling(result, UNIT_CURRENT_A)["receiving"] == 0.0
         else:
-            with pytest.raises(transient.TransientError, match="still outside"):
-                transient.settling(result, UNIT_CURRENT_A)
+            with pytest.raises(events.TransientError, match="still outside"):
+                analysis.settling(result, UNIT_CURRENT_A)
 
 
 # Initial deviations, sign convention (26) in the PMOS frame
 
 @pytest.mark.parametrize("above_v", [0.02, -0.02], ids=["x_above_final", "x_below_final"])
 def test_v_xi_sign(above_v):
-    plan = transient.plan(7, 8, -2 * NS, stop_s=20 * NS)
+    plan = events.plan(7, 8, -2 * NS, stop_s=20 * NS)
     result = synthetic(plan, {"vx": 2.7, "ioutp": 1.6e-6, "ioutn": 1.4e-6},
                        {"v_x_v": lambda t: 2.7 + above_v * np.exp(-np.clip(t - plan.start_s, 0, None) / NS),
                         "i_outp_a": lambda t: 1.6e-6 - 1e-7 + 0 * t})
-    v_xi, v_oi = transient.initial_deviations(result)
+    v_xi, v_oi = analysis.initial_deviations(result)
     # X nearer VDD than its final value reads as a negative v_xi
     assert v_xi == pytest.approx(-above_v)
     assert v_oi == pytest.approx(3980.0 * 1e-7)
-    assert transient.relaxation_pole(result) == pytest.approx(1 / NS, rel=1e-6)
+    assert analysis.relaxation_pole(result) == pytest.approx(1 / NS, rel=1e-6)
 
 
 def test_primed_frame():
-    assert transient.frame.primed(3.3, 3.0) == pytest.approx(0.3)
-    assert transient.frame.primed(3.3, 2.7) > transient.frame.primed(3.3, 2.8)
+    assert frame.primed(3.3, 3.0) == pytest.approx(0.3)
+    assert frame.primed(3.3, 2.7) > frame.primed(3.3, 2.8)
 
 
 def test_relaxation_too_short_to_fit():
-    plan = transient.plan(7, 8, 0.0, stop_s=20 * NS)
+    plan = events.plan(7, 8, 0.0, stop_s=20 * NS)
     result = synthetic(plan, {"vx": 2.7}, {"v_x_v": lambda t: 2.7 + 0.02 * (t <= plan.start_s)})
-    assert math.isnan(transient.relaxation_pole(result))
+    assert math.isnan(analysis.relaxation_pole(result))
 
 
 # Disturbances of VBP and VSWON
@@ -413,7 +417,7 @@ def kick(size, tau_s, late=0.0):
 
 def pair(errors, stop_s=100 * NS, held_vswon=GENERATOR_HELD, free_vswon=VSWON_FREE, free_vbp_held=True):
     """(held, free) runs of 0 -> 15 whose outputs differ by errors[output](t); the held run holds VBP."""
-    plan = transient.plan(0, 15, 0.0, stop_s=stop_s)
+    plan = events.plan(0, 15, 0.0, stop_s=stop_s)
     base = {"i_outp_a": step(3e-6, 3e-6, 10 * NS), "i_outn_a": step(0.0, -3e-6, 10 * NS)}
     held = synthetic(plan, {"ioutp": 3e-6}, base, stop_s=stop_s, **held_vswon)
     free_signals = {name: (lambda t, name=name: base[name](t) + errors.get(name, lambda t: 0 * t)(t)) for name in base}
@@ -424,12 +428,12 @@ def pair(errors, stop_s=100 * NS, held_vswon=GENERATOR_HELD, free_vswon=VSWON_FR
 
 
 def test_disturbance_of_vbp_reads_the_difference_of_two_runs():
-    plan = transient.plan(0, 15, 0.0, stop_s=100 * NS)
+    plan = events.plan(0, 15, 0.0, stop_s=100 * NS)
     held = synthetic(plan, {"vbp": 2.4}, {"i_outp_a": step(3e-6, 3e-6, 10 * NS)}, stop_s=100 * NS)
     free = synthetic(plan, {"vbp": 2.4}, {"i_outp_a": lambda t: step(3e-6, 3e-6, 10 * NS)(t) + kick(10e-9, 2 * NS)(t),
                                           "v_bp_v": lambda t: 2.4 + 1e-4 * (np.abs(t - NS) < 0.1 * NS)},
                      stop_s=100 * NS, held=False)
-    figures = transient.disturbance(held, free, UNIT_CURRENT_A)
+    figures = analysis.disturbance(held, free, UNIT_CURRENT_A)
     assert figures["vbp_move_v"] == pytest.approx(1e-4) and "vswon_move_v" not in figures
     assert figures["settled_s"] == pytest.approx(2 * NS * math.log(5), rel=1e-3)
     assert figures["stop_s"] == pytest.approx(100 * NS)
@@ -437,21 +441,21 @@ def test_disturbance_of_vbp_reads_the_difference_of_two_runs():
 
 def test_disturbance_of_vswon_reads_its_move():
     held, free = pair({"i_outp_a": kick(-10e-9, 2 * NS)})
-    figures = transient.disturbance(held, free, UNIT_CURRENT_A)
+    figures = analysis.disturbance(held, free, UNIT_CURRENT_A)
     assert figures["vswon_move_v"] == pytest.approx(0.05) and "vbp_move_v" not in figures
     assert figures["settled_s"] == pytest.approx(2 * NS * math.log(5), rel=1e-3)
 
 
 def test_disturbance_of_both_nodes_reads_both_moves():
     held, free = pair({"i_outn_a": kick(10e-9, 2 * NS)}, free_vbp_held=False)
-    figures = transient.disturbance(held, free, UNIT_CURRENT_A)
+    figures = analysis.disturbance(held, free, UNIT_CURRENT_A)
     assert figures["vbp_move_v"] == pytest.approx(1e-4) and figures["vswon_move_v"] == pytest.approx(0.05)
 
 
 @pytest.mark.parametrize("late, settles", [(0.99, True), (1.01, False)], ids=["just_inside", "just_outside"])
 def test_disturbance_just_inside_and_outside_the_bound_at_the_stop(late, settles):
     held, free = pair({"i_outp_a": kick(10e-9, 2 * NS, late * BOUND_A)})
-    figures = transient.disturbance(held, free, UNIT_CURRENT_A)
+    figures = analysis.disturbance(held, free, UNIT_CURRENT_A)
     assert figures["error_at_stop_a"] == pytest.approx(late * BOUND_A)
     if settles:
         # 10 nA e^(-t/2 ns) + 0.99 bound falls to the bound where the kick is 0.01 bound
@@ -463,48 +467,48 @@ def test_disturbance_just_inside_and_outside_the_bound_at_the_stop(late, settles
 @pytest.mark.parametrize("taus_s", [(2 * NS, 5 * NS), (5 * NS, 2 * NS)], ids=["outn_slower", "outp_slower"])
 def test_disturbance_takes_the_slower_output(taus_s):
     held, free = pair({"i_outp_a": kick(10e-9, taus_s[0]), "i_outn_a": kick(-10e-9, taus_s[1])})
-    figures = transient.disturbance(held, free, UNIT_CURRENT_A)
+    figures = analysis.disturbance(held, free, UNIT_CURRENT_A)
     assert figures["settled_s"] == pytest.approx(max(taus_s) * math.log(5), rel=1e-3)
 
 
 def test_disturbance_of_mismatched_runs_raises():
     held, free = pair({})
-    with pytest.raises(transient.TransientError, match="not the same event"):
-        transient.disturbance(held, synthetic(transient.plan(0, 15, 1 * NS, stop_s=100 * NS), {}, {}, stop_s=100 * NS,
-                                              **VSWON_FREE), UNIT_CURRENT_A)
-    with pytest.raises(transient.TransientError, match="differ in generator"):
-        transient.disturbance(pair({}, held_vswon={})[0], free, UNIT_CURRENT_A)
-    with pytest.raises(transient.TransientError, match="holds vswon, which the held run leaves free"):
-        transient.disturbance(free, held, UNIT_CURRENT_A)
-    with pytest.raises(transient.TransientError, match="leaves no node free"):
-        transient.disturbance(held, held, UNIT_CURRENT_A)
+    with pytest.raises(events.TransientError, match="not the same event"):
+        analysis.disturbance(held, synthetic(events.plan(0, 15, 1 * NS, stop_s=100 * NS), {}, {}, stop_s=100 * NS,
+                                             **VSWON_FREE), UNIT_CURRENT_A)
+    with pytest.raises(events.TransientError, match="differ in generator"):
+        analysis.disturbance(pair({}, held_vswon={})[0], free, UNIT_CURRENT_A)
+    with pytest.raises(events.TransientError, match="holds vswon, which the held run leaves free"):
+        analysis.disturbance(free, held, UNIT_CURRENT_A)
+    with pytest.raises(events.TransientError, match="leaves no node free"):
+        analysis.disturbance(held, held, UNIT_CURRENT_A)
     held, free = pair({}, held_vswon={**VSWON_FREE, "vswon_decap_f": 2e-12}, free_vbp_held=False)
-    with pytest.raises(transient.TransientError, match="different decoupling"):
-        transient.disturbance(held, free, UNIT_CURRENT_A)
+    with pytest.raises(events.TransientError, match="different decoupling"):
+        analysis.disturbance(held, free, UNIT_CURRENT_A)
 
 
 def test_disturbance_with_a_missing_figure_raises():
     held, free = pair({})
     free.v_swon_v = None
-    with pytest.raises(transient.TransientError, match="no waveform of vswon"):
-        transient.disturbance(held, free, UNIT_CURRENT_A)
+    with pytest.raises(events.TransientError, match="no waveform of vswon"):
+        analysis.disturbance(held, free, UNIT_CURRENT_A)
     held, free = pair({})
     del free.final["vswon"]
-    with pytest.raises(transient.TransientError, match="no final value of vswon"):
-        transient.disturbance(held, free, UNIT_CURRENT_A)
+    with pytest.raises(events.TransientError, match="no final value of vswon"):
+        analysis.disturbance(held, free, UNIT_CURRENT_A)
 
 
 @pytest.mark.parametrize("order", [(1e-12, 10e-12, 30e-12), (30e-12, 10e-12, 1e-12)], ids=["rising", "falling"])
 def test_smallest_decap_that_settles_in_time(order):
     settled = {1e-12: 50 * NS, 10e-12: 20 * NS, 30e-12: 15 * NS}
     figures = {decap_f: {"settled_s": settled[decap_f]} for decap_f in order}
-    assert transient.smallest_decap(figures, 20 * NS) == 10e-12
-    assert transient.smallest_decap(figures, 19.99 * NS) == 30e-12
-    assert transient.smallest_decap({**figures, 30e-12: {"settled_s": math.inf}}, 19.99 * NS) is None
+    assert analysis.smallest_decap(figures, 20 * NS) == 10e-12
+    assert analysis.smallest_decap(figures, 19.99 * NS) == 30e-12
+    assert analysis.smallest_decap({**figures, 30e-12: {"settled_s": math.inf}}, 19.99 * NS) is None
 
 
 def test_disturbance_requests_pair_each_free_run_with_its_reference():
-    requests = transient.disturbance_requests(NS, 2000 * NS, [1e-12, 10e-12])
+    requests = report.disturbance_requests(NS, 2000 * NS, [1e-12, 10e-12])
     assert set(requests) == {"ideal_held", "vbp_free", "generator_held", "vbp_free_generator", "vswon_free",
                              "vswon_decap_0", "vswon_decap_1"}
     assert requests["vbp_free"] == {**requests["ideal_held"], "held": False}
@@ -515,16 +519,19 @@ def test_disturbance_requests_pair_each_free_run_with_its_reference():
 
 # Report
 
-def fake_events(calls, charge_c=400e-21):
-    """Stand-in for transient.events: each output steps with 10 ns. A free VSWON rises by 65 fC over its
-    capacitor and adds charge_c / decap (A per F) to OUTP, decaying with 10 ns."""
+def fake_events(calls, charge_c=400e-21, conditions=None):
+    """Stand-in for events.events: each output steps with 10 ns. A free VSWON rises by 65 fC over its
+    capacitor and adds charge_c / decap (A per F) to OUTP, decaying with 10 ns. conditions, when given,
+    collects the work folder, corner, levels and workers of each call."""
     def run(work, corner_name, vout_v, vswon_v, requests, workers=None, **options):
         calls.append(requests)
+        if conditions is not None:
+            conditions.append((work, corner_name, vout_v, vswon_v, workers))
         found = []
         for request in requests:
-            stop_s = request.get("stop_s", transient.STOP_S)
-            plan = transient.plan(request["code_from"], request["code_to"], request["skew_s"],
-                                  request.get("edge_s", transient.EDGE_S), stop_s=stop_s)
+            stop_s = request.get("stop_s", events.STOP_S)
+            plan = events.plan(request["code_from"], request["code_to"], request["skew_s"],
+                               request.get("edge_s", events.EDGE_S), stop_s=stop_s)
             final_p = request["code_to"] * UNIT_CURRENT_A
             final_n = (UNITS - request["code_to"]) * UNIT_CURRENT_A
             start_p = request["code_from"] * UNIT_CURRENT_A
@@ -547,10 +554,15 @@ def fake_events(calls, charge_c=400e-21):
     return run
 
 
+def temper_transient(*arguments):
+    """Exit status of `temper transient --work unused` with the arguments, run in this process."""
+    return cli.main(["transient", "--work", "unused", *arguments])
+
+
 def test_report_picks_the_least_capacitor_that_settles_in_time(monkeypatch, capsys):
     calls = []
-    monkeypatch.setattr(transient, "events", fake_events(calls))
-    assert transient.main(["--work", "unused", "--skews", "0", "--disturbance-stop", "300", "--decaps", "100,1,10"]) == 0
+    monkeypatch.setattr(events, "events", fake_events(calls))
+    assert temper_transient("--skews", "0", "--disturbance-stop", "300", "--decaps", "100,1,10") == 0
     lines = capsys.readouterr().out.splitlines()
     print("\n".join(lines))
 
@@ -568,8 +580,8 @@ def test_report_picks_the_least_capacitor_that_settles_in_time(monkeypatch, caps
 
 def test_report_without_a_capacitor_in_time_takes_the_largest(monkeypatch, capsys):
     calls = []
-    monkeypatch.setattr(transient, "events", fake_events(calls, charge_c=4e-18))
-    assert transient.main(["--work", "unused", "--skews", "0", "--disturbance-stop", "300", "--decaps", "1,10"]) == 0
+    monkeypatch.setattr(events, "events", fake_events(calls, charge_c=4e-18))
+    assert temper_transient("--skews", "0", "--disturbance-stop", "300", "--decaps", "1,10") == 0
     out = capsys.readouterr().out
     assert "(d) no capacitor of 1,10 pF settles the VSWON error by 20 ns; the largest is taken" in out
     assert calls[1][0]["vswon_decap_f"] == pytest.approx(10e-12)
@@ -577,29 +589,69 @@ def test_report_without_a_capacitor_in_time_takes_the_largest(monkeypatch, capsy
 
 def test_report_runs_a_request_it_shares_once(monkeypatch, capsys):
     calls = []
-    monkeypatch.setattr(transient, "events", fake_events(calls))
-    stop_ns = f"{transient.STOP_S * 1e9:g}"
-    assert transient.main(["--work", "unused", "--skews", "0", "--disturbance-stop", stop_ns, "--decaps", "100"]) == 0
-    names = [transient.job_name(transient.plan(r["code_from"], r["code_to"], r["skew_s"], stop_s=r["stop_s"]),
-                                r["stop_s"], r.get("held", True), r.get("generator", False),
-                                r.get("vswon_held", True), r.get("vswon_decap_f", 0.0)) for r in calls[0]]
+    monkeypatch.setattr(events, "events", fake_events(calls))
+    stop_ns = f"{events.STOP_S * 1e9:g}"
+    assert temper_transient("--skews", "0", "--disturbance-stop", stop_ns, "--decaps", "100") == 0
+    names = [events.job_name(events.plan(r["code_from"], r["code_to"], r["skew_s"], stop_s=r["stop_s"]),
+                             r["stop_s"], r.get("held", True), r.get("generator", False),
+                             r.get("vswon_held", True), r.get("vswon_decap_f", 0.0)) for r in calls[0]]
     assert len(names) == len(set(names)) == 2 + 5
     assert sum(line.startswith("c0to15_skew+0ns") for line in capsys.readouterr().out.splitlines()) == 1
 
 
-@pytest.mark.parametrize("argument", ["--decaps=1,x", "--decaps=0,1", "--skews=0,nan"])
+@pytest.mark.parametrize("argument", ["--decaps=0,1", "--decaps=-1", "--skews=0,nan", "--disturbance-limit=inf"])
 def test_report_garbled_list_fails(monkeypatch, capsys, argument):
-    monkeypatch.setattr(transient, "events", fake_events([]))
-    assert transient.main(["--work", "unused", argument]) == 2
+    monkeypatch.setattr(events, "events", fake_events([]))
+    assert temper_transient(argument) == 2
     assert capsys.readouterr().out.splitlines()[-1].startswith("ERROR transient")
+
+
+@pytest.mark.parametrize("argument", ["--decaps=1,x", "--skews=0,,1", "--skews="])
+def test_report_unparsed_list_fails(monkeypatch, capsys, argument):
+    calls = []
+    monkeypatch.setattr(events, "events", fake_events(calls))
+    with pytest.raises(SystemExit) as stop:
+        temper_transient(argument)
+    assert stop.value.code == 2 and not calls
+    option, text = argument.split("=")
+    assert f"error: argument {option}: {text!r} is not a list of numbers" in capsys.readouterr().err
+
+
+def test_every_report_option_reaches_the_runs(monkeypatch, capsys):
+    calls, conditions = [], []
+    monkeypatch.setattr(events, "events", fake_events(calls, conditions=conditions))
+    assert cli.main(["transient", "--work", "elsewhere", "--corner", "ss_hot", "--vout", "1.5", "--vswon", "1.6",
+                     "--edge", "0.5", "--skews=-1,2", "--disturbance-stop", "300", "--decaps", "1,10",
+                     "--disturbance-limit", "40", "--workers", "3"]) == 0
+    out = capsys.readouterr().out
+    assert out.startswith("temper transient: ss_hot, vout 1.5 V, VSWON 1.6 V, edge 0.5 ns\n")
+    assert conditions == [(Path("elsewhere"), "ss_hot", 1.5, 1.6, 3)] * 2
+    standard = [request for request in calls[0] if request["stop_s"] == events.STOP_S]
+    assert {(r["code_from"], r["code_to"], r["skew_s"]) for r in standard} == {
+        (7, 8, -1e-9), (7, 8, 2e-9), (0, 15, -1e-9), (0, 15, 2e-9)}
+    assert {request["edge_s"] for request in calls[0]} == {0.5e-9}
+    disturbed = [request for request in calls[0] if request["stop_s"] != events.STOP_S]
+    assert [request["stop_s"] for request in disturbed] == pytest.approx([300e-9] * 7)
+    assert sorted(request["vswon_decap_f"] for request in disturbed if "vswon_decap_f" in request) == \
+        pytest.approx([1e-12, 10e-12])
+
+    # 40 nA on 10 pF settles in 29.96 ns, inside 40 ns; 400 nA on 1 pF in 52.98 ns is not
+    assert calls[1][0]["vswon_decap_f"] == pytest.approx(10e-12)
+
+
+def test_report_workers_default_to_the_cpus_this_process_may_use(monkeypatch, capsys):
+    conditions = []
+    monkeypatch.setattr(events, "events", fake_events([], conditions=conditions))
+    assert temper_transient("--skews", "0", "--disturbance-stop", "300", "--decaps", "1") == 0
+    assert {workers for *_, workers in conditions} == {len(os.sched_getaffinity(0))}
 
 
 def test_report_failed_run_fails(monkeypatch, capsys):
     def fail(*args, **options):
         raise spice.SpiceError("code0to15: ngspice exited with 1 (no convergence)")
 
-    monkeypatch.setattr(transient, "events", fail)
-    assert transient.main(["--work", "unused"]) == 2
+    monkeypatch.setattr(events, "events", fail)
+    assert temper_transient() == 2
     assert "no convergence" in capsys.readouterr().out.splitlines()[-1]
 
 
@@ -607,9 +659,9 @@ def test_report_failed_run_fails(monkeypatch, capsys):
 
 @pytest.mark.ngspice
 def test_single_unit_event_at_zero_skew(root, tmp_path):
-    result = transient.event(tmp_path, "tt", VOUT_V, VSWON_V, 7, 8, 0.0, stop_s=100 * NS, **files(root))
-    times = transient.settling(result, UNIT_CURRENT_A)
-    v_xi, v_oi = transient.initial_deviations(result)
+    result = events.event(tmp_path, "tt", VOUT_V, VSWON_V, 7, 8, 0.0, stop_s=100 * NS, **files(root))
+    times = analysis.settling(result, UNIT_CURRENT_A)
+    v_xi, v_oi = analysis.initial_deviations(result)
     print(f"7 -> 8: final {result.final['ioutp'] * 1e9:.3f} / {result.final['ioutn'] * 1e9:.3f} nA, settles "
           f"{times['receiving'] * 1e9:.2f} / {times['other'] * 1e9:.2f} ns, v_xi {v_xi * 1e3:+.2f} mV, "
           f"v_oi {v_oi * 1e3:+.4f} mV, run {result.run_s:.1f} s")
@@ -630,10 +682,10 @@ def test_single_unit_event_at_zero_skew(root, tmp_path):
 @pytest.mark.ngspice
 def test_generator_feeds_vswon_and_takes_the_turning_on_charge(root, tmp_path):
     base = {"code_from": 0, "code_to": 15, "skew_s": 0.0, "stop_s": 20 * NS, "generator": True}
-    held, free = transient.events(tmp_path, "tt", VOUT_V, VSWON_V,
+    held, free = events.events(tmp_path, "tt", VOUT_V, VSWON_V,
                                   [base, {**base, "vswon_held": False, "vswon_decap_f": 1e-12}], workers=2,
-                                  **files(root))
-    figures = transient.disturbance(held, free, UNIT_CURRENT_A)
+                               **files(root))
+    figures = analysis.disturbance(held, free, UNIT_CURRENT_A)
     print(f"generator: VSWON {held.vswon_v:.4f} V, X {held.final['vx']:.4f} V, on switch |VDS| "
           f"{abs(held.final['vds_sw']):.4f} V, VDSsat {abs(held.final['vdss_sw']):.4f} V; on 1 pF VSWON moves "
           f"{figures['vswon_move_v'] * 1e3:.2f} mV, runs {held.run_s:.1f} / {free.run_s:.1f} s")
@@ -657,18 +709,18 @@ def test_failed_transient_raises(root, committed, tmp_path):
     # Cut the step limit below ngspice's least step so the transient aborts
     broken = text.replace(" 0 1e-10\n", " 0 1e-30\n")
     assert broken != text
-    job = spice.Job("broken", broken, transient.figure_names(20 * NS))
+    job = spice.Job("broken", broken, events.figure_names(20 * NS))
     with pytest.raises(spice.SpiceError, match="Timestep too small"):
         spice.run(job, tmp_path / job.name)
 
 
 def test_pole_fit_counts_every_changing_unit():
-    plan = transient.plan(0, 15, 0.0, stop_s=200 * NS)
+    plan = events.plan(0, 15, 0.0, stop_s=200 * NS)
     tau_x_s, tau_o_s = 1 * NS, 10 * NS
     result = synthetic(plan, {"vx": 2.7, "ioutp": 3e-6, "gm_sw": 4e-6, "gmb_sw": 1e-6, "gds_sw": 0.0},
                        {"v_x_v": lambda t: 2.7 + 0.02 * np.exp(-np.clip(t - plan.start_s, 0, None) / tau_x_s),
                         "i_outp_a": step(3e-6, 3e-6, tau_o_s)}, stop_s=200 * NS)
-    row = transient.pole_fit(result)
+    row = analysis.pole_fit(result)
     assert row["c_x_f"] == pytest.approx(5e-6 * tau_x_s, rel=1e-6)
     assert row["c_o_f"] == pytest.approx(tau_o_s / 3980.0, rel=1e-3)
     expected = UNITS * row["v_xi_v"] * row["c_x_f"] / (row["v_oi_v"] * row["c_o_f"])

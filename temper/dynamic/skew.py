@@ -1,10 +1,10 @@
 """Calibrated skews of the cell"""
 
-from .. import crossing
-from ..crossing import NS, CrossingError
+from . import calibration
+from .calibration import NS, CrossingError
 
 # The charge reading of the rising single-unit event (7 to 8)
-RISING = crossing.DIRECTIONS[0]
+RISING = calibration.DIRECTIONS[0]
 
 
 def _value(function, *arguments):
@@ -22,18 +22,18 @@ def figures(found, rows):
     found holds the corner's figures of cell.figures(). Returns {name: (value, reason)}, with value None and
     a reason where the calibration does not reach the figure.
     """
-    rising = crossing.direction_rows(rows, RISING)
-    result = {"gamma_at_zero_skew": _value(crossing.gamma_at, rising, 0.0)}
+    rising = calibration.direction_rows(rows, RISING)
+    result = {"gamma_at_zero_skew": _value(calibration.gamma_at, rising, 0.0)}
 
     # Read the curve at its least |gamma_X|
-    least_s = crossing.least_gamma_skew(rising)
+    least_s = calibration.least_gamma_skew(rising)
     result["skew_least_ns"] = (least_s / NS, None)
-    result["gamma_least"] = (crossing.gamma_at(rising, least_s), None)
+    result["gamma_least"] = (calibration.gamma_at(rising, least_s), None)
 
     # Find the skew of each wanted gamma_X
     for name, gamma_name in (("skew_opt_unit_ns", "gamma_opt_unit"), ("skew_opt_full_ns", "gamma_opt_full"),
                              ("skew_common_ns", "gamma_common")):
-        skew_s, reason = _value(crossing.skew_for_gamma, rising, found[gamma_name])
+        skew_s, reason = _value(calibration.skew_for_gamma, rising, found[gamma_name])
         result[name] = (None if skew_s is None else skew_s / NS, reason)
     return result
 
