@@ -94,7 +94,8 @@ def _dynamic(args):
     # Gather every line first, so that a failure prints no part of the report
     lines = []
     try:
-        calibrations = crossing.read(calibration)[1] if calibration else {}
+        calibrations = (crossing.read(calibration, [item.name for item in corners.load(args.limits)])[1]
+                        if calibration else {})
         if args.case:
             items = [dynamic_case.load(args.case)]
         else:

@@ -2,15 +2,20 @@
 
 import json
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from temper import corners
 from temper.dynamic import calibration
 from temper.dynamic import cell as dynamic_cell
 from temper.dynamic.response import simple_normalised
 from temper.transient import crossing, events
 
+ROOT = Path(__file__).resolve().parent.parent
+SPEC_CORNERS = tuple(item.name for item in corners.load(ROOT / corners.LIMITS))
 NS = 1e-9
 PO_RAD_PER_S = 1.0e8
 PX_RAD_PER_S = 7.0e8
@@ -151,7 +156,7 @@ def test_write_and_read_round_trip(tmp_path):
     rows = linear_rows() + linear_rows(codes=(8, 7))
     path = calibration.write(tmp_path / "cal.json", {"tt": rows}, 1.65, {"tt": 1.73}, events.EDGE_S)
     assert "temper compare-dynamic --calibration" in json.loads(path.read_text())["generated_by"]
-    conditions, calibrations = calibration.read(path)
+    conditions, calibrations = calibration.read(path, SPEC_CORNERS)
     assert conditions == {"vout_v": 1.65, "edge_s": 1e-9, "vswon_v": {"tt": 1.73}}
     assert calibrations["tt"][3]["skew_s"] == rows[3]["skew_s"]
     assert calibrations["tt"][-1]["codes"] == (8, 7)
@@ -161,24 +166,47 @@ def test_write_and_read_round_trip(tmp_path):
     (lambda data: data.pop("vout_v"), "not a calibration file"),
     (lambda data: data["corners"]["tt"]["rows"][0].update(v_xi_v="-10m"), "not a finite number"),
     (lambda data: data["corners"]["tt"]["rows"][0].update(codes=[7]), "two integers"),
+    (lambda data: data["corners"]["tt"]["rows"][0].update(codes=[True, 8]), r"tt codes \[True, 8\] are not two"),
+    (lambda data: data["corners"]["tt"]["rows"][0].update(codes=[7, False]), r"tt codes \[7, False\] are not two"),
     (lambda data: data["corners"]["tt"]["rows"][0].pop("gamma_charge"), "not a calibration file"),
     (lambda data: data.update(corners={}), "no corner"),
+    (lambda data: data["corners"].update(hot=data["corners"]["tt"]), "'hot', which is not a corner of the spec"),
 ])
 def test_read_garbled_file_raises(tmp_path, change, message):
     path = calibration.write(tmp_path / "cal.json", {"tt": linear_rows()}, 1.65, {"tt": 1.73}, events.EDGE_S)
     data = json.loads(path.read_text())
     change(data)
     path.write_text(json.dumps(data))
-    with pytest.raises(calibration.CrossingError, match=message):
-        calibration.read(path)
+    with pytest.raises(calibration.CrossingError, match=message) as error:
+        calibration.read(path, SPEC_CORNERS)
+    print(error.value)
+    assert str(error.value).startswith(f"{path}: ") and "\n" not in str(error.value)
+
+
+def test_read_takes_every_corner_of_the_specification_and_only_those(tmp_path):
+    every = {corner: linear_rows() for corner in SPEC_CORNERS}
+    path = calibration.write(tmp_path / "cal.json", every, 1.65, dict.fromkeys(SPEC_CORNERS, 1.73), events.EDGE_S)
+    assert list(calibration.read(path, SPEC_CORNERS)[1]) == list(SPEC_CORNERS)
+    with pytest.raises(calibration.CrossingError, match=re.escape(f"{path}: corners holds 'tt'")):
+        calibration.read(path, SPEC_CORNERS[1:])
+
+
+def test_dynamic_refuses_a_calibration_of_a_corner_outside_the_specification(run_temper, tmp_path):
+    path = calibration.write(tmp_path / "cal.json", {"tt": linear_rows(), "hot": linear_rows()}, 1.65,
+                             {"tt": 1.73, "hot": 1.73}, events.EDGE_S)
+    result = run_temper("dynamic", "--calibration", str(path))
+    print(result.stderr)
+    assert result.returncode == 1 and result.stdout == ""
+    assert result.stderr.splitlines() == [f"temper dynamic: error: {path}: corners holds 'hot', which is not a corner "
+                                          f"of the specification ({', '.join(SPEC_CORNERS)})"]
 
 
 def test_read_missing_or_broken_file_raises(tmp_path):
     with pytest.raises(calibration.CrossingError):
-        calibration.read(tmp_path / "none.json")
+        calibration.read(tmp_path / "none.json", SPEC_CORNERS)
     (tmp_path / "broken.json").write_text("{\"vout_v\": 1.65,")
     with pytest.raises(calibration.CrossingError, match="not a calibration file"):
-        calibration.read(tmp_path / "broken.json")
+        calibration.read(tmp_path / "broken.json", SPEC_CORNERS)
 
 
 def test_plot_writes_a_png(tmp_path):

@@ -156,7 +156,7 @@ def test_calibrated_skews_of_a_linear_curve(tmp_path):
     # gamma_X = -0.23 + 0.1 skew_ns: -0.23 at zero skew, least |gamma_X| on the grid at 2 ns (-0.03),
     # and gamma_X is reached at (gamma_X + 0.23)/0.1 ns
     found = cell.figures(case.load(CASE))
-    calibrations = calibration.read(_calibration(tmp_path / "cal.json"))[1]
+    calibrations = calibration.read(_calibration(tmp_path / "cal.json"), DESIGN_CORNERS)[1]
     values = skew.figures(found, calibrations["tt"])
     assert values["gamma_at_zero_skew"] == pytest.approx((-0.23, None))
     assert values["skew_least_ns"] == pytest.approx((2.0, None))
@@ -186,12 +186,12 @@ def test_calibration_lines_of_the_case(tmp_path):
 def test_calibration_short_of_the_optimum(tmp_path):
     # -2 to 4 ns reaches gamma_X -0.43 to 0.17 only, short of the optimum near -0.9; -16 to -1 ns misses zero skew
     found = cell.figures(case.load(CASE))
-    short = calibration.read(_calibration(tmp_path / "short.json", skews_ns=range(-2, 5)))[1]["tt"]
+    short = calibration.read(_calibration(tmp_path / "short.json", skews_ns=range(-2, 5)), DESIGN_CORNERS)[1]["tt"]
     lines = skew.lines("tt", found, {"tt": short})
     missing = {line.split(" = ")[0] for line in lines if " = no value: gamma_X" in line}
     assert missing == {"tt.skew_opt_unit_ns", "tt.skew_opt_full_ns", "tt.skew_common_ns"}
     assert len(lines) == len(SKEW_LINES)
-    gapped = calibration.read(_calibration(tmp_path / "gap.json", skews_ns=range(-16, 0)))[1]["tt"]
+    gapped = calibration.read(_calibration(tmp_path / "gap.json", skews_ns=range(-16, 0)), DESIGN_CORNERS)[1]["tt"]
     values = skew.figures(found, gapped)
     assert values["gamma_at_zero_skew"][0] is None and "outside the calibration" in values["gamma_at_zero_skew"][1]
     assert values["skew_least_ns"] == pytest.approx((-1.0, None))

@@ -91,22 +91,34 @@ def write(path, calibrations, vout_v, vswon_v, edge_s):
     return path
 
 
-def read(path):
-    """(conditions, calibrations) of a calibration file: vout_v, edge_s and each corner's vswon_v, and its rows."""
+def read(path, corner_names):
+    """(conditions, calibrations) of a calibration file: vout_v, edge_s and each corner's vswon_v, and its rows.
+
+    Each corner of the file must be one of corner_names, the corners of the specification.
+    """
+    def finite(value, key):
+        return numbers.finite(value, f"{path}: {key}", CrossingError)
+
+    accepted = tuple(corner_names)
     try:
         data = json.loads(Path(path).read_text())
-        conditions = {"vout_v": numbers.finite(data["vout_v"], "vout_v", CrossingError),
-                      "edge_s": numbers.finite(data["edge_s"], "edge_s", CrossingError), "vswon_v": {}}
+        conditions = {"vout_v": finite(data["vout_v"], "vout_v"), "edge_s": finite(data["edge_s"], "edge_s"),
+                      "vswon_v": {}}
         calibrations = {}
         for corner, entry in data["corners"].items():
-            conditions["vswon_v"][corner] = numbers.finite(entry["vswon_v"], f"{corner} vswon_v", CrossingError)
+            if corner not in accepted:
+                raise CrossingError(f"{path}: corners holds {corner!r}, which is not a corner of the specification "
+                                    f"({', '.join(accepted)})")
+            conditions["vswon_v"][corner] = finite(entry["vswon_v"], f"{corner} vswon_v")
             rows = []
             for item in entry["rows"]:
                 codes = item["codes"]
-                if not (isinstance(codes, list) and len(codes) == 2 and all(isinstance(code, int) for code in codes)):
+                # Refuse true and false, which Python counts as integers
+                if not (isinstance(codes, list) and len(codes) == 2
+                        and all(isinstance(code, int) and not isinstance(code, bool) for code in codes)):
                     raise CrossingError(f"{path}: {corner} codes {codes!r} are not two integers")
-                rows.append({"codes": tuple(codes), **{key: numbers.finite(item[key], f"{corner} {key}", CrossingError)
-                                                       for key in ROW_KEYS[1:]}})
+                rows.append({"codes": tuple(codes),
+                             **{key: finite(item[key], f"{corner} {key}") for key in ROW_KEYS[1:]}})
             calibrations[corner] = rows
     except OSError as error:
         raise CrossingError(f"{path}: {error}") from error
