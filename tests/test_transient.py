@@ -606,6 +606,17 @@ def test_report_garbled_list_fails(monkeypatch, capsys, argument):
     assert capsys.readouterr().out.splitlines()[-1].startswith("ERROR transient")
 
 
+@pytest.mark.parametrize("lists", [([], [1e-12]), ([0.0], [])], ids=["no_skew", "no_capacitor"])
+def test_report_of_an_empty_list_fails(monkeypatch, capsys, lists):
+    calls = []
+    monkeypatch.setattr(events, "events", fake_events(calls))
+    skews_s, decaps_f = lists
+    assert report.report("unused", "tt", VOUT_V, VSWON_V, events.EDGE_S, skews_s, 300 * NS, decaps_f, 20 * NS, 1) == 2
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert last == "ERROR transient: the report needs at least one skew and one capacitor"
+    assert not calls
+
+
 @pytest.mark.parametrize("argument", ["--decaps=1,x", "--skews=0,,1", "--skews="])
 def test_report_unparsed_list_fails(monkeypatch, capsys, argument):
     calls = []

@@ -65,6 +65,8 @@ def report(work, corner, vout_v, vswon_v, edge_s, skews_s, disturbance_stop_s, d
         skews_s = [numbers.finite(skew_s, "skews", TransientError) for skew_s in skews_s]
         decaps_f = [numbers.finite(decap_f, "decaps", TransientError) for decap_f in decaps_f]
         decaps_pf = ",".join(f"{decap_f * 1e12:g}" for decap_f in decaps_f)
+        if not skews_s or not decaps_f:
+            raise TransientError("the report needs at least one skew and one capacitor")
         if any(decap_f <= 0 for decap_f in decaps_f):
             raise TransientError(f"decaps {decaps_pf} pF must be positive")
         limit_s = numbers.finite(disturbance_limit_s, "disturbance limit", TransientError)
