@@ -13,6 +13,7 @@ from .layout import array, magic
 from .static import case, inl, report
 from .static.device import ModelError
 from .dynamic.response import DynamicError
+from .transient import analysis as transient_analysis, events as transient_events, report as transient_report
 
 SIZING = "design/fbdac4.sizing.json"
 ERRORS = (sizing.SizingError, kit.KitError, placement.PlacementError, magic.LayoutError, extract.CheckError,
@@ -90,7 +91,7 @@ def _static(args):
 
 
 def _dynamic(args):
-    from . import crossing
+    from .dynamic import calibration as crossing
     from .dynamic import case as dynamic_case, cell, report as dynamic_report
     from .static import design
 
@@ -101,7 +102,8 @@ def _dynamic(args):
 
     # Gather every line first, so that a failure prints no part of the report
     try:
-        calibrations = crossing.read(calibration)[1] if calibration else None
+        calibrations = (crossing.read(calibration, [item.name for item in corners.load(args.limits)])[1]
+                        if calibration else None)
         if args.case:
             items = [dynamic_case.load(args.case)]
         else:
@@ -119,10 +121,17 @@ def _dynamic(args):
 
 
 def _transient(args):
-    from . import transient
+    return transient_report.report(args.work, args.corner, args.vout, args.vswon, args.edge * 1e-9,
+                                   [skew * 1e-9 for skew in args.skews], args.disturbance_stop * 1e-9,
+                                   [decap * 1e-12 for decap in args.decaps], args.disturbance_limit * 1e-9,
+                                   args.workers)
 
-    return transient.main(["--work", args.work, "--corner", args.corner]
-                          + (["--workers", str(args.workers)] if args.workers else []))
+
+def _number_list(text):
+    try:
+        return [float(item) for item in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of numbers separated by commas") from None
 
 
 def _compare_inl(args):
@@ -228,9 +237,26 @@ def main(argv=None):
 
     # Add the switching transients
     command = commands.add_parser("transient", help="run switching events of the switched array in ngspice and report settling")
-    command.add_argument("--work", default="build/transient")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--workers", type=int, default=None)
+    command.add_argument("--work", type=Path, default=Path("build/transient"), metavar="DIR")
+    command.add_argument("--corner", default="tt", metavar="NAME")
+    command.add_argument("--vout", type=float, default=transient_report.VOUT_V, metavar="V",
+                         help="DC level of both loads, V (%(default)g)")
+    command.add_argument("--vswon", type=float, default=transient_report.VSWON_V, metavar="V",
+                         help="gate of an on switch, V (%(default)g)")
+    command.add_argument("--edge", type=float, default=transient_events.EDGE_S * 1e9, metavar="NS",
+                         help="full gate ramp, ns (%(default)g)")
+    command.add_argument("--skews", type=_number_list, default="-2,-1,0,1,2", metavar="LIST_NS",
+                         help="turn-off minus turn-on edge times, ns, written --skews=-2,-1 when the list "
+                              "begins with a minus sign (%(default)s)")
+    command.add_argument("--disturbance-stop", type=float, default=transient_report.DISTURBANCE_STOP_S * 1e9,
+                         metavar="NS", help="end of the disturbance runs, ns after the event (%(default)g)")
+    command.add_argument("--decaps", type=_number_list, metavar="LIST_PF",
+                         default=",".join(f"{value * 1e12:g}" for value in transient_report.VSWON_DECAPS_F),
+                         help="capacitors from VSWON to VDD, pF (%(default)s)")
+    command.add_argument("--disturbance-limit", type=float, default=transient_analysis.DISTURBANCE_LIMIT_S * 1e9,
+                         metavar="NS", help="settling of the output error that the decoupling must reach, ns "
+                                            "(%(default)g)")
+    _add_workers(command)
     command.set_defaults(run=_transient)
 
     # Add the comparisons of the static model with ngspice
