@@ -1,1 +1,1 @@
-"""Own layout check of the unit-source array."""
+"""Own layout check of the unit-source array"""

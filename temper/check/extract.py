@@ -85,7 +85,7 @@ def extraction(layout, cell, table):
     texts = {name: extractor.make_text_layer(layout.layer(*table[name]), name) for name in TEXT_LAYERS}
     nwell, activ, psd, poly = (drawn[name] for name in POLYGON_LAYERS[:4])
 
-    # Device and tap layers
+    # Derive device and tap layers
     pactive = activ & psd & nwell
     gate, diffusion = pactive & poly, pactive - poly
     ntap, ptap = (activ - psd) & nwell, (activ & psd) - nwell
@@ -93,7 +93,7 @@ def extraction(layout, cell, table):
         extractor.register(shapes, name)
     extractor.extract_devices(db.DeviceExtractorMOS4Transistor("PMOS"), {"SD": diffusion, "G": gate, "P": poly, "W": nwell})
 
-    # Contacts, vias and labels
+    # Connect contacts, vias and labels
     stack = [drawn[name] for name in POLYGON_LAYERS[4:]]
     for shapes in (diffusion, poly, ntap, ptap, nwell, *stack):
         extractor.connect(shapes)
@@ -106,13 +106,13 @@ def extraction(layout, cell, table):
         extractor.connect(drawn[metal], texts[text])
     extractor.extract_netlist()
 
-    # Flat list with net names
+    # List devices with their net names
     netlist = extractor.netlist()
     netlist.flatten()
     circuit = netlist.circuit_by_name(cell.name)
     found = []
     for device in circuit.each_device() if circuit else ():
-        # Terminals S, G, D, B of the MOS4 extractor
+        # Read terminals S, G, D and B in the MOS4 extractor's order
         nets = [device.net_for_terminal(terminal).expanded_name() for terminal in range(4)]
         position = device.trans.disp
         found.append(Device(position.x, position.y, device.parameter("W"), device.parameter("L"), *nets))

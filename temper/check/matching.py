@@ -37,7 +37,7 @@ def members(devices, units):
     for device in devices:
         if is_dummy(device):
             continue
-        # Require exactly one diffusion and the bulk on the supply
+        # Require the bulk and exactly one diffusion on the supply
         ends = [device.source, device.drain]
         if device.bulk != SUPPLY or ends.count(SUPPLY) != 1:
             faults.append(f"device at {device.place}: source or bulk not on {SUPPLY} (nets {device.source}, {device.drain}, {device.bulk})")
@@ -118,7 +118,6 @@ def dummy_faults(devices):
 
 
 def check(path, units=15, tolerance_um=0.1, kit_name=kit.KIT, cell_name=CELL):
-    """Run every part of the check on a GDS file."""
     table = extract.kit_layers(kit_name)
     layout, cell = extract.load(path, cell_name)
     extraction = extract.extraction(layout, cell, table)
@@ -178,6 +177,7 @@ def ring_faults(layout, cell, table, extraction, rules):
     for device in devices:
         gates += db.DBox(device.x - device.l / 2, device.y - device.w / 2, device.x + device.l / 2, device.y + device.w / 2).to_itype(dbu)
 
+    # Check the n-tap ring, then the p-tap ring around it
     ntap = ((activ - psd) & nwell).merged()
     ptap = ((activ & psd) - nwell).merged()
     inner = ring.check("n-tap ring", ntap, contacts, metal, gates, width, contact, space, dbu,

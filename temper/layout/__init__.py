@@ -1,1 +1,1 @@
-"""Layout generation: geometry from the kit's rules, Magic Tcl from the placement."""
+"""Layout of the unit-source array"""

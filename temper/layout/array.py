@@ -74,7 +74,6 @@ class _Sketch:
 
 
 def plan_for(sizing):
-    """Placement and shapes of the array for a sizing."""
     sites = placement.place(sizing.core_rows, sizing.core_columns, sizing.units, sizing.halves)
     generator = kit.generator_rules(sizing.kit)
     device = geometry.device(sizing.half_w_um, sizing.l_um, generator)
@@ -128,7 +127,6 @@ def _lane_nets(sites, column):
 
 
 def build(sites, device, frame, units):
-    """Plan of the whole array: devices, taps, rings, straps, lanes, tracks and pin labels."""
     sketch = _Sketch()
     rows, columns = placement.grid_shape(sites)
     width = frame.tap_width
@@ -164,7 +162,7 @@ def build(sites, device, frame, units):
     nets = ["VBP", *sorted({site.net for site in sites if site.role == "unit"}, key=lambda net: int(net[1:]))]
     _tracks(sketch, device, frame, nets, lanes, ptap[3])
 
-    # Label supplies and sort every pin into the schematic's port order
+    # Label supplies and sort pins into port order
     sketch.labels.append(Label("VDD", "metal1", sketch.ring["ntap_metal"]["bottom"]))
     sketch.labels.append(Label("VSS", "metal1", sketch.ring["ptap_metal"]["bottom"]))
     order = {port: index for index, port in enumerate(netlist.ports(units))}
@@ -180,7 +178,8 @@ def _drain_side(column):
 
 
 def _strap(sketch, device, frame, x, y, site, lanes, nets):
-    """Connections of the device at (x, y) to taps, lanes and its gate; nets are the lanes of its column."""
+    """Straps of the device at (x, y) to its tap, lane and gate. nets are the lanes of its column, and the
+    lane ends are added to lanes."""
     gate_y = y + device.gate_centre_y
     bridge_half = device.w / 4
     via = device.via
@@ -190,6 +189,8 @@ def _strap(sketch, device, frame, x, y, site, lanes, nets):
     for side in sides:
         sketch.paint("metal1", x + side * device.sd_x, gate_y - bridge_half, x + side * frame.pitch_x / 2,
                      gate_y + bridge_half)
+
+    # Tie a dummy's gate to both diffusions
     if site.role == "dummy":
         for side in (-1, 1):
             sketch.paint("metal2", x + side * (device.l / 2 - 2 * via), y + device.gate_top - via,

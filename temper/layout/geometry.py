@@ -36,7 +36,7 @@ class Device:
 
 
 def device(w_um, l_um, generator):
-    """Device outline from the generator's rule set (gate_to_diffcont, contact_size, ...)."""
+    """Outline of a half from the generator's rule set, um."""
     contact = generator["contact_size"]
     top_extra = generator["gate_to_polycont"] + contact / 2 + generator["poly_surround"]
     bottom_extra = generator["gate_extension"]
@@ -84,12 +84,12 @@ def frame(dev, rules, generator):
     tap_width = snap_up(contact + 2 * generator["diff_surround"])
     tap_metal = snap_up(contact + 2 * generator["metal_surround"])
 
-    # Diffusion to tap: implant edges of both sides, and room for Metal1 space
+    # Set diffusion-to-tap clearance and pitches
     clearance = snap_up(max(rules["pSD_c"] + rules["pSD_d"], rules["Act_b"], rules["M1_e"]) + rules["Gat_b"])
     pitch_x = snap(2 * dev.diff_x + 2 * clearance + tap_width)
     pitch_y = snap(dev.height + max(rules["Gat_b"], rules["M1_e"], rules["Mn_e"]) + rules["Mn_e"])
 
-    # Metal3 lanes and Metal2 tracks with room for Via2 and its end cap
+    # Size lanes and tracks for Via2 and its end cap
     via = dev.via
     lane_pitch = snap_up(via + max(rules["Mn_e"], rules["Vn_b"]))
     stub_width = snap_up(via + 2 * rules["Vn_c1"])
