@@ -2,10 +2,14 @@
 
 `temper characterise` extracts from the kit's ngspice models the mismatch constants and the
 technology constants that the sizing procedure uses. It writes data/sg13g2_hv.json and the
-plots in doc/characterisation/. You can rerun it with `make characterise` after a change of the
-kit. The figures below come from that
-command on commit 61a07f0, 2026-12-22, which took 28 s on 8 cores. The record states the date,
-the kit, a SHA-256 of the kit's hv model files, every deck's seed and the sample counts.
+plots in doc/characterisation/. You rerun it with `make characterise` after a change of the
+kit. The record states the date, the kit, a SHA-256 of the kit's hv model files, every deck's
+seed and the sample counts.
+
+The figures and plots of this guide come from the record that `make characterise` wrote in
+commit 01af69c (2026-12-22). A run of `make characterise` on commit 34967bb (2026-12-23) writes
+the same record apart from its date, and the same four plots byte for byte. Figures that come
+from another run name that run where they are given.
 
 ## Mismatch
 
@@ -15,8 +19,8 @@ mismatch from the kit's mismatch section. The geometries are W 0.5, 1, 2 and 5 �
 biases (|V_GS| 0.8, 1.0, 1.3 and 1.8 V, |V_DS| 1.5 V), and gm/I comes from a nominal instance
 in the same deck.
 
-The constants are pair constants, so one source has half the pair variance (design review R3).
-The fit is a weighted least-squares fit of
+The constants are pair constants, so one source has half the pair variance. The fit is a
+weighted least-squares fit of
 
     var_pair(ΔI/I) = [A_β² + A_VT²·(gm/I)²] / (W·L) + 2·σ_W²/W² + 2·σ_L²/L²
 
@@ -37,31 +41,39 @@ parameters of the kit's sg13g2_moshv_mismatch.lib (sg13g2_hv_pmos_delvto_mm 4.5 
 sg13g2_hv_nmos_delvto_mm 7 mV·µm, sg13g2_hv_pmos_factuo_mm 0.4 %·µm and
 sg13g2_hv_nmos_factuo_mm 0.5 %·µm). σ_W and σ_L enter the fit per device, so their card value
 is the kit's 3 nm as it stands. The pmos A_VT lies 3.6 % above the card, and the card value lies
-just below the fit's 95 % interval. Only one full run is recorded, so this note does not say
-whether the difference is sampling or a bias of the fit.
+just below the fit's 95 % interval. One run of 200 pairs a geometry cannot tell whether the
+difference is sampling or a bias of the fit.
 
-A_VT per width (pmos, mV·µm): 6.41 at 0.5 µm, 6.62 at 1 µm, 6.61 at 2 µm and 6.65 at 5 µm, each
-about ±0.26.
+A_VT of the pmos, fitted at each width alone, is 6.41 mV·µm at 0.5 µm, 6.62 at 1 µm, 6.61 at
+2 µm and 6.65 at 5 µm, each about ±0.26.
+
+The plots below set the pair variance that ngspice gives at every geometry and bias against the
+variance of the fitted model, one colour a width. The line is equality.
+
+![Pair variance of dI/I, ngspice against the fitted model, sg13_hv_pmos](characterisation/mismatch_sg13_hv_pmos.png)
+
+![Pair variance of dI/I, ngspice against the fitted model, sg13_hv_nmos](characterisation/mismatch_sg13_hv_nmos.png)
 
 ### Second calculation of A_VT
 
 A second deck per geometry drives each device of the 200 pairs, diode-connected, with the same
 current in strong inversion. The spread of ΔV_GS, less the β, W and L terms of the fit, gives
-A_VT again: 6.41 mV·µm for the pmos (ratio 0.97 to the fit) and 9.95 mV·µm for the nmos (0.99).
-The check allows 15 %, so a value √2 too large or too small (the mistake of design review R3)
-fails it.
+A_VT again, 6.41 mV·µm for the pmos (ratio 0.97 to the fit) and 9.95 mV·µm for the nmos (0.99).
+The check allows 15 %, so a value √2 too large or too small fails it.
 
 ### Rerun in CI
 
 `make check-characterisation` draws the sized CS half again with other fixed seeds and holds its
-pair variance at each bias inside the 99 % sampling interval of the committed constants. It
-takes about 3 s.
+pair variance at each bias inside the 99 % sampling interval of the committed constants.
 
 ## Technology constants
 
 Each constant is taken at every corner of the specification, without mismatch. K' and V_T come
 from equation (2) as a straight line of √I against |V_GS| over V_OD 0.3 to 0.6 V, on W 10 µm
 L 10 µm. K_ds and φ_o come from equation (7), fitted to r_ds over L 1 to 30 µm at V_OD 0.2 V.
+γ and 2φ_F come from a fit of V_T = V_T0 + γ(√(2φ_F + V_SB) − √(2φ_F)) to the threshold of the
+same W 10 µm L 10 µm device at |V_SB| 0 to 1.0 V in steps of 0.25 V, which leaves an rms residual
+of at most 0.51 mV.
 
 | corner | K' pmos (µA/V²) | V_T pmos (V) | γ pmos (V^½) | K' nmos (µA/V²) | V_T nmos (V) | vdss of the CS half (V) | gm/I of the CS half (1/V) |
 |---|---|---|---|---|---|---|---|
@@ -71,11 +83,18 @@ L 10 µm. K_ds and φ_o come from equation (7), fitted to r_ds over L 1 to 30 µ
 | ff_cold | 35.3 | 0.670 | 0.97 | 139.5 | 0.617 | 0.178 | 8.10 |
 | sf_cold | 34.5 | 0.695 | 0.98 | 125.2 | 0.683 | 0.179 | 8.02 |
 
+The plots below show the threshold against the source-to-bulk bias at every corner, the points
+that the fit of γ and 2φ_F uses.
+
+![Threshold against |V_SB| at every corner, sg13_hv_pmos, W 10 µm L 10 µm](characterisation/threshold_sg13_hv_pmos.png)
+
+![Threshold against |V_SB| at every corner, sg13_hv_nmos, W 10 µm L 10 µm](characterisation/threshold_sg13_hv_nmos.png)
+
 The CS half is read at 100 nA and |V_DS| 1.0 V. With the constants of L 10 µm above, the square
 law reproduces its current within 2.1 % at the measured |V_GS| at every corner (arithmetic on
-the record of commit 61a07f0). With the
-constants fitted at the half's own length of 30 µm (the record's by_length entries), which the
-sizing uses, it reads 3.0 % low at tt and 4.1 % and 4.3 % low at ff_cold and sf_cold.
+the record). With the constants fitted at the half's own length of 30 µm (the record's
+by_length entries), which the sizing uses, it reads 3.0 % low at tt and 4.1 % and 4.3 % low at
+ff_cold and sf_cold.
 
 K' depends on the threshold it is read against. PSP's own threshold (the operating-point value
 vth) of both the W 10 µm L 10 µm device and the CS half is 0.690 V at tt, 49 mV above the V_T
@@ -104,9 +123,7 @@ the drain sweep, a replica of the same size carries the current, and a servo set
 that it sits at |V_DS| 1.0 V. The swept device shares that gate, so it carries the current
 within 1 % at |V_DS| 1.0 V. The sweep runs in 50 mV steps from the first step at or above
 V_OD + 50 mV up to 2.0 V, and (7) is fitted over the whole sweep with λ = gds/I_DS. The record
-holds the results under cell_devices of each pmos corner. The figures below come from
-`make characterise` on commit 44faa8a with uncommitted changes, 2026-12-22, which took 31 s on
-8 cores.
+holds the results under cell_devices of each pmos corner.
 
 | corner | device | K_ds (µm/V^½) | φ_o (V) | V_OD (V) | fitted \|V_DS\| (V) | rms residual |
 |---|---|---|---|---|---|---|
@@ -151,9 +168,7 @@ bulk held |V_SB| 0.25, 0.5, 0.75 and 1.0 V above the source, at the same W, L, c
 drain range as with the bulk on the source. The replica shares the bulk, so the gate still sets
 the device's current at |V_DS| 1.0 V. The servo starts from V_T + V_OD, with V_T read from a
 gate sweep at the same bias. The record holds the constants as a by_vsb list under each of the
-two devices, and its entry at V_SB 0 is the sweep with the bulk on the source. The figures come
-from `make characterise` on commit 44faa8a with uncommitted changes, 2026-12-22, which took
-26 s on 8 cores.
+two devices, and its entry at V_SB 0 is the sweep with the bulk on the source.
 
 | corner | device | constant | \|V_SB\| 0 V | 0.25 V | 0.5 V | 0.75 V | 1.0 V |
 |---|---|---|---|---|---|---|---|
@@ -184,8 +199,8 @@ error of (7) near the end of its range and not one of the bias.
 
 ### Small-signal values of the cell devices
 
-The dynamic model of the cell (section III of "Mismatch and Dynamic Modeling of Current Sources
-in Current-Steering CMOS D/A Converters: An Extended Design Procedure", with P_X = g_mSW/C_X)
+The dynamic model of the cell (section III of *Mismatch and Dynamic Modeling of Current Sources
+in Current-Steering CMOS D/A Converters: An Extended Design Procedure*, with P_X = g_mSW/C_X)
 needs g_m and the node capacitances of each device at its own size and bias. They are read from
 PSP's operating point of the replica of each drain sweep, which carries the device's current at
 |V_DS| 1.0 V and the sweep's |V_SB|. The record holds them as an op table in every by_vsb entry
@@ -212,8 +227,7 @@ on the bulk, its source 0.5 V below the bulk and its drain 1.0 V below the sourc
 holds its cgs_ff, cgsol_ff and cjs_ff under the switch's off entry. With the gate on the source
 instead (|V_GS| 0), cgsol changes by 0.2 % and cgs by 0.2 aF at tt.
 
-The figures come from `make characterise` on commit e2127a0 with uncommitted changes,
-2026-12-22, which took 25 s on 8 cores. The values at tt are given below.
+The values at tt are given below.
 
 | device at tt | gm (µS) | gmb (µS) | cgs (fF) | cgsol (fF) | cgdol (fF) | cjs (fF) | cjd (fF) |
 |---|---|---|---|---|---|---|---|
@@ -238,8 +252,8 @@ edge instead of 3.20 µm, so it carries 0.017 fF more than the per-width scaling
 
 From the pmos constants and the CS half's gm/I at each corner, one unit of two halves has the
 σ/I below. The mc bench reads unit 8 against the mean of 14 others, which widens σ by
-√(1 + 1/14), and that figure is given beside signoff's measurement of the array
-(doc/fbdac4_array.md).
+√(1 + 1/14), and that figure is given beside signoff's measurement of the array on commit
+4925c81 (*fbdac4_array: the unit-source array*, section Measured results).
 
 | corner | predicted iunit_rel σ/mean | measured by signoff, 40 samples |
 |---|---|---|
