@@ -13,7 +13,7 @@ design/fbdac4.sizing.json.
 |---|---|
 | VDD | sources, n-well and n-taps |
 | VSS | p-tap ring (substrate) |
-| VBP | gate bus, drain and gate of the master; the bias generator sinks IREF from it |
+| VBP | gate bus, drain and gate of the master, from which the bias generator sinks IREF |
 | X1 to X15 | drains of the units, to the switch pairs of the block |
 
 ## Layout
@@ -31,11 +31,15 @@ different columns and are joined on their track. Rule values come from the kit's
 table and the generator's rule set, and the devices are drawn by the kit's Magic generator.
 
 Signoff does not judge the rings or the centroids, so `temper check-layout` reads the GDS that
-Magic wrote and checks them. You can run it with `make check-layout`. It traces every device's drain through the drawn contacts and
-metals to the labels X1 to X15 and VBP, and fails when a unit does not have exactly two halves,
-when a unit's gate-area centroid lies more than 0.1 µm from the array centre, when a tap ring
-has a gap in its tap, contact row or Metal1, or when an edge site of the grid is not a dummy.
-Every place it reports is in µm.
+Magic wrote and checks them. You run it with `make check-layout`. It traces every device's drain
+through the drawn contacts and metals to the labels X1 to X15 and VBP. It fails when a unit
+does not have exactly two halves, when a unit's gate-area centroid lies more than 0.1 µm from
+the array centre, when a tap ring has a gap in its tap, contact row or Metal1, or when an edge
+site of the grid is not a dummy. Every place it reports is in µm.
+
+The bounding box below was read from the GDS that `make layout` wrote on commit 34967bb
+(2026-12-23), and the site pitch from the plan of the same commit. The area is the product of
+the two sides of the bounding box, which the area_array row judges.
 
 | figure | value |
 |---|---|
@@ -45,9 +49,8 @@ Every place it reports is in µm.
 
 ## Measured results
 
-Figures from `make netlists layout` and `signoff run signoff/fbdac4.toml` on a clean clone of
-commit 4925c81, 2026-12-22, on the extracted netlist of the array. To the digits given here they
-equal the earlier run on commit b0a32ac, before the layout code was reorganised. The mc bench
+The figures below come from `make netlists layout` and `signoff run signoff/fbdac4.toml` on a
+clean clone of commit 4925c81 (2026-12-22), on the extracted netlist of the array. The mc bench
 holds every drain 1.0 V below VDD, sinks 200 nA from VBP and reads the 15 unit currents.
 sigma_i is the sigma/mean of iunit_rel, unit 8 over the mean of the other 14, over 40
 fixed-seed samples.
@@ -60,14 +63,15 @@ fixed-seed samples.
 | ff_cold | 0.00267 (worst) |
 | sf_cold | 0.00265 |
 
-The cold corners are the worst, as design review R2 expected. The stretch row dnl reads
-0.0023 to 0.0078 LSB over the 40 samples at tt (at most 0.1).
+The cold corners are the worst. The stretch row dnl reads 0.0023 to 0.0078 LSB over the 40
+samples at tt (at most 0.1).
 
 ## Estimate from the model cards
 
 The kit draws, for every device, a threshold shift of 4.5 mV·µm/√(WL), a mobility factor of
 0.4 %·µm/√(WL) and absolute width and length changes of 3 nm each. For a half of 3 µm × 30 µm
-at gm/I = 6.83 /V (doc/runs/unit_gm.sp, an ngspice operating point at tt) the terms are:
+at gm/I = 6.83 /V (doc/runs/unit_gm.sp, an ngspice operating point at tt) the terms are given
+below.
 
 | term | σ of the half's current |
 |---|---|
@@ -83,7 +87,8 @@ samples has a relative spread of about 11 %, so the two agree.
 
 ## 8 × 4 core
 
-A probe drew an 8 × 4 core on a copy of the project (commit b0a32ac, core changed in the sizing
-file, `signoff run signoff/fbdac4.toml --only drc,lvs,spec`, 2026-12-22). It passed DRC and LVS,
-measured 196.30 µm × 53.96 µm (10 592 µm²), and read sigma_i of 0.00244 at tt and 0.00288 at
-ff_cold. The 16 × 2 core stays the design because it is nearer to square. This probe is not part of CI.
+The placement draws an 8 × 4 core when the sizing file asks for it. With that core on a copy of
+commit b0a32ac, `signoff run signoff/fbdac4.toml --only drc,lvs,spec` (2026-12-22) passed DRC
+and LVS, measured 196.30 µm × 53.96 µm (10 592 µm²), and read sigma_i of 0.00244 at tt and
+0.00288 at ff_cold. The 16 × 2 core is the design because it is nearer to square. CI does not
+run the 8 × 4 core.
