@@ -2,21 +2,40 @@
 
 `temper static` evaluates section II of *Mismatch and Dynamic Modeling of Current Sources in
 Current-Steering CMOS D/A Converters: An Extended Design Procedure* for the two cells that the
-tool compares: the simple cell (CS+SW) and the cascoded cell (CS+CAS+SW). It gives the accuracy
+tool compares, the simple cell (CS+SW) and the cascoded cell (CS+CAS+SW). It gives the accuracy
 of a unit, the INL bound, the output resistance and the optimum gate biases at every corner of
 the specification, and the saturation windows of the switch and cascode gates with the yield
 of a cell. Equation numbers below are the paper's.
 
-You run it on the design with
+## Running the model
+
+You run the model on the design with
 
 ```
 make static                  # or: temper static --json build/static/fbdac4.json
 ```
 
 which reads the sizing file, the characterisation record data/sg13g2_hv.json, the corners, the
-output range of the sat row and the sigma_i limit of signoff/fbdac4.limits.toml, and the targets of
-spec/fbdac4.toml (4 bits, INL 0.5 LSB at a yield of 0.99). To try other numbers, you write a case
-file with every input (README lists its keys) and run `temper static --case FILE`.
+output range of the sat row and the sigma_i limit of signoff/fbdac4.limits.toml, and the targets
+of spec/fbdac4.toml (4 bits, INL 0.5 LSB at a yield of 0.99).
+
+The command prints one table for each cell, with the corners as columns and the unit of each
+figure in its row head. Output resistance is given in GΩ or MΩ. Every figure that a limit or a
+target judges carries a verdict, met or not met, with its margin:
+
+| figure | judged against |
+|---|---|
+| σ_I/I of a unit | the sigma target of the case and the bound of (3) |
+| mid-code INL | the INL bound in LSB |
+| window of (13) and the spare of the saturation window | zero |
+| least margin at the optimum bias | the sat row's margin |
+| R_out at each output level | the minimum of the rout row |
+
+The cell yield is printed without a verdict. A figure that the model cannot give at a corner is
+marked in the table, and its reason is listed below the table. `--lines` prints the same figures
+as one `corner.cell.name = value` line each, with the unit in the name, for scripts. `--json FILE`
+also writes the figures to a file. To try other numbers, you write a case file with every input
+(see Case files below) and run `temper static --case FILE`.
 
 ## The PMOS frame
 
@@ -32,9 +51,9 @@ temper/static/frame.py.
 |---|---|
 | (2) | V_OD = √(2·I·L/(K'·W)) of each device at the unit current, with K' of that device |
 | (1) | σ²_I/I² = (A_β² + 4A_VT²/V_OD²)/(2WL), with the pair constants of the record |
-| extension of (1) | the kit's absolute spread of W and L: (σ_W/W_h)² + (σ_L/L)² per half, and a unit of two halves has half the variance of one half |
+| extension of (1) | the kit's absolute spread of W and L, (σ_W/W_h)² + (σ_L/L)² per half, and a unit of two halves has half the variance of one half |
 | inverse of (1), (2) | W and L that give a wanted σ_I/I at the present V_OD (aspect ratio from (2), area by bisection), and the V_OD that gives it at the present area by (1) alone |
-| (3) | σ_I/I ≤ INL/(inv_norm(0.5 + Y/2)·√(2^(N−1))); the end-point-fitted form with k(n−k)/n in place of 2^(N−1) is printed beside it |
+| (3) | σ_I/I ≤ INL/(inv_norm(0.5 + Y/2)·√(2^(N−1))), with the end-point-fitted form (k(n−k)/n in place of 2^(N−1)) printed beside it |
 | (6) | g_m = 2I/V_OD |
 | (7) | r_ds = 1/(λI), λ = K_ds/(2L·√(V_DS − V_OD + φ_o)) |
 | (4), (8) | R_out = g_mSW·r_dsSW·r_dsCS |
@@ -42,23 +61,25 @@ temper/static/frame.py.
 | (10) | V'_gSW = V_T^SW + (V'_o^min + V_OD^CS + V_OD^SW)/2 |
 | (11) | V'_gCAS = V_T^CAS + (V'_o^min + 2V_OD^CS + 2V_OD^CAS − V_OD^SW)/3 and V'_gSW = V_T^SW + (2V'_o^min + V_OD^CS + V_OD^CAS + V_OD^SW)/3 |
 | (13) | window_v = V'_o^min − ΣV_OD, which must not be negative |
-| (12), (16) | edges of the SW gate window at the least headroom: V'_g^max = V'_o^min + V_T^SW (SW saturated), V'_g^min = V_OD^CS + V_OD^SW + V_T^SW (CS saturated), each threshold at the switch's source voltage at that edge |
+| (12), (16) | edges of the SW gate window at the least headroom, V'_g^max = V'_o^min + V_T^SW (SW saturated) and V'_g^min = V_OD^CS + V_OD^SW + V_T^SW (CS saturated), each threshold at the switch's source voltage at that edge |
 | (14) | the midpoint of the window |
 | (17), (18) | σ of each edge, with the terms below |
 | (19) to (21) | S available = half-window / max(σ), yield_SW = Φ(S) |
 | (22) | yield of a cell = yield_SW⁴ |
 | (23) to (25) | the two windows of the cascoded cell and their σ |
 | (15) | CS area at the largest V_OD that a safety margin of 500, 300 or 150 mV allows, for the comparison of the paper's Fig. 4 |
-| sizing rule | S from the count of bounds that the sat row judges, inv_norm(1 − 0.05/(40 · 15 · 4)) = 4.10 (design review R6), and each edge narrowed by the row's 50 mV, counted at the gate |
+| sizing rule | S from the count of bounds that the sat row judges (40 samples of 15 cells with 4 bounds each, missed together with a probability of 0.05), inv_norm(1 − 0.05/(40 · 15 · 4)) = 4.10, and each edge narrowed by the row's 50 mV, counted at the gate |
 
 The constants of every device come from the record at that device's own drawn size and current
-(doc/characterisation.md, cell devices): K' and V_T from (2), and K_ds and φ_o of (7). The
-switch and the cascode have their bulk on VDD, so their threshold carries body effect,
-V_T = V_T0 + γ(√(2φ_F + V'_S) − √(2φ_F)), with V'_S their source voltage from VDD down. At the
-optimum of (10) that source voltage follows without iteration, because both devices then have
-the same margin, V'_X = (V'_o^min + V_OD^CS − V_OD^SW)/2. At any other bias the tool solves
-V'_S = V'_g − V_T(V'_S) − V_OD by fixed-point iteration with a bounded count. K_ds and φ_o of the
-switch and the cascode are interpolated in the record's table at that source-to-bulk voltage.
+(*Characterisation of the hv MOS devices*, section Cell devices at their own geometry), K' and
+V_T from (2), and K_ds and φ_o of (7). The switch and the cascode have their bulk on VDD, so
+their threshold carries body effect, V_T = V_T0 + γ(√(2φ_F + V'_S) − √(2φ_F)), with V'_S their
+source voltage from VDD down. At the optimum of (10) that source voltage follows without
+iteration, because both devices then have the same margin, V'_X = (V'_o^min + V_OD^CS −
+V_OD^SW)/2. At any other bias the tool solves V'_S = V'_g − V_T(V'_S) − V_OD by fixed-point
+iteration with a bounded count. K_ds and φ_o of the switch and the cascode are interpolated in
+the record's table at that source-to-bulk voltage, and they must be taken there, because a
+reverse-biased bulk raises λ of both devices.
 
 ### Where the reading differs from the print
 
@@ -71,12 +92,11 @@ switch and the cascode are interpolated in the record's table at that source-to-
 - (8) and (9) are printed with "=", but they follow from (4), (5) and (7), which are
   approximations, so they hold as "≈". The paper and the tool leave out the body transconductance
   of the switch and the cascode, whose bulks sit at VDD. At tt g_mb of the switch is about 0.4 of
-  its g_m (ngspice), so the exact leading term would be about 1.4 times larger.
+  its g_m, so the exact leading term would be about 1.4 times larger.
 - φ_o of (7) is the built-in potential in the paper, about 0.6 to 0.9 V. The fit to the kit's
   PSP models gives a small negative φ_o for every pmos length and bias. (7) then has no value
   where a device's margin V_DS − V_OD is below −φ_o, and the tool reports such a figure as
   missing, with the reason, and never as a number.
-
 - (12) labels both edges of the SW window V_gSW^min and writes V_o^max in the upper edge. The
   upper edge is V_gSW^max, and the output that makes it tightest is the least headroom, V_o^min,
   as (13), (14) and (16) have it.
@@ -92,20 +112,21 @@ switch and the cascode are interpolated in the record's table at that source-to-
 - (23) prints the two windows as one chain of inequalities. They are two windows, and the SW
   lower edge and the CAS upper edge are the same condition, the cascode saturated, seen from
   either gate.
-- The paper gives no exponent for the cascoded cell. The tool counts five conditions: either
-  switch saturated, the cascode saturated with either switch on, and the CS saturated, and uses
+- The paper gives no exponent for the cascoded cell. The tool counts five conditions (either
+  switch saturated, the cascode saturated with either switch on, and the CS saturated) and uses
   yield_SW⁵.
 
 The other relations used here reconstruct as printed. Two numeric checks of the readings are in
-tests/test_windows.py: the edges and their σ at one point against the arithmetic, and (22)
-against a Monte Carlo of four independent normal edges.
+tests/test_windows.py. One holds the edges and their σ at one point against the arithmetic, and
+the other holds (22) against a Monte Carlo of four independent normal edges.
 
 ## Figures of the provisional sizing
 
-The figures below come from `temper static` on the tree that was committed with this document
-(parent commit 44faa8a), 2026-12-22, at the provisional sizing: the CS W 6 µm as two halves of
-3 µm, L 30 µm, the switches W 1 µm L 1 µm and the cascode W 1 µm L 2 µm, all at 200 nA. The
-biases are the optimum of (10) or (11) at the least headroom of each corner (vout 2.3 V).
+The figures of this section and the next come from `temper static` on commit e2127a0
+(2026-12-22). A run on commit 34967bb (2026-12-23) prints the same figures. The sizing is the
+provisional one, with the CS W 6 µm as two halves of 3 µm and L 30 µm, the switches W 1 µm
+L 1 µm and the cascode W 1 µm L 2 µm, all at 200 nA. The biases are the optimum of (10) or (11)
+at the least headroom of each corner (vout 2.3 V).
 
 | figure, simple cell | tt | ss_hot | fs_hot | ff_cold | sf_cold |
 |---|---|---|---|---|---|
@@ -138,22 +159,21 @@ The worst σ_I/I is 0.302 % at ff_cold, half the 0.6 % of the sigma_i row, and (
 6.86 % at 4 bits, INL 0.5 LSB and Y = 0.99 (10.0 % for the end-point INL). The INL bound is
 therefore far from binding, and sigma_i decides the CS area. The inverse of (1) and (2) at the
 present V_OD gives the area that just meets sigma_i (0.6 %/√(1 + 1/14) = 0.580 % for the row's
-ratio): 48.9 µm² (W 3.13 µm, L 15.6 µm) at ff_cold, against the 180 µm² drawn. That figure
+ratio), 48.9 µm² (W 3.13 µm, L 15.6 µm) at ff_cold, against the 180 µm² drawn. That figure
 leaves no room for the spread of a 40-sample σ, which the procedure will add.
 
 The simple cell keeps R_out of at least 154 GΩ (ss_hot, vout 2.3 V) against the 500 MΩ of
 the rout row. Its window of (13) is narrowest at ss_hot, 199 mV, which leaves 99 mV to each
 device before mismatch. With the provisional sizes the cascoded cell does not fit at ss_hot
-and fs_hot: the three overdrives add up to 15 and 6 mV more than the 0.7 V of headroom there,
+and fs_hot. Its three overdrives add up to 15 and 6 mV more than the 0.7 V of headroom there,
 and (7) then has no value for its output resistance.
 
 ## Saturation windows of the provisional sizing
 
-The windows below come from the same `temper static` run on the tree committed with this
-section (2026-12-22), at the least headroom of each corner. VSWON is given as a node voltage, so
-the switch's saturation edge is the low end of the window. The row's 50 mV is a margin of
-|vds| − |vdss| at the switch's source, and counted at the gate it is 1 + γ/(2√(2φ_F + V'_X))
-times wider, 71 mV at tt.
+The windows below are taken at the least headroom of each corner. VSWON is given as a node
+voltage, so the switch's saturation edge is the low end of the window. The row's 50 mV is a
+margin of |vds| − |vdss| at the switch's source, and counted at the gate it is
+1 + γ/(2√(2φ_F + V'_X)) times wider, 71 mV at tt.
 
 | figure, simple cell | tt | ss_hot | fs_hot | ff_cold | sf_cold |
 |---|---|---|---|---|---|
@@ -173,7 +193,8 @@ times wider, 71 mV at tt.
 | figure, cascoded cell | tt | ss_hot | fs_hot | ff_cold | sf_cold |
 |---|---|---|---|---|---|
 | half-window of the narrower window (mV) | 199 | -7 | -3 | 367 | 101 |
-| σ of the CAS edge, (24) (mV) | 8.08 | 8.08 | 8.08 | 8.07 | 8.07 |
+| σ of the shared SW and CAS edge (cascode saturated), (24) (mV) | 8.08 | 8.08 | 8.08 | 8.07 | 8.07 |
+| σ of the CAS edge where the CS saturates, (24) (mV) | 4.70 | 4.70 | 4.70 | 4.69 | 4.69 |
 | needed (mV) | 104.9 | 106.6 | 106.4 | 103.7 | 104.1 |
 | spare (mV) | 94 | -114 | -109 | 263 | -3 |
 | cell yield, yield_SW^5 | 1.0000 | 0.0002 | 0.0065 | 1.0000 | 1.0000 |
@@ -189,6 +210,11 @@ mismatch makes the area grow again, so a rule that allows a larger V_OD does not
 smaller area (tt at 300 and 150 mV).
 
 ## Comparisons with ngspice
+
+Three commands hold the static model against ngspice runs of the schematic cells at tt. Each
+prints its figures and a PASS or FAIL line for every point, and CI runs all three. The figures
+below were checked against a run of each command on commit 34967bb (2026-12-23), which prints
+the same figures.
 
 ### INL yield
 
@@ -207,10 +233,9 @@ three binomial sigmas of its target.
 | 0.99 | 0.01698 | 0.9906 | 0.9910 | ±0.0021 |
 
 The pool's σ is 0.233 %. Taken against each sample's own mean it is about √(14/15) of the
-unit's own σ, so it is not a prediction of sigma_i. The run takes about 2 s on 8 cores
-(`make compare-inl` on the tree of this document, 2026-12-22). With the inv_norm_yield fault
-planted, inv_norm(Y) in place of inv_norm(0.5 + Y/2), the yields fall to 0.804 and 0.981
-(Gaussian) and the comparison fails, which signoff's fault check requires.
+unit's own σ, so it is not a prediction of sigma_i. With the inv_norm_yield fault planted
+(inv_norm(Y) in place of inv_norm(0.5 + Y/2)), the yields fall to 0.804 and 0.981 (Gaussian)
+and the comparison fails, which signoff's fault check requires.
 
 ### Output resistance
 
@@ -226,30 +251,29 @@ so a factor of 2 either way fails.
 | simple | 1.0 | 2.08 | 1.75 | 1.18 |
 | simple | 1.65 | 1.58 | 1.61 | 0.98 |
 | simple | 2.3 | 0.833 | 1.05 | 0.79 |
-| cascoded | 1.0 | 612 | 428 | 1.43 |
+| cascoded | 1.0 | 611 | 428 | 1.43 |
 | cascoded | 1.65 | 447 | 532 | 0.84 |
 | cascoded | 2.3 | 161 | 192 | 0.84 |
 
-The arithmetic at one point, the simple cell at vout 2.3 V with the constants of the record at tt:
+The arithmetic at one point, the simple cell at vout 2.3 V with the constants of the record at
+tt, runs as follows.
 
 - V_OD^CS = √(2 · 200 nA · 30 µm / (25.35 µA/V² · 6 µm)) = 0.2809 V, and
   V_OD^SW = √(2 · 200 nA · 1 µm / (30.05 µA/V² · 1 µm)) = 0.1154 V.
 - At the optimum both margins are (1.0 − 0.2809 − 0.1154)/2 = 0.3019 V.
 - g_mSW = 400 nA / 0.1154 V = 3.467 µS.
-- CS: √(0.3019 − 0.0527) = 0.4992, λ = 0.06472/(60 · 0.4992) = 2.161·10⁻³ /V, so
+- For the CS, √(0.3019 − 0.0527) = 0.4992 and λ = 0.06472/(60 · 0.4992) = 2.161·10⁻³ /V, so
   r_dsCS = 1/(2.161·10⁻³ · 200 nA) = 2.314 GΩ.
-- SW: its source sits 0.583 V below VDD, where the record's table gives K_ds 0.04807 µm/V^½ and
-  φ_o −0.0529 V. √(0.3019 − 0.0529) = 0.4990, λ = 0.04807/(2 · 0.4990) = 0.04817 /V, so
-  r_dsSW = 103.8 MΩ.
+- The switch's source sits 0.583 V below VDD, where the record's table gives K_ds
+  0.04807 µm/V^½ and φ_o −0.0529 V. √(0.3019 − 0.0529) = 0.4990 and λ = 0.04807/(2 · 0.4990) =
+  0.04817 /V, so r_dsSW = 103.8 MΩ.
 - R_out = 3.467 µS · 103.8 MΩ · 2.314 GΩ = 0.833 TΩ, as the tool prints, against 1.05 TΩ from
-  ngspice. An ngspice operating point of the same cell with the switch's gate at 1.725 V (a
-  probe deck run once outside the tool) gives the switch g_m 2.74 µS and g_mb 1.09 µS. The square-law g_m is 27 %
-  high, and the left-out g_mb makes up for part of it.
+  ngspice.
 
-The constants of the switch and the cascode must be taken at their source-to-bulk voltage. With
-the bulk-on-source constants the simple cell read 1.69 times ngspice at vout 1.0 V and the
-cascoded cell 2.46 times, which failed. That run was made on the same tree before the
-record held its by_vsb tables.
+PSP's operating point of the switch at 200 nA and |V_SB| 0.5 V, close to the 0.583 V of this
+point, gives g_m 2.74 µS and g_mb 1.12 µS (*Characterisation of the hv MOS devices*, section
+Small-signal values of the cell devices). The square-law g_m is therefore 26 % high, and the
+left-out g_mb makes up for part of it.
 
 ### Optimum switch bias
 
@@ -273,7 +297,7 @@ leaves the switch with the larger margin in the real cell.
 ### Saturation yield
 
 `make compare-sat` (`temper compare-sat`) holds (17), (18) and (22) against an ngspice Monte
-Carlo of the switched array (cells/fbdac4_switched.spice: the array and its 15 switch pairs,
+Carlo of the switched array (cells/fbdac4_switched.spice, the array and its 15 switch pairs,
 with the gates on ports). At each of three stress points the supply is lowered and the output
 raised until the window is a few mV wide, and VSWON is forced to its midpoint (14), so both
 edges of every switch are narrowed together. The window's edges at a stress point come from a
@@ -286,28 +310,60 @@ power moves the prediction by more than 0.2.
 Each stress point then runs 40 samples (seeds 7441 to 7480) at codes 15 and 0. A cell is good
 when its SW, its SWB and both CS halves are past their saturation edge at both codes. The cells
 of a sample share VBP, so the spread of the measured yield comes from resampling the 40 samples
-(2 000 resamples); the tolerance is three of those sigmas plus 0.03 for the model's stated
+(2 000 resamples). The tolerance is three of those sigmas plus 0.03 for the model's stated
 approximation.
 
 | VDD (V) | vout (V) | VSWON (V) | window (mV) | σ (mV) | yield_SW | (22) | measured | tolerance | yield_SW² |
 |---|---|---|---|---|---|---|---|---|---|
-| 3.0 | 2.651 | 1.970 | 7.0 | 4.69 | 0.769 | 0.350 | 0.288 | ±0.091 | 0.591 |
+| 3.0 | 2.651 | 1.970 | 6.9 | 4.69 | 0.769 | 0.350 | 0.288 | ±0.091 | 0.591 |
 | 2.9 | 2.551 | 1.870 | 8.0 | 4.69 | 0.804 | 0.418 | 0.368 | ±0.090 | 0.646 |
 | 2.8 | 2.450 | 1.769 | 9.3 | 4.69 | 0.839 | 0.494 | 0.443 | ±0.090 | 0.703 |
 
-The figures come from `make compare-sat` on the tree committed with this section, 2026-12-22,
-38 s on 8 cores. Every point passes, but the measurement lies 0.05 to 0.06 below (22) at all
-three. The reason is in the model: the two edges of one switch both carry that switch's V_T,
-so a V_T that rises lifts both edges together, and at the midpoint one edge fails exactly when
-the other gains. The two bounds of a switch are then one event, P = 2·yield_SW − 1, and a cell
-yields (2·yield_SW − 1)² = 0.289, 0.370 and 0.458, which is what ngspice measures. The counts of
-single bounds agree with yield_SW: at the second point 0.805 of the SW edges, 0.815 of the SWB
-edges and 0.793 and 0.805 of the CS edges hold, against 0.804. (22) is kept as the paper has it,
-and the shared-threshold figure is printed beside it as point*_shared_threshold.
+Every point passes, but the measurement lies 0.05 to 0.06 below (22) at all three. The reason
+is in the model. The two edges of one switch both carry that switch's V_T, so a V_T that rises
+lifts both edges together, and at the midpoint one edge fails exactly when the other gains. The
+two bounds of a switch are then one event, P = 2·yield_SW − 1, and a cell yields
+(2·yield_SW − 1)² = 0.289, 0.370 and 0.458, which is what ngspice measures. The counts of single
+bounds agree with yield_SW. At the second point 0.805 of the SW edges, 0.815 of the SWB edges and
+0.793 and 0.805 of the CS edges (codes 15 and 0) hold, against 0.804, as counted from the margins
+that the same run wrote into its work folder. (22) is kept as the paper has it, and the
+shared-threshold figure is printed beside it as point*_shared_threshold.
 
 With the yield_sw_square fault planted (yield_SW² in place of yield_SW⁴), the search moves the
-outputs and the comparison measures 0.032, 0.075 and 0.152 against predictions of 0.348, 0.416
-and 0.488, and fails at every point, which signoff's fault check requires.
+outputs, the comparison measures 0.032, 0.075 and 0.152 against predictions
+of 0.348, 0.416 and 0.488, and it fails at every point, which signoff's fault check requires.
+
+The two fault figures come from the command of each comparison (`make compare-inl` and
+`make compare-sat`) on a copy of commit 34967bb with the fault's patch from tests/faults/ applied,
+2026-12-23.
+
+## Case files
+
+Without `--case`, the command reads the design where it lies (see Running the model). A case
+file gives every input itself, in TOML, and tests/cases/static_simple.toml and
+static_cascoded.toml are examples. A key that the model does not know is refused, at every
+level of the file, and so is a missing key or a value that is not a finite number. The command
+then stops with a one-line error that names the file and the key.
+
+| key | meaning |
+|---|---|
+| `kit` | must be `ihp-sg13g2` |
+| `cell` | `simple` (CS+SW) or `cascoded` (CS+CAS+SW) |
+| `bits`, `inl_lsb`, `yield` | resolution, INL bound in LSB and its yield, strictly between 0 and 1 |
+| `sigma_target_rel` | wanted σ_I/I of a unit for the inverse of (1). The INL bound is used where it is tighter. |
+| `iunit_na` | unit current, nA |
+| `vdd_v`, `vout_min_v`, `vout_max_v` | supply and output range, V |
+| `[body]` `gamma_sqrt_v`, `two_phi_f_v` | body-effect constants of the switch and cascode threshold |
+| `[mismatch]` `a_vt_mv_um`, `a_beta_pct_um`, `sigma_w_nm`, `sigma_l_nm` | pair constants A_VT and A_β, and the per-device σ of W and L |
+| `[cs]`, `[sw]`, `[cas]` `w_um`, `l_um`, `kprime_ua_per_v2`, `vt_v`, `kds_um_per_sqrt_v`, `phi_o_v` | each device's size and its constants of (2) and (7). `[cs]` also holds `halves`, and `[cas]` is read for the cascoded cell only. |
+| `[bias]` `vswon_v`, `vbc_v` | switch gate voltage when on and cascode gate voltage (the latter only for the cascoded cell), V from ground |
+| `[bias]` `sigma_vswon_mv`, `sigma_vbc_mv` | spread of the VSWON and VBC generators, mV (the latter only for the cascoded cell) |
+| `[row]` `units`, `samples`, `margin_mv` | cells, Monte Carlo samples and least margin of the sat row, for the S that its count of bounds needs |
+
+Zero is accepted for `sigma_w_nm`, `sigma_l_nm`, `sigma_vswon_mv` and `gamma_sqrt_v`. It gives
+(1) without the W and L terms, an ideal VSWON generator and a threshold without body effect. A
+negative value of these keys is refused, and every other number must be positive except
+`phi_o_v`, which the kit's fits make negative. The output range must rise and stay below VDD.
 
 ## Misses
 
@@ -316,12 +372,11 @@ of the model that stay open:
 
 - (22) treats the four bounds of a cell as independent. In this cell the two bounds of a switch
   share its threshold, and the measured yield follows (2·yield_SW − 1)², 0.05 to 0.06 below
-  (22) at the stress points. The sizing rule of R6 counts 2 400 independent bounds, which errs
-  on the safe side for the same reason.
+  (22) at the stress points. The sizing rule counts 2 400 independent bounds, which errs on the
+  safe side for the same reason.
 - The windows of `temper static` use the square law. The comparison takes its edges from a
   nominal ngspice sweep, so it holds the spread and the yield relation, not the square-law
   edges.
-
 - (7) fits the pmos devices loosely, with rms residuals of 20 to 35 % over the drain range, and
   with a negative φ_o. Where a device's margin is below −φ_o the model has no value for R_out,
   which happens for the cascoded cell at ss_hot and fs_hot.
