@@ -8,6 +8,35 @@ calibration, the D/DB skew of each γ_X. `temper compare-dynamic` makes that cal
 transients of the switched array and holds the predicted settling times against ngspice at tt
 and ss_hot. CI runs it as the stage compare-dynamic.
 
+## Running the model
+
+You run the model on the design with
+
+```
+make dynamic                 # or: temper dynamic
+```
+
+which takes the load from spec/fbdac4.toml, and g_m + g_mb of the switch and the capacitances
+of node X and of the outputs from the record data/sg13g2_hv.json, at each corner of
+signoff/fbdac4.limits.toml. The command prints a table with the corners as columns and the unit
+of each figure in its row head. It holds P_o, P_X, the optimum γ_X of a one-unit and a
+full-scale event, the one γ_X that serves all 32 events of the settle row, and the settling
+times in ns with a verdict against the 250 ns of the settle row.
+
+The skews come from a calibration written by `temper compare-dynamic --calibration FILE`. For the
+design the command reads data/crossing_calibration.json when it exists, and a case reads only the
+file given with `--calibration`. The skews are read from the charge reading of the rising 7→8
+event (see Crossing calibration). The command prints γ_X at zero skew and the skew of each γ_X
+above, and it prints the skew that it recommends, the skew of the common γ_X, with its known miss
+(see Predicted against simulated settling). A corner that the file does not hold is shown as not
+calibrated, and a γ_X that the calibrated skews do not reach is shown with the reason instead of
+a value. A calibration file that cannot be read, or that holds a corner which is not a corner of
+the specification, stops the command with a one-line error.
+
+`--lines` prints the same figures as one `corner.name = value` line each, with the unit in the
+name, for scripts. In that form `skew_common_ns` is the skew of the common γ_X, and a corner that
+the file does not hold is printed as `corner.skew = not calibrated`.
+
 ## Model
 
 After both gate edges of an event have finished, the output that gains the current and node X
@@ -15,25 +44,30 @@ of each switching cell relax as two poles:
 
 | relation | what the tool evaluates |
 |---|---|
-| (28) | P_o = 1/(R_vg·C_o), C_o = C_vg + the drains of 15 switches; P_X = g_mSW/C_X; γ_X = v_xi·C_X/(v_oi·C_o) |
+| (28) | P_o = 1/(R_vg·C_o), C_o = C_vg + the drains of 15 switches, P_X = g_mSW/C_X and γ_X = v_xi·C_X/(v_oi·C_o) |
 | (27) | v_o(t)/v_oi = (1 + B)·e^(−P_o t) − B·e^(−P_X t), B = γ_X·p/(p − 1), p = P_X/P_o, with the limit e^(−P_o t)(1 + γ_X P_o t) at p = 1 |
-| (29) | the extremum of (27); the optimum γ_X is the one whose overshoot just reaches −M |
+| (29) | the extremum of (27). The optimum γ_X is the one whose overshoot just reaches −M. |
 | (30) | overshoot exists for γ_X < 0 when p ≤ 1, and for γ_X < 1/p − 1 when p > 1 |
 | (31) to (33) | the cascoded cell, with P_Y = g_mCAS/C_Y and γ_Y |
 
 The settling time is the last time |v_o/v_oi| exceeds M, found on a grid of 4 000 points over
 30 time constants of the slower pole and refined by bisection (60 steps). An n-unit event settles
-to 1 % of one unit, so its bound is M = 0.01/n of its step (design review R7). γ_X does not depend
-on n, so the block has one crossing skew for all events, and the tool picks the γ_X that gives the
-least worst settling time over the 32 events of the settle row.
+to 1 % of one unit, so its bound is M = 0.01/n of its step. γ_X does not depend on n, so the
+block has one crossing skew for all events, and the tool picks the γ_X that gives the least worst
+settling time over the 32 events of the settle row.
+
+The γ_X of an event is set by the D/DB skew of its switch pairs. A skew is the turn-off edge less
+the turn-on edge, each taken at the 50 % point of its input edge and in both code directions, so
+a negative skew leaves both switches off for a moment. Every skew in the tool's options, prints
+and documents has this meaning.
 
 The load is the integrator input of spec/fbdac4.toml, R_vg = 1/(2π·20 MHz·2 pF) = 3.98 kΩ and
 C_vg = 2.5 pF. g_mSW and C_X come from the record at each device's own size and bias
-(doc/characterisation.md): g_mSW is g_m + g_mb of the switch at the source-to-bulk voltage of X at
-the optimum bias of (10), because X is the switch's source and its bulk sits at VDD. C_X holds the
-drain junctions and gate-drain overlaps of both CS halves, the source junction and the whole
-gate-source capacitance of the on switch, and the source junction and overlap of the off switch.
-Wiring is not included.
+(*Characterisation of the hv MOS devices*, section Small-signal values of the cell devices).
+g_mSW is g_m + g_mb of the switch at the source-to-bulk voltage of X at the optimum bias of (10),
+because X is the switch's source and its bulk sits at VDD. C_X holds the drain junctions and
+gate-drain overlaps of both CS halves, the source junction and the whole gate-source capacitance
+of the on switch, and the source junction and overlap of the off switch. Wiring is not included.
 
 ### Where the reading differs from the print
 
@@ -47,12 +81,14 @@ Wiring is not included.
   that the cascode term is zero at t = 0.
 
 tests/test_dynamic_model.py holds (27) and (33) against Runge-Kutta integrations of the node
-equations, the settling finder against hand-built waveforms, and the optimum against a brute scan
-in both directions.
+equations, the settling finder against constructed waveforms, and the optimum against a brute
+scan in both directions.
 
 ## Figures of the provisional sizing
 
-From `temper dynamic` on commit 34c50a2 (2026-12-22):
+The figures of the two tables below come from `temper dynamic` on commit 3082f5e (2026-12-22),
+with the calibration file committed there. A run on commit 34967bb (2026-12-23) prints the same
+figures.
 
 | figure | tt | ss_hot | fs_hot | ff_cold | sf_cold |
 |---|---|---|---|---|---|
@@ -71,10 +107,7 @@ From `temper dynamic` on commit 34c50a2 (2026-12-22):
 | worst t_s at the common γ_X (ns) | 9.1 | 11.0 | 10.9 | 7.9 | 7.8 |
 | v'_xi that gives it, per unit (mV) | -308 | -295 | -299 | -313 | -313 |
 
-With data/crossing_calibration.json in place, `temper dynamic` also prints the calibrated skews
-(commit 34c50a2, 2026-12-22, with the file that `make crossing` wrote on that commit).
-
-| figure | tt | ss_hot | fs_hot | ff_cold | sf_cold |
+| calibrated figure | tt | ss_hot | fs_hot | ff_cold | sf_cold |
 |---|---|---|---|---|---|
 | γ_X at zero skew | -0.085 | -0.080 | -0.081 | -0.086 | -0.086 |
 | skew of the least γ_X (ns) | +1 | +1 | +1 | +0.5 | +1 |
@@ -83,24 +116,24 @@ With data/crossing_calibration.json in place, `temper dynamic` also prints the c
 | skew of the full-scale and common optimum (ns) | -9.19 | -8.54 | -8.56 | -9.67 | -9.26 |
 
 The common optimum moves by 1.1 ns of skew over the corners, far more than the width of the
-full-scale optimum (see below), so one fixed skew cannot sit at the optimum at every corner.
+full-scale optimum (see Predicted against simulated settling), so one fixed skew cannot sit at
+the optimum at every corner.
 
 P_X is five to eight times P_o here, because node X holds only about 5.6 fF. At γ_X = 0 every
 event settles at P_o alone, 46 ns for one unit and 73 ns for 15, measured from the end of the gate
 edges. The optimum for the full-scale event lies just past the boundary of (30), and it needs X
 to start about 0.3 V above its final voltage, which only a gap with both switches off gives. Such
-a swing is far outside the small-signal model, so the calibration below reads γ_X from the charge
-that X hands on rather than from C_X·v_xi.
+a swing is far outside the small-signal model, so the calibration reads γ_X from the charge that
+X hands on rather than from C_X·v_xi.
 
 ## Crossing calibration
 
 The calibration runs the single-unit events 7→8 and 8→7 of the switched array at skews from
 −16 to +4 ns in steps of 0.5 ns, with 1 ns gate ramps (0 to 100 %), vout 1.65 V (the crossing
-row's level) and VSWON at the gate level of (10) for the corner: 1.731 V at tt, 1.644 V at
+row's level) and VSWON at the gate level of (10) for the corner, 1.731 V at tt, 1.644 V at
 ss_hot, 1.676 V at fs_hot, 1.861 V at ff_cold and 1.639 V at sf_cold. CI calibrates tt and
-ss_hot, the corners it compares, and `make crossing` all five. The skew is the turn-off input edge time minus the turn-on input edge time in both
-directions, so a negative skew leaves both switches off for a moment. t0 is the end of the later
-edge, where (27) starts.
+ss_hot, the corners it compares, and `make crossing` all five. t0 is the end of the later edge,
+where (27) starts.
 
 γ_X is read in two ways. The first is (28) as printed, v_xi·C_X/(v_oi·C_o) with v_xi read from
 node X at t0 and C_X from the record. The second is the charge balance of the receiving output.
@@ -113,8 +146,10 @@ this second reading for its settings, because the two disagree where the optimum
 
 ![v'_xi and γ_X against the skew, both directions, tt and ss_hot](dynamic-model/crossing.png)
 
-The curve was written by `make crossing` on commit 34c50a2, 2026-12-22 (130 s on 8 cores), which
-also wrote data/crossing_calibration.json for all five corners. Some of its points:
+The curve and data/crossing_calibration.json, which holds all five corners, were written by
+`make crossing` on commit 34c50a2 (2026-12-22). A run of `make crossing` on commit 34967bb
+(2026-12-23) writes the same file and the same curve, byte for byte, and prints the same
+figures as the tables of this section and the next. Some points of the curve are given below.
 
 | skew (ns) | v'_xi tt (mV) | γ_X tt, (28) | γ_X tt, charge | v'_xi ss_hot (mV) | γ_X ss_hot, (28) | γ_X ss_hot, charge |
 |---|---|---|---|---|---|---|
@@ -128,10 +163,10 @@ also wrote data/crossing_calibration.json for all five corners. Some of its poin
 | +1 | −16.3 | −0.042 | −0.049 | −11.4 | −0.031 | −0.034 |
 | +4 | −24.1 | −0.073 | −0.086 | −13.8 | −0.043 | −0.050 |
 
-Read the curve as follows.
+You read the curve as follows.
 
 - A gap stores the CS current on X. The charge reading grows by very nearly I_u for each
-  nanosecond of gap, so its slope, γ_X·C_o·v_oi against the skew from −3 to −1 ns, is a hand
+  nanosecond of gap, so its slope, γ_X·C_o·v_oi against the skew from −3 to −1 ns, is a second
   calculation of the calibration. The run gives 202.5 nA at tt and 205.6 nA at ss_hot against
   200 nA, and `temper compare-dynamic` fails when the slope is more than 15 % off I_u. A
   calibration with its sign or frame swapped gives −200 nA.
@@ -140,11 +175,10 @@ Read the curve as follows.
   −230 mV) and the junctions of X grow, so the charge no longer follows C_X·v_xi.
 - γ_X = 0 cannot be reached. An overlap leaves X above its final value at the end of the later
   edge, because the rising gate of the switch that turns off pushes X up. The least |γ_X| is
-  0.049 at +1 ns at tt and 0.034 at ss_hot, and it changes little with a longer overlap. Runs
-  from −20 to +8 ns, and with edges of 0.2, 0.5, 2 and 4 ns, never gave a positive v_xi.
-  tests/test_crossing.py keeps the swapped-edge case as a listed miss (a strict xfail).
+  0.049 at +1 ns at tt and 0.034 at ss_hot, and it changes little with a longer overlap. The
+  test suite keeps the case with the edges swapped as a listed miss (a strict xfail).
 - The two code directions agree to 0.01 mV in v_xi and 0.001 in γ_X at every skew and at every
-  corner, so one skew serves rising and falling codes (design review S2).
+  corner, so one skew serves rising and falling codes.
 
 ## Predicted against simulated settling
 
@@ -172,7 +206,7 @@ time it finds, and where it finds it, against the prediction.
 | ordering | strict | at the predicted skew ngspice must settle before the zero setting |
 | charge slope | 15 % | against I_u, once a corner |
 
-From `make crossing` on commit 34c50a2, 2026-12-22, the same run as the curve (times in ns):
+The figures below come from the same run of `make crossing` as the curve (times in ns).
 
 | corner, event | zero: skew, γ_X | zero: predicted | zero: ngspice | optimum: skew, γ_X | optimum: predicted | ngspice at that skew | ngspice least, at skew |
 |---|---|---|---|---|---|---|---|
@@ -185,15 +219,16 @@ Every zero setting lies within 1.3 % of its prediction, every least time within 
 least lies 0.45 to 0.58 ns of gap beyond the predicted skew, and the ordering holds in all four
 rows. The run prints PASS dynamic settling.
 
-Three checks fail and are listed as misses in temper/compare_dynamic.py, so they print as MISS and
-do not fail CI: the time at the predicted skew for tt 7→8 (21.7 against 15.2 ns), tt 0→15 (54
+Three checks fail and are listed as misses of the comparison, so they print as MISS and do not
+fail CI. They are the time at the predicted skew for tt 7→8 (21.7 against 15.2 ns), tt 0→15 (54
 against 19 ns) and ss_hot 0→15 (52 against 20 ns). The calibration puts the optimum about 0.5 ns
 of gap short of ngspice's least, which is a γ_X about 0.05 too shallow, and the full-scale
 optimum is far narrower than that. Part of the shortfall is P_X. The same run fits the relaxation
 of X after t0, and at gaps of 8 to 12 ns it gives 8.2 to 8.8·10⁸ rad/s against 6.9·10⁸ from the
 record at tt, and 6.1 to 6.2·10⁸ against 5.7·10⁸ at ss_hot. At tt, p = 8.27 would move the
-optimum γ_X from −0.880 to −0.901, less than half of the 0.05. So the block's one skew cannot sit at the full-scale
-optimum. The procedure must choose it with a margin from the cliff.
+optimum γ_X from −0.880 to −0.901, less than half of the 0.05. The block's one skew therefore
+cannot sit at the full-scale optimum, and the procedure must choose it with a margin from the
+cliff.
 
 The output that loses the current is not helped by any skew. It decays with P_o alone from its
 own edge and settles at 47 ns for 7→8 and 74 ns for 0→15 in every row (the `other` figures of
@@ -205,9 +240,11 @@ both outputs will read the 0→15 event at about 74 ns whatever the skew.
 `make transient` (`temper transient`) runs the 7→8 and 0→15 events of the switched array at tt
 into the integrator load model (benches/load_model.sp, one file that every deck includes), with
 vout 1.65 V, VSWON 1.73 V and gate ramps of 1 ns (0 to 100 %). Each changing gate is driven from
-the rail of its new state, as its driver is: a gate that turns on from VSWON, one that turns off
-from VDD. v_xi and v_oi are the deviations of V'_X and V'_O at the end of the later edge, in the
-frame V' = VDD − V. The run below was made on commit 64e67a9, 2026-12-22, with 6 workers.
+the rail of its new state, as its driver is. A gate that turns on is driven from VSWON, and one
+that turns off from VDD. v_xi and v_oi are the deviations of V'_X and V'_O at the end of the later
+edge, in the frame V' = VDD − V. The figures of this section and the next come from
+`temper transient` on commit 64e67a9 (2026-12-22). A run of `make transient` on commit 34967bb
+(2026-12-23) prints the same figures.
 
 | event | skew (ns) | receiving output settles (ns) | other output settles (ns) | v_xi (mV) | γ_X from the fitted poles |
 |---|---|---|---|---|---|
@@ -224,18 +261,17 @@ frame V' = VDD − V. The run below was made on commit 64e67a9, 2026-12-22, with
 
 A fit of the relaxation of X after the edges gives P_X of 6.9 to 7.4·10⁸ rad/s and C_X of 5.2 to
 5.55 fF with ngspice's own g_m + g_mb of 3.84 µS. That is a second calculation of the model's
-inputs: the record gives C_X 5.55 fF and P_X 6.91·10⁸ rad/s at tt.
+inputs, against C_X 5.55 fF and P_X 6.91·10⁸ rad/s from the record at tt.
 
 ## Disturbance of VBP and VSWON
 
-The same run (`temper transient --workers 6`, commit 64e67a9, 2026-12-22, 739 s) measures how
-far the 0→15 event at skew 0 moves the two bias nodes, and how long the output error that this
-causes stays above 0.01·I_u. Each run with a node left free is set against a run that holds the
-node at its operating point by a 1 S transconductance switched on after the op, and the error is
-the difference of the two output currents. The runs last 20 µs, three time constants of the
-6.6 µs pole of the VBP bus (design review S1).
+The same run measures how far the 0→15 event at skew 0 moves the two bias nodes, and how long the
+output error that this causes stays above 0.01·I_u. Each run with a node left free is set against
+a run that holds the node at its operating point by a 1 S transconductance switched on after the
+op, and the error is the difference of the two output currents. The runs last 20 µs, three time
+constants of the 6.6 µs pole of the VBP bus.
 
-VSWON is fed by a replica branch in these runs: a CS half on VBP into a diode-connected replica
+VSWON is fed by a replica branch in these runs, a CS half on VBP into a diode-connected replica
 switch (W 0.3 µm, L 10 µm) with a 100 nA bench sink. It sets VSWON to 0.888 V, where the on
 switch keeps 0.43 V of |V_DS| against 0.14 V of V_DSsat at vout 1.65 V. A capacitor, where there
 is one, is placed from VSWON to VDD, the rail its level is referred to. The 15 gates that turn on
@@ -255,21 +291,38 @@ the 15 that turn off take theirs from VDD.
 | VSWON | 100 pF | | 0.66 | 0 |
 | VBP and VSWON | 30 pF | 0.152 | 2.19 | 18.4 |
 
-VBP needs no decoupling beyond its own gate load: its 0.15 mV move costs less than 0.01·I_u after
-3.6 ns, and the error stays below the bound for the rest of the 20 µs. VSWON is the node that
-matters. The charge of the turning-on gates reaches the outputs through the X nodes and the
+VBP needs no decoupling beyond its own gate load. Its 0.15 mV move costs less than 0.01·I_u
+after 3.6 ns, and the error stays below the bound for the rest of the 20 µs. VSWON is the node
+that matters. The charge of the turning-on gates reaches the outputs through the X nodes and the
 load's 10 ns pole. A VSWON step of 2.2 mV settles in 15.3 ns and one of 6.5 mV in 26.3 ns, so
 the step must stay below a few millivolts for the error to settle within 20 ns. With this replica
 that takes 30 pF to VDD, the least value of the list that does it.
 
 The replica branch is not a usable generator. Its level sits between two current sources, the CS
-half and the sink, so only their output conductances return the injected charge: with no
+half and the sink, so only their output conductances return the injected charge. With no
 capacitor VSWON rises by 2.08 V and the error is still 2.8 nA at 20 µs. The 20 µs runs cannot
 show VSWON relaxing on this branch, nor the shift that the average driver charge makes in steady
-operation. So the block needs a VSWON generator with a low output resistance, whose bias exceeds
-the clock rate times 65 fC, before its decoupling can be chosen. The figures that carry over to
-any generator are the 65 fC that a full-scale event puts into VSWON and the step of a few
+operation. The block therefore needs a VSWON generator with a low output resistance, whose bias
+exceeds the clock rate times 65 fC, before its decoupling can be chosen. The figures that carry
+over to any generator are the 65 fC that a full-scale event puts into VSWON and the step of a few
 millivolts that the outputs tolerate.
+
+## Case files
+
+Without `--case`, the command reads the design where it lies (see Running the model). A case
+file gives these inputs itself, in TOML, for one corner, and tests/cases/dynamic_simple.toml is
+an example. A key that is missing, unknown, or not a positive finite number stops the command
+with a one-line error that names the file and the key.
+
+| key | meaning |
+|---|---|
+| `corner` | name that the printed figures carry (letters, digits and underscores) |
+| `iunit_na` | unit current, nA |
+| `units` | unary cells of the DAC |
+| `c_dac_out_ff` | the DAC's own capacitance at each output, fF |
+| `c_x_ff` | capacitance of node X, fF |
+| `gm_sw_us` | g_m + g_mb of the on switch, µS |
+| `[load]` `unity_gain_hz`, `c_int_pf`, `c_par_pf` | the integrator input as in spec/fbdac4.toml, R_vg = 1/(2π·f_u·C_int) and C_vg = C_int + C_par |
 
 ## Not covered
 
