@@ -124,7 +124,7 @@ def _transient(args):
     return transient_report.report(args.work, args.corner, args.vout, args.vswon, args.edge * 1e-9,
                                    [skew * 1e-9 for skew in args.skews], args.disturbance_stop * 1e-9,
                                    [decap * 1e-12 for decap in args.decaps], args.disturbance_limit * 1e-9,
-                                   args.workers)
+                                   args.workers or spice.available_workers())
 
 
 def _number_list(text):
