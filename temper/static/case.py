@@ -1,11 +1,11 @@
 """Inputs of the static model"""
 
-import math
 import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 from ..kit import KitError, check_kit
+from ..numbers import finite
 
 CELLS = ("simple", "cascoded")
 
@@ -80,8 +80,7 @@ def number(table, key, where, low=None, high=None, positive=False, whole=False, 
     if not isinstance(table, dict) or key not in table:
         raise CaseError(f"{where}: key {key!r} is missing")
     value = table[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise CaseError(f"{where}: {key} = {value!r} is not a finite number")
+    finite(value, f"{where}: {key}", CaseError)
     if whole and value != int(value):
         raise CaseError(f"{where}: {key} = {value!r} is not a whole number")
     if positive and value <= 0:
