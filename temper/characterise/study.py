@@ -4,14 +4,15 @@ import math
 from pathlib import Path
 
 from .. import corners, sizing
-from . import cell_devices, mismatch, pelgrom, record, technology
+from . import cell_devices, mismatch, pelgrom, record, saturation, technology
 
 # Unit 8 against the mean of the other 14: the mc bench's ratio widens sigma by sqrt(1 + 1/14)
 RATIO_FACTOR = math.sqrt(1 + 1 / 14)
 
 
 def characterise(sizing_path, work, workers=None):
-    """Mismatch of both hv devices at tt and their technology constants at every corner, as one record."""
+    """Mismatch of both hv devices at tt, their technology constants and the pmos saturation tables at every
+    corner, as one record."""
     design = sizing.load(sizing_path)
     work = Path(work)
 
@@ -39,6 +40,9 @@ def characterise(sizing_path, work, workers=None):
     for name, found in cell_devices.reduce(corner_list, cells, design).items():
         constants[technology.PMOS][name]["cell_devices"] = found
 
+    # PSP saturation tables at the unit current of the specification
+    tables = saturation.characterise(corner_list, constants[technology.PMOS], work / "saturation", workers)
+
     return {
         **record.header("temper characterise"),
         "pairs": mismatch.PAIRS,
@@ -49,6 +53,7 @@ def characterise(sizing_path, work, workers=None):
         "technology_conditions": {**technology.conditions(design), "cell_devices": cell_devices.conditions(design)},
         "technology": constants,
         "predicted_unit": predicted_unit(fits[technology.PMOS]["fit"], constants[technology.PMOS], design),
+        "saturation": tables,
     }
 
 
