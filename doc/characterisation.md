@@ -234,6 +234,64 @@ W 10 µm device's cjd of 2.692 fF into 2.080 fF of bottom, 0.375 fF on 10.68 µm
 edge instead of 3.20 µm, so it carries 0.017 fF more than the per-width scaling, which is the
 2.1 %.
 
+## Saturation tables of the pmos
+
+The sizing procedure takes the saturation edges of the unit cell from PSP's own saturation
+voltage vdss and not from the square-law V_OD of equations (12) to (14). Because the procedure
+must run in seconds without ngspice, `temper characterise` writes two tables per corner under
+saturation in the record, and temper/static/saturation.py reads them. Both tables hold
+sg13_hv_pmos with the bulk on VDD, at each corner's process models without mismatch and at its
+temperature. Every device carries the unit current iunit_na of spec/fbdac4.toml (200 nA). The
+tables take this current from the specification and not from the sizing file, so they do not
+depend on the sizing that the procedure writes.
+
+| table | sizes | bias | values of each point |
+|---|---|---|---|
+| cs | L 10, 15, 20, 30 and 40 µm, W/L 0.03 to 1.0 on a log grid of 16 points, W = W/L × L | source at VDD, \|V_DS\| 0.5 V | w_um, l_um, vgs_v, vdss_v, vth_v, gm_us, gds_us, vod_square_v |
+| sw | W 0.5, 1, 2 and 4 µm by L 0.5, 1, 2 and 4 µm | source at VDD − V_SB for V_SB 0 to 1.6 V in 0.1 V steps, drain 0.8 V below the source | vsb_v, vgs_v, vdss_v, vth_v, gm_us, gmb_us |
+
+vgs_v and vth_v are magnitudes. vod_square_v is sqrt(2 I L / (K' W)) with the corner's K' of
+the technology table, and it is kept for comparison only. A servo sets each device's gate so that
+it carries the current at its |V_DS|, and one deck per corner holds all 96 devices. The switches
+share one source, whose DC sweep gives every switch's row in one run. Every point is checked
+before it is written: the drain current within 0.1 % of 200 nA, |V_DS| and V_SB within 1 mV of
+their targets, every value finite and vdss positive. A point that fails stops the run with the
+corner, device, size and bias named.
+
+You read a table with `load(record["saturation"], corner)`. `cs_point(table, w_um, l_um)`
+interpolates linearly in log(W/L) along each length and linearly in L between the two nearest
+lengths. `sw_point(table, w_um, l_um, vsb_v)` takes one of the grid's sizes (`sw_sizes(table)`)
+and interpolates linearly in V_SB. A size or bias outside the grid is an error, never an
+extrapolation.
+
+The CS rows at L 20 µm show how far the square law misses. At tt and ss_hot:
+
+| W (µm) | W/L | tt vdss (V) | tt square-law V_OD (V) | tt \|V_GS\| (V) | ss_hot vdss (V) | ss_hot square-law V_OD (V) | ss_hot \|V_GS\| (V) |
+|---|---|---|---|---|---|---|---|
+| 0.600 | 0.030 | 0.436 | 0.729 | 1.330 | 0.534 | 0.920 | 1.427 |
+| 1.931 | 0.097 | 0.273 | 0.406 | 1.044 | 0.333 | 0.513 | 1.052 |
+| 3.894 | 0.195 | 0.213 | 0.286 | 0.926 | 0.261 | 0.361 | 0.903 |
+| 7.851 | 0.393 | 0.171 | 0.202 | 0.837 | 0.213 | 0.254 | 0.791 |
+| 20.000 | 1.000 | 0.137 | 0.126 | 0.749 | 0.173 | 0.159 | 0.680 |
+
+Up to W/L 0.4 the square-law V_OD is 1.2 to 1.7 times vdss at both corners, and at W/L 1.0,
+near weak inversion, it is 0.92 times vdss. Note that at ss_hot and fs_hot the CS rows of
+W/L 0.03 have vdss of 0.51 to 0.55 V, above the 0.5 V of the bias, so those rows are read in the
+linear region. vdss of the switches lies between 0.085 V (ff_cold) and 0.33 V (ss_hot and
+fs_hot) over the whole table.
+
+A second simulation checks the tables at tt (test_tt_table_against_single_devices in
+tests/test_saturation_table.py). It runs the deck for L 20 µm and the 1 µm × 1 µm switch, then
+sweeps the gate of a single device in 0.5 mV steps at the same bias and finds where it carries
+200 nA. The CS at W/L 0.195 agrees within 1 µV in |V_GS| and vdss, and the switch at V_SB 0.5 V
+within 3 µV and 1 µV. The test allows 1 mV.
+
+The tables come from `PYTHON_CPU_COUNT=2 .venv/bin/python -m temper.cli characterise` on commit
+34967bb with uncommitted changes, 2026-12-23. PYTHON_CPU_COUNT limits the run to two ngspice
+workers. The whole run took 1 min 57 s, and the five saturation decks alone take 4.7 s on two
+workers. Every other entry of the record came out equal to the previous one except the date. A
+new iunit_na in the specification needs a new characterisation.
+
 ## Predicted spread of the unit
 
 From the pmos constants and the CS half's gm/I at each corner, one unit of two halves has the
