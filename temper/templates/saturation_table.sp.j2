@@ -2,8 +2,8 @@
 {{ models }}
 .temp {{ temperature_c }}
 
-* Tighten the relative tolerance: at the default 1e-3 the servo's operating point stops with the gate a few mV
-* off, which is percents of the current in weak inversion
+* Tighten the relative tolerance: at the default 1e-3 the operating point stops with a device's current up to
+* 3 % off its current source
 .options reltol={{ reltol }}
 
 * Solve with KLU: with more than a few servoed devices the default solver meets a singular matrix on PSP's
