@@ -278,7 +278,8 @@ Up to W/L 0.4 the square-law V_OD is 1.2 to 1.7 times vdss at both corners, and 
 near weak inversion, it is 0.92 times vdss. Note that at ss_hot and fs_hot the CS rows of
 W/L 0.03 have vdss of 0.51 to 0.55 V, above the 0.5 V of the bias, so those rows are read in the
 linear region. vdss of the switches lies between 0.085 V (ff_cold) and 0.33 V (ss_hot and
-fs_hot) over the whole table.
+fs_hot) over the whole table. The lengths above 10 µm lie past the kit's stated range, so, as
+for the CS half, those rows are an extrapolation of the model.
 
 A second simulation checks the tables at tt (test_tt_table_against_single_devices in
 tests/test_saturation_table.py). It runs the deck for L 20 µm and the 1 µm × 1 µm switch, then
