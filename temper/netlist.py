@@ -8,9 +8,13 @@ from . import placement, template
 
 @dataclass(frozen=True)
 class Device:
+    """One half-unit device of the array, lengths as SPICE values."""
+
     name: str
     drain: str
     gate: str
+    w: str
+    l: str
 
 
 @dataclass(frozen=True)
@@ -45,15 +49,22 @@ def ports(units):
     return ["VDD", "VSS", "VBP", *(f"X{k}" for k in range(1, units + 1))]
 
 
-def devices(sites):
-    """One device per site, named by role, unit and half, or by grid place for a dummy."""
+def devices(sizing, sites):
+    """One device per site, named by role, unit and half, or by grid place for a dummy.
+
+    The master's halves take the master's size. A dummy stands in for a unit half at the array's
+    edge, so it takes the units' size.
+    """
+    unit = (_um(sizing.half_w_um), _um(sizing.l_um))
+    master = (_um(sizing.master_half_w_um), _um(sizing.master_l_um))
     found = []
     for site in sites:
         if site.role == "dummy":
-            found.append(Device(f"D_R{site.row}C{site.column}", "VDD", "VDD"))
+            found.append(Device(f"D_R{site.row}C{site.column}", "VDD", "VDD", *unit))
+        elif site.role == "master":
+            found.append(Device(f"M_{'AB'[site.half]}", site.net, "VBP", *master))
         else:
-            label = "M" if site.role == "master" else f"U{site.unit}"
-            found.append(Device(f"{label}_{'AB'[site.half]}", site.net, "VBP"))
+            found.append(Device(f"U{site.unit}_{'AB'[site.half]}", site.net, "VBP", *unit))
     order = {"M": 0, "U": 1, "D": 2}
     return sorted(found, key=lambda device: (order[device.name[0]], _unit_number(device.name), device.name))
 
@@ -70,15 +81,13 @@ def _um(value):
 def render(sizing, source):
     """Text of the fbdac4_array subcircuit."""
     sites = placement.place(sizing.core_rows, sizing.core_columns, sizing.units, sizing.halves)
-    listed = devices(sites)
+    listed = devices(sizing, sites)
     return template.render(
         "fbdac4_array.spice.j2",
         source=source,
         ports=ports(sizing.units),
         devices=listed,
         model=sizing.device,
-        w=_um(sizing.half_w_um),
-        l=_um(sizing.l_um),
         site_count=len(sites),
         unit_halves=sum(site.role == "unit" for site in sites),
         master_halves=sum(site.role == "master" for site in sites),
@@ -134,7 +143,7 @@ def switched_devices(sizing):
 
     # Take the master and source halves from the array's own device list
     halves = {}
-    for device in devices(sites):
+    for device in devices(sizing, sites):
         if device.name.startswith("D_"):
             continue
         label, half = device.name.split("_")

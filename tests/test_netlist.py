@@ -83,8 +83,9 @@ def test_port_list(committed):
 
 
 def test_other_size(sizing_table, write_sizing):
-    sizing_table["cs"]["w_um"] = 8
-    sizing_table["cs"]["l_um"] = 20
+    for name in ("cs", "master"):
+        sizing_table[name]["w_um"] = 8
+        sizing_table[name]["l_um"] = 20
     design = sizing.load(write_sizing(sizing_table))
     sizes = {(device["parameters"]["w"], device["parameters"]["l"]) for device in instances(netlist.render(design, SOURCE))}
     assert sizes == {("4u", "20u")}
@@ -92,9 +93,33 @@ def test_other_size(sizing_table, write_sizing):
 
 def test_length_on_grid_kept(sizing_table, write_sizing):
     sizing_table["cs"]["l_um"] = 30.125
+    sizing_table["master"]["l_um"] = 30.125
     design = sizing.load(write_sizing(sizing_table))
     lengths = {microns(device["parameters"]["l"]) for device in instances(netlist.render(design, SOURCE))}
     assert lengths == {30.125}
+
+
+@pytest.mark.parametrize("unit_l, master_l", [(15, 30), (30, 15)], ids=["master-longer", "master-shorter"])
+def test_master_at_its_own_size(sizing_table, write_sizing, unit_l, master_l):
+    sizing_table["cs"]["l_um"] = unit_l
+    sizing_table["master"].update(w_um=8, l_um=master_l)
+    design = sizing.load(write_sizing(sizing_table))
+    sizes = {}
+    for device in instances(netlist.render(design, SOURCE)):
+        role = "master" if device["drain"] == "VBP" else "dummy" if device["drain"] == "VDD" else "unit"
+        sizes.setdefault(role, set()).add((device["parameters"]["w"], device["parameters"]["l"]))
+    unit = {("3u", f"{unit_l}u")}
+    assert sizes == {"master": {("4u", f"{master_l}u")}, "unit": unit, "dummy": unit}
+
+    # Expect the unit cells and the switched array's switches at the units' and switches' sizes
+    for cascoded in UNIT_FILES:
+        unit = by_name(netlist.render_unit(design, SOURCE, cascoded))
+        assert {(unit[name]["parameters"]["w"], unit[name]["parameters"]["l"]) for name in ["XCS_A", "XCS_B"]} == \
+            {("3u", f"{unit_l}u")}
+    text = netlist.render_switched(design, SOURCE)
+    switches = instances("\n".join(line for line in text.splitlines() if line.startswith("XSW")))
+    assert len(switches) == 30
+    assert {(device["parameters"]["w"], device["parameters"]["l"]) for device in switches} == {("1u", "1u")}
 
 
 def test_committed_netlist_is_current(committed, root):
@@ -225,9 +250,9 @@ def test_write_all(committed, root, tmp_path):
 
 
 def unit_op_deck(committed, root):
-    """Master diode of two halves sized as the cell's source, sunk by the unit current, and one simple cell
-    steering into OUTP."""
-    w, l = netlist._um(committed.half_w_um), netlist._um(committed.l_um)
+    """Master diode of two halves at the master's size, sunk by the unit current, and one simple cell steering
+    into OUTP."""
+    w, l = netlist._um(committed.master_half_w_um), netlist._um(committed.master_l_um)
     lines = [
         "* fbdac4_unit operating point",
         spice.models("tt", False),
