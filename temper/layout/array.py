@@ -6,6 +6,10 @@ from .. import kit, netlist, placement
 from . import geometry
 from .geometry import snap
 
+# Half-device cells. The master's is drawn only where its size differs from the units'.
+UNIT_CELL = "cs_half"
+MASTER_CELL = "master_half"
+
 
 @dataclass(frozen=True)
 class Box:
@@ -31,6 +35,8 @@ class Instance:
     x: float
     y: float
     site: placement.Site
+    cell: str
+    device: geometry.Device
 
 
 @dataclass(frozen=True)
@@ -46,7 +52,9 @@ class Label:
 class Plan:
     """Everything the Magic script places and paints; lengths in um, outlines as (x1, y1, x2, y2)."""
 
-    device: geometry.Device    # half-unit device the kit's generator draws
+    device: geometry.Device    # half-unit device the kit's generator draws, also every dummy
+    master: geometry.Device    # half of the master, equal to device unless the master has its own size
+    cells: tuple               # (cell name, Device) of each half-device cell to draw
     frame: geometry.Frame      # pitches and clearances
     x: tuple                   # centre of each grid column
     y: tuple                   # centre of each grid row
@@ -78,8 +86,9 @@ def plan_for(sizing):
     sites = placement.place(sizing.core_rows, sizing.core_columns, sizing.units, sizing.halves)
     generator = kit.generator_rules(sizing.kit)
     device = geometry.device(sizing.half_w_um, sizing.l_um, generator)
-    frame = geometry.frame(device, kit.drc_rules(sizing.kit), generator)
-    return build(sites, device, frame, sizing.units)
+    master = geometry.device(sizing.master_half_w_um, sizing.master_l_um, generator)
+    frame = geometry.frame((device, master), kit.drc_rules(sizing.kit), generator)
+    return build(sites, device, master, frame, sizing.units)
 
 
 def _annulus(sketch, layer, outer, width, name):
@@ -127,21 +136,30 @@ def _lane_nets(sites, column):
     return ["VBP", *(f"X{unit}" for unit in units)]
 
 
-def build(sites, device, frame, units):
-    """Plan of the whole array: devices, taps, rings, straps, lanes, tracks and pin labels."""
+def build(sites, device, master, frame, units):
+    """Plan of the whole array: devices, taps, rings, straps, lanes, tracks and pin labels.
+
+    The master's halves are drawn at the master's size and every other site at the units'. Each
+    device is centred on its site, and the frame's pitches hold the larger of the two.
+    """
     sketch = _Sketch()
     rows, columns = placement.grid_shape(sites)
     width = frame.tap_width
+    height = max(device.height, master.height)
+    cells = ((UNIT_CELL, device),) if master == device else ((UNIT_CELL, device), (MASTER_CELL, master))
+
+    def drawn(site):
+        return (MASTER_CELL, master) if site.role == "master" and master != device else (UNIT_CELL, device)
 
     # Set ring and column origins
     ptap_outer = 0.0
     ntap_outer = ptap_outer + width + frame.nwell_to_ptap + frame.nwell_over_tap
     x0 = ntap_outer + width / 2 + frame.pitch_x / 2
-    y0 = ntap_outer + width + frame.clearance + device.height / 2
+    y0 = ntap_outer + width + frame.clearance + height / 2
     x = tuple(snap(x0 + j * frame.pitch_x) for j in range(columns))
     y = tuple(snap(y0 + i * frame.pitch_y) for i in range(rows))
     ntap_right = x[-1] + frame.pitch_x / 2 + width / 2
-    ntap_top = y[-1] + device.height / 2 + frame.clearance + width
+    ntap_top = y[-1] + height / 2 + frame.clearance + width
     ntap = (ntap_outer, ntap_outer, ntap_right, ntap_top)
     nwell = _grown(ntap, frame.nwell_over_tap)
     ptap = _grown(nwell, frame.nwell_to_ptap + width)
@@ -154,13 +172,17 @@ def build(sites, device, frame, units):
         _tap_strip(sketch, frame, x[j] - frame.pitch_x / 2, ntap[1], ntap[3])
 
     # Place devices
-    instances = tuple(Instance(f"R{site.row}C{site.column}", x[site.column], y[site.row], site) for site in sites)
+    instances = tuple(Instance(f"R{site.row}C{site.column}", x[site.column], y[site.row], site, *drawn(site))
+                      for site in sites)
 
     # Paint straps, lanes and tracks
     lanes = {}
     lane_nets = {column: _lane_nets(sites, column) for column in range(1, columns - 1)}
-    for site in sites:
-        _strap(sketch, device, frame, x[site.column], y[site.row], site, lanes, lane_nets.get(site.column))
+    lane_bases = {column: _lane_base(instances, column) for column in lane_nets}
+    for instance in instances:
+        column = instance.site.column
+        _strap(sketch, instance.device, frame, instance.x, instance.y, instance.site, lanes, lane_nets.get(column),
+               lane_bases.get(column))
     nets = ["VBP", *sorted({site.net for site in sites if site.role == "unit"}, key=lambda net: int(net[1:]))]
     _tracks(sketch, device, frame, nets, lanes, ptap[3])
 
@@ -170,8 +192,18 @@ def build(sites, device, frame, units):
     order = {port: index for index, port in enumerate(netlist.ports(units))}
     labels = tuple(sorted(sketch.labels, key=lambda label: order[label.text]))
 
-    return Plan(device=device, frame=frame, x=x, y=y, nwell=nwell, ntap=ntap, ptap=ptap, instances=instances,
-                boxes=tuple(sketch.boxes), labels=labels, ring=sketch.ring)
+    return Plan(device=device, master=master, cells=cells, frame=frame, x=x, y=y, nwell=nwell, ntap=ntap, ptap=ptap,
+                instances=instances, boxes=tuple(sketch.boxes), labels=labels, ring=sketch.ring)
+
+
+def _lane_base(instances, column):
+    """Drain contact offset of the shortest device of a core column, um.
+
+    The column's lanes are measured inward from it, so that they run over the gate of every device
+    in the column, whichever of the master and the units is the longer.
+    """
+    return min(instance.device.sd_x for instance in instances
+               if instance.site.column == column and instance.site.role != "dummy")
 
 
 def _drain_side(column):
@@ -179,8 +211,9 @@ def _drain_side(column):
     return -1 if (column - 1) % 2 == 0 else 1
 
 
-def _strap(sketch, device, frame, x, y, site, lanes, nets):
-    """Connections of the device at (x, y) to taps, lanes and its gate; nets are the lanes of its column."""
+def _strap(sketch, device, frame, x, y, site, lanes, nets, lane_base):
+    """Connections of the device at (x, y) to taps, lanes and its gate; nets are the lanes of its column,
+    measured from lane_base (um from the site's centre)."""
     gate_y = y + device.gate_centre_y
     bridge_half = device.w / 4
     via = device.via
@@ -198,8 +231,8 @@ def _strap(sketch, device, frame, x, y, site, lanes, nets):
 
     # Run the drain stub to its lane and the gate to the VBP lane
     side = _drain_side(site.column)
-    drain_lane = x + side * (device.sd_x - frame.lane_offset - nets.index(site.net) * frame.lane_pitch)
-    gate_lane = x + side * (device.sd_x - frame.lane_offset)
+    drain_lane = x + side * (lane_base - frame.lane_offset - nets.index(site.net) * frame.lane_pitch)
+    gate_lane = x + side * (lane_base - frame.lane_offset)
     reach = frame.stub_width / 2
     sketch.paint("metal2", x + side * (device.sd_x + via / 2), gate_y - reach, drain_lane - side * reach,
                  gate_y + reach)

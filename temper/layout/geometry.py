@@ -78,19 +78,21 @@ class Frame:
     track_clearance: float
 
 
-def frame(dev, rules, generator):
-    """Pitches from the kit's DRC values (named as in its deck) and the generator's rule set."""
+def frame(devices, rules, generator):
+    """Pitches that hold the largest of the devices, from the kit's DRC values (named as in its deck) and the
+    generator's rule set."""
     contact = generator["contact_size"]
     tap_width = snap_up(contact + 2 * generator["diff_surround"])
     tap_metal = snap_up(contact + 2 * generator["metal_surround"])
 
     # Diffusion to tap: implant edges of both sides, and room for Metal1 space
     clearance = snap_up(max(rules["pSD_c"] + rules["pSD_d"], rules["Act_b"], rules["M1_e"]) + rules["Gat_b"])
-    pitch_x = snap(2 * dev.diff_x + 2 * clearance + tap_width)
-    pitch_y = snap(dev.height + max(rules["Gat_b"], rules["M1_e"], rules["Mn_e"]) + rules["Mn_e"])
+    pitch_x = snap(2 * max(dev.diff_x for dev in devices) + 2 * clearance + tap_width)
+    height = max(dev.height for dev in devices)
+    pitch_y = snap(height + max(rules["Gat_b"], rules["M1_e"], rules["Mn_e"]) + rules["Mn_e"])
 
     # Metal3 lanes and Metal2 tracks with room for Via2 and its end cap
-    via = dev.via
+    via = max(dev.via for dev in devices)
     lane_pitch = snap_up(via + max(rules["Mn_e"], rules["Vn_b"]))
     stub_width = snap_up(via + 2 * rules["Vn_c1"])
     return Frame(

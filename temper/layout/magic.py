@@ -7,8 +7,6 @@ from pathlib import Path
 
 from .. import kit, template
 
-HALF_CELL = "cs_half"
-
 
 class LayoutError(Exception):
     """Magic did not run or wrote no GDS."""
@@ -18,8 +16,7 @@ def render(plan, source, gds):
     """Tcl that draws a plan; gds is the output path as Magic sees it from the script's folder."""
     return template.render(
         "fbdac4_array.tcl.j2",
-        source=source, half_cell=HALF_CELL, w=plan.device.w, l=plan.device.l,
-        instances=plan.instances, boxes=plan.boxes, labels=plan.labels, gds=gds)
+        source=source, cells=plan.cells, instances=plan.instances, boxes=plan.boxes, labels=plan.labels, gds=gds)
 
 
 def write_script(plan, source, folder, gds_folder):
