@@ -3,6 +3,8 @@
 import math
 from statistics import NormalDist
 
+import numpy as np
+
 from .bias import output_headroom_v, source_primed
 from .device import ModelError, overdrive_v, threshold_v
 from .frame import node
@@ -10,6 +12,11 @@ from .frame import node
 # Bounds of one cell that must all hold: upper and lower of SW and of SWB, (22). The cascoded cell
 # has five: SW and SWB saturated, CAS saturated with either switch on, and the CS saturated.
 BOUNDS = {"simple": 4, "cascoded": 5}
+# Switches of a simple cell. Each has an upper and a lower bound, and the thresholds of the two
+# switches are independent, so the cell yield is a product over them.
+SWITCHES = 2
+# Gauss-Legendre nodes over the correlation; 64 give the bivariate normal to about 1e-12
+CORRELATION_NODES = 64
 
 
 def _single_vt_v(case, device):
@@ -82,6 +89,69 @@ def cell_yield(yield_sw, cell):
     return yield_sw ** BOUNDS[cell]
 
 
+def _check_sigmas(sigma_upper_v, sigma_lower_v):
+    for name, value in (("upper", sigma_upper_v), ("lower", sigma_lower_v)):
+        if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ModelError(f"sigma of the {name} edge {value!r} V is not a positive number")
+
+
+def shared_variance_simple(case, sigma_vswon_v):
+    """Variance that both edges of one switch carry, V^2: the switch's own V_T and the VSWON
+    generator. Each moves both edges the same way, so the two margins oppositely."""
+    return _single_vt_v(case, case.sw) ** 2 + sigma_vswon_v ** 2
+
+
+def correlation_of_bounds(shared_variance_v2, sigma_upper_v, sigma_lower_v):
+    """Correlation of the upper and lower margin of one switch, -shared / (sigma_upper sigma_lower)."""
+    _check_sigmas(sigma_upper_v, sigma_lower_v)
+    if isinstance(shared_variance_v2, bool) or not (isinstance(shared_variance_v2, (int, float))
+                                                    and math.isfinite(shared_variance_v2) and shared_variance_v2 >= 0):
+        raise ModelError(f"shared variance {shared_variance_v2!r} V^2 is negative or not a number")
+    rho = -shared_variance_v2 / (sigma_upper_v * sigma_lower_v)
+    if rho < -1:
+        raise ModelError(f"shared variance {shared_variance_v2:.4g} V^2 exceeds the product of the sigmas, "
+                         f"{sigma_upper_v * sigma_lower_v:.4g} V^2")
+    return rho
+
+
+def both_bounds_hold(half_upper_v, half_lower_v, sigma_upper_v, sigma_lower_v, rho):
+    """Probability that both bounds of one switch hold, extending (22) to correlated bounds.
+
+    The two margins are normal with means half_upper_v and half_lower_v, so this is the bivariate
+    normal Phi_2(h_u/sigma_u, h_l/sigma_l; rho). rho = 0 gives the product of (22) and rho = -1 the
+    sum less one. Between them Phi_2 = Phi(a) Phi(b) + 1/(2 pi) int_0^asin(rho) exp(-(a^2 - 2ab sin t
+    + b^2) / (2 cos^2 t)) dt, whose integrand is bounded, so plain Gauss-Legendre serves.
+    """
+    _check_sigmas(sigma_upper_v, sigma_lower_v)
+    for name, value in (("upper half-window", half_upper_v), ("lower half-window", half_lower_v)):
+        if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ModelError(f"{name} {value!r} V is not a finite number")
+    if isinstance(rho, bool) or not (isinstance(rho, (int, float)) and -1 <= rho <= 1):
+        raise ModelError(f"correlation {rho!r} is not within -1 and 1")
+    normal = NormalDist()
+    a, b = half_upper_v / sigma_upper_v, half_lower_v / sigma_lower_v
+
+    # Take the closed forms at the ends
+    if rho == -1:
+        return max(0.0, normal.cdf(a) + normal.cdf(b) - 1)
+    if rho == 1:
+        return normal.cdf(min(a, b))
+
+    # Integrate over the correlation from 0 to rho
+    nodes, weights = np.polynomial.legendre.leggauss(CORRELATION_NODES)
+    top = math.asin(rho)
+    angle = top / 2 * (nodes + 1)
+    sine = np.sin(angle)
+    integrand = np.exp(-(a * a - 2 * a * b * sine + b * b) / (2 * np.cos(angle) ** 2))
+    found = normal.cdf(a) * normal.cdf(b) + top / 2 * float(np.dot(weights, integrand)) / (2 * math.pi)
+    return min(1.0, max(0.0, found))
+
+
+def cell_yield_of_switches(switch_yield):
+    """Yield of a simple cell from the yield of both bounds of one switch, extending (22)."""
+    return switch_yield ** SWITCHES
+
+
 def coverage_for_count(bounds, miss_probability):
     """One-sided S that keeps every one of `bounds` bounds with the probability 1 - miss_probability,
     inv_norm(1 - miss_probability / bounds), e.g. 4.098 for 40 samples x 15 cells x 4 bounds at 0.05."""
@@ -98,6 +168,15 @@ def window(upper_v, lower_v, sigma_upper, sigma_lower, cell):
     yield_sw = yield_of_bound(half, sigma)
     return {"half_window_v": half, "sigma_max_v": sigma, "s_available": half / sigma,
             "yield_sw": yield_sw, "yield_cell": cell_yield(yield_sw, cell)}
+
+
+def window_of_switches(upper_v, lower_v, sigma_upper, sigma_lower, shared_variance_v2):
+    """Correlation of the two bounds of a switch, the yield of both and the simple cell's yield at
+    the midpoint (14), extending (22) to the threshold that both edges share."""
+    half = (upper_v - lower_v) / 2
+    rho = correlation_of_bounds(shared_variance_v2, sigma_upper, sigma_lower)
+    switch_yield = both_bounds_hold(half, half, sigma_upper, sigma_lower, rho)
+    return {"correlation": rho, "yield_switch": switch_yield, "yield_cell": cell_yield_of_switches(switch_yield)}
 
 
 def sigmas_cascoded(case, sigma_unit_rel):
