@@ -207,9 +207,7 @@ def test_printed_sigmas_of_the_lower_cascode_and_switch_edges_hold_eq24():
     assert (found["sigma_cas_lower_mv"], found["sigma_sw_lower_mv"]) == (pytest.approx(4.705088, rel=1e-6),
                                                                          pytest.approx(8.107977, rel=1e-6))
 def stress_row(passed):
-    names = ("vdd_v", "vout_v", "vswon_v", "edge_low_v", "edge_high_v", "half_window_mv", "sigma_mv", "yield_sw",
-             "predicted", "square", "shared_threshold", "measured", "spread", "tolerance")
-    return {**{name: 0.5 for name in names}, "passed": passed}
+    return {**{name: 0.5 for name in compare_sat.POINT_NAMES + compare_sat.SPLIT_NAMES}, "passed": passed}
 
 
 @pytest.mark.parametrize("passes, code, last", [((True, True), 0, "PASS sat yield"),
