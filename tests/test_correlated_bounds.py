@@ -92,7 +92,7 @@ def test_cell_of_two_switches_against_a_monte_carlo_of_its_terms():
     half, threshold, own = 0.004, 0.00466, 0.002
     generator = np.random.default_rng(77)
     holds = np.ones(DRAWS, dtype=bool)
-    for _ in range(windows.SWITCHES):
+    for _ in range(2):
         shift, lower_only = threshold * generator.standard_normal(DRAWS), own * generator.standard_normal(DRAWS)
         holds &= (half + shift > 0) & (half - shift - lower_only > 0)
     sigma_lower = math.hypot(threshold, own)
