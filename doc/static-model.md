@@ -272,42 +272,106 @@ leaves the switch with the larger margin in the real cell.
 
 ### Saturation yield
 
-`make compare-sat` (`temper compare-sat`) holds (17), (18) and (22) against an ngspice Monte
-Carlo of the switched array (cells/fbdac4_switched.spice: the array and its 15 switch pairs,
-with the gates on ports). At each of three stress points the supply is lowered and the output
-raised until the window is a few mV wide, and VSWON is forced to its midpoint (14), so both
-edges of every switch are narrowed together. The window's edges at a stress point come from a
-nominal ngspice sweep of the unit cell (the VSWON at which the SW margin |vds| − |vdss| and the
+`make compare-sat` (`temper compare-sat`) holds (17), (18) and the yield of a cell against an
+ngspice Monte Carlo of the switched array (cells/fbdac4_switched.spice: the array and its 15
+switch pairs, with the gates on ports). At each of three stress points the supply is lowered and
+the output raised until the window is a few mV wide, and VSWON is forced to its midpoint (14), so
+both edges of every switch are narrowed together. The window's edges at a stress point come from
+a nominal ngspice sweep of the unit cell (the VSWON at which the SW margin |vds| − |vdss| and the
 CS margin reach zero), because the square law places them 20 to 70 mV off, several times their
 σ. The model supplies the σ of each edge and the yield. The output is found by bisection (at most
-40 steps) for a predicted yield of 0.35, 0.42 and 0.49, where a square in place of the fourth
-power moves the prediction by more than 0.2.
+40 steps) for a yield of 0.35, 0.42 and 0.49 by the correlated relation below, where a cell of
+one switch in place of two moves the prediction by more than 0.2.
 
 Each stress point then runs 40 samples (seeds 7441 to 7480) at codes 15 and 0. A cell is good
 when its SW, its SWB and both CS halves are past their saturation edge at both codes. The cells
 of a sample share VBP, so the spread of the measured yield comes from resampling the 40 samples
-(2 000 resamples); the tolerance is three of those sigmas plus 0.03 for the model's stated
-approximation.
+(2 000 resamples). The tolerance is three of those sigmas plus 0.03 for the model's stated
+approximation, which covers the linearised spread of each edge and the CS that the two switches
+of a cell share.
 
-| VDD (V) | vout (V) | VSWON (V) | window (mV) | σ (mV) | yield_SW | (22) | measured | tolerance | yield_SW² |
-|---|---|---|---|---|---|---|---|---|---|
-| 3.0 | 2.651 | 1.970 | 7.0 | 4.69 | 0.769 | 0.350 | 0.288 | ±0.091 | 0.591 |
-| 2.9 | 2.551 | 1.870 | 8.0 | 4.69 | 0.804 | 0.418 | 0.368 | ±0.090 | 0.646 |
-| 2.8 | 2.450 | 1.769 | 9.3 | 4.69 | 0.839 | 0.494 | 0.443 | ±0.090 | 0.703 |
+#### The two bounds of a switch share its threshold
 
-The figures come from `make compare-sat` on the tree committed with this section, 2026-12-22,
-38 s on 8 cores. Every point passes, but the measurement lies 0.05 to 0.06 below (22) at all
-three. The reason is in the model: the two edges of one switch both carry that switch's V_T,
-so a V_T that rises lifts both edges together, and at the midpoint one edge fails exactly when
-the other gains. The two bounds of a switch are then one event, P = 2·yield_SW − 1, and a cell
-yields (2·yield_SW − 1)² = 0.289, 0.370 and 0.458, which is what ngspice measures. The counts of
-single bounds agree with yield_SW: at the second point 0.805 of the SW edges, 0.815 of the SWB
-edges and 0.793 and 0.805 of the CS edges hold, against 0.804. (22) is kept as the paper has it,
-and the shared-threshold figure is printed beside it as point*_shared_threshold.
+(22) takes the four bounds of a cell as independent. They are not, because node X sits |V_GS| of
+the switch above VSWON. A switch whose V_T is higher than the mean moves X away from VSWON, so its
+own margin grows by as much as the CS margin shrinks. The VSWON generator moves both edges of
+every switch the same way as well (at the stress points it is forced and adds nothing). The two
+switches of a cell have their own thresholds and are independent.
 
-With the yield_sw_square fault planted (yield_SW² in place of yield_SW⁴), the search moves the
-outputs and the comparison measures 0.032, 0.075 and 0.152 against predictions of 0.348, 0.416
-and 0.488, and fails at every point, which signoff's fault check requires.
+The tool therefore extends (22) for the simple cell. The upper and lower margins of one switch
+are taken as normal, with the half-windows h_u and h_l as means, σ_u of (17) and σ_l of (18), and
+the correlation
+
+ρ = −(σ²_VT,SW + σ²_VSWON) / (σ_u · σ_l),
+
+the variance that both edges carry over the product of their σ. Both bounds hold with the
+bivariate normal probability Φ₂(h_u/σ_u, h_l/σ_l; ρ). At ρ = 0 it is the product Φ·Φ of (22), and
+at ρ = −1 it is Φ(h_u/σ_u) + Φ(h_l/σ_l) − 1. The yield of a cell is the product over its two
+switches. temper/static/windows.py evaluates Φ₂ by 64-point Gauss-Legendre integration over the
+correlation, and `temper static` prints correlation_bounds, yield_switch and
+yield_cell_correlated beside (22). The comparison judges the correlated relation and prints (22)
+beside it with its bias, as point*_eq22 and point*_eq22_bias.
+
+| VDD (V) | vout (V) | VSWON (V) | half-window (mV) | ρ | correlated | measured | tolerance | (22) | bias of (22) | one switch |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 3.0 | 2.651 | 1.970 | 3.86 | −0.993 | 0.350 | 0.345 | ±0.093 | 0.399 | +0.054 | 0.591 |
+| 2.9 | 2.550 | 1.869 | 4.38 | −0.993 | 0.424 | 0.417 | ±0.088 | 0.463 | +0.046 | 0.651 |
+| 2.8 | 2.450 | 1.769 | 4.86 | −0.993 | 0.492 | 0.472 | ±0.093 | 0.521 | +0.050 | 0.701 |
+
+The figures come from `make compare-sat WORKERS=3` on commit 5c33ce0, 2026-12-23, 57 s with three
+ngspice workers. σ_u is 4.66 mV and σ_l 4.69 mV at every point. Every point passes, and the
+correlated relation lies 0.004 to 0.020 above the measurement where (22) lay 0.046 to 0.054 above
+it. Before the extension the comparison searched its points on (22) and measured 0.288, 0.368 and
+0.443 against 0.350, 0.418 and 0.494 (commit b35b79e, same seeds and command).
+
+The comparison also splits the failures by bound. ngspice reads each margin at the switch's source,
+so the model's gate-referred σ and half-window are divided by the gate-per-source slope
+1 + γ/(2√(2φ_F + V'_X)), 1.429 at V'_X = V_OD of the CS, where both edges of a window this narrow
+sit. Note that the CS's own V_T term of (18), 0.49 mV in quadrature within the 4.69 mV, moves the margin
+at the source directly and is divided by the slope as well, which understates that term slightly.
+
+| figure | 3.0 V | 2.9 V | 2.8 V |
+|---|---|---|---|
+| fail rate of the SW bounds, sw and swb | 0.203, 0.198 | 0.170, 0.165 | 0.145, 0.145 |
+| fail rate of the CS bounds, cs15 and cs0 | 0.215, 0.202 | 0.192, 0.175 | 0.162, 0.160 |
+| fail rate by (17) and (18) | 0.204, 0.205 | 0.173, 0.175 | 0.149, 0.150 |
+| both bounds of one switch fail, SW and SWB | 0, 0 | 0, 0 | 0, 0 |
+| both fail, correlated relation | below 10⁻¹⁵ | below 10⁻¹⁵ | below 10⁻¹⁵ |
+| both fail, independent bounds of (22) | 0.042 | 0.030 | 0.022 |
+| σ of the SW margins, sw and swb (mV) | 3.17, 3.13 | 3.17, 3.13 | 3.17, 3.13 |
+| σ of the CS margins, cs15 and cs0 (mV) | 3.09, 3.10 | 3.09, 3.11 | 3.10, 3.11 |
+| σ by (17) and (18) at the source (mV) | 3.26, 3.29 | 3.26, 3.29 | 3.26, 3.29 |
+| mean of the sw and cs15 margins (mV) | 2.57, 2.43 | 2.92, 2.77 | 3.25, 3.09 |
+| half-window at the source (mV) | 2.70 | 3.07 | 3.40 |
+| correlation of a switch's two margins, SW and SWB | −0.993, −0.993 | −0.993, −0.993 | −0.993, −0.993 |
+| correlation by the relation | −0.993 | −0.993 | −0.993 |
+| correlation of sw with swb, and of cs15 with cs0 | −0.022, 0.001 | −0.022, 0.001 | −0.022, 0.001 |
+
+Each bound fails as often as (17) and (18) predict, within 0.02, and the model's σ at the source
+is 3 to 6 % above ngspice's. The two bounds of one switch never fail together in the 1 800 cells,
+where independent bounds would have 2 to 4 % of the switches fail both. The measured correlation
+matches the relation's to the third digit, and the two switches of a cell are uncorrelated. The
+bias of (22) is therefore its independence, not a wrong σ.
+
+The cascoded cell keeps yield_SW⁵. Its five conditions form a chain. The SW-saturated and the
+CAS-saturated conditions share the switch's V_T and VSWON, the CAS-saturated and the
+CS-saturated conditions share the cascode's V_T and VBC, the CAS-saturated conditions of the two
+switches share the cascode, and the CS condition is common to both switches. A product of
+bivariate yields does not describe that chain, so the tool gives no correlated yield for the
+cascoded cell, and no Monte Carlo holds its yield_SW⁵.
+
+The sizing procedure does not size on (22) or on the correlated relation. It takes S from the
+count of bounds that the sat row judges at a corner, 40 samples × 15 cells × 4 bounds = 2 400, so
+S = inv_norm(1 − 0.05/2 400) = 4.10, and narrows each bound by the row's 50 mV as well. The row
+then fails with a probability of at most 2 400 · (1 − Φ(4.10)) = 0.05 by the union bound, which
+holds whatever the correlation of the bounds. Because the two bounds of a switch never fail
+together, the union bound is close to exact for this cell.
+
+With the yield_sw_square fault planted (the cell yield taken as that of one switch, two bounds
+in place of four), the search moves the outputs to 2.653, 2.553 and 2.452 V, and the comparison
+measures 0.113, 0.165 and 0.253 against predictions of 0.350, 0.420 and 0.493. It fails at every
+point and prints "FAIL sat yield: points [1, 2, 3]", which signoff's fault check requires
+(`make compare-sat WORKERS=3` in a copy of commit 5c33ce0 with the patch applied, 2026-12-23).
 
 ## Misses
 
