@@ -8,7 +8,7 @@ from statistics import NormalDist
 import numpy as np
 import pytest
 
-from temper.static import case, evaluate, windows
+from temper.static import case, windows
 from temper.static.device import ModelError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -116,12 +116,15 @@ def test_shared_variance_of_the_case():
     assert windows.shared_variance_simple(model, 0.0) == pytest.approx(21.78e-6, rel=1e-9)
 
 
-def test_figures_of_the_case():
-    # rho = -43.87 / (6.623443 * 6.648405) = -0.996245
+def test_correlation_of_the_case():
+    # rho = -43.87 / (6.623443 * 6.648405) = -0.996245, with the unit sigma 0.257723 % of the case
     model = dataclasses.replace(case.load(CASES / "static_simple.toml"), gamma_sqrt_v=0.0)
-    figures, _ = evaluate.figures(model)
-    assert figures["correlation_bounds"] == pytest.approx(-0.996245, abs=2e-6)
-    assert figures["yield_cell_correlated"] == pytest.approx(figures["yield_switch"] ** 2)
+    upper, lower = windows.sigma_upper_v(model, 4.7e-3), windows.sigma_lower_v(model, 2.57723e-3, 4.7e-3)
+    rho = windows.correlation_of_bounds(windows.shared_variance_simple(model, 4.7e-3), upper, lower)
+    assert rho == pytest.approx(-0.996245, abs=2e-6)
+    found = windows.window_of_switches(0.004, -0.004, upper, lower, windows.shared_variance_simple(model, 4.7e-3))
+    assert found["yield_cell"] == pytest.approx(found["yield_switch"] ** 2)
+    assert found["yield_cell"] < 0.5
 
 
 @pytest.mark.parametrize("rho", [-1.0001, 1.0001, float("nan"), "0.5", True])

@@ -120,8 +120,6 @@ def figures(case):
     if not simple:
         found["sigma_cas_lower_mv"] = sigmas[1][1] * 1e3                        # (24)
     window_names = ("half_window_mv", "s_available", "yield_sw", "yield_cell")
-    if simple:
-        window_names += ("correlation_bounds", "yield_switch", "yield_cell_correlated")
     _group(found, unavailable, window_names if simple else ("half_window_cas_mv", *window_names),
            lambda: _window_yields(case, edges, sigmas), edge_names)
     found.update(_row_margin(case, sigmas))
@@ -197,8 +195,7 @@ def _sigmas(case, sigma_unit_rel):
 
 
 def _window_yields(case, edges, sigmas):
-    """Half-window, S and yields of the narrowest window, (22) and (25), and for the simple cell the
-    yield with the two bounds of a switch correlated."""
+    """Half-window, S and yields of the narrowest window, (22) and (25)."""
     results = [windows.window(upper, lower, sigma_upper, sigma_lower, case.cell)
                for (upper, lower), (sigma_upper, sigma_lower) in zip(edges, sigmas)]
     found = {}
@@ -209,13 +206,6 @@ def _window_yields(case, edges, sigmas):
     found["s_available"] = result["s_available"]
     found["yield_sw"] = result["yield_sw"]
     found["yield_cell"] = result["yield_cell"]                                   # (22)
-    if case.cell == "simple":
-        (upper, lower), (sigma_upper, sigma_lower) = edges[0], sigmas[0]
-        shared = windows.window_of_switches(upper, lower, sigma_upper, sigma_lower,
-                                            windows.shared_variance_simple(case, case.sigma_vswon_v))
-        found["correlation_bounds"] = shared["correlation"]
-        found["yield_switch"] = shared["yield_switch"]
-        found["yield_cell_correlated"] = shared["yield_cell"]                   # extends (22)
     return found
 
 

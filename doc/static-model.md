@@ -308,9 +308,8 @@ the variance that both edges carry over the product of their σ. Both bounds hol
 bivariate normal probability Φ₂(h_u/σ_u, h_l/σ_l; ρ). At ρ = 0 it is the product Φ·Φ of (22), and
 at ρ = −1 it is Φ(h_u/σ_u) + Φ(h_l/σ_l) − 1. The yield of a cell is the product over its two
 switches. temper/static/windows.py evaluates Φ₂ by 64-point Gauss-Legendre integration over the
-correlation, and `temper static` prints correlation_bounds, yield_switch and
-yield_cell_correlated beside (22). The comparison judges the correlated relation and prints (22)
-beside it with its bias, as point*_eq22 and point*_eq22_bias.
+correlation. The comparison judges the correlated relation and prints (22) beside it with its
+bias, as point*_eq22 and point*_eq22_bias. `temper static` still prints only (22).
 
 | VDD (V) | vout (V) | VSWON (V) | half-window (mV) | ρ | correlated | measured | tolerance | (22) | bias of (22) | one switch |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -327,8 +326,9 @@ it. Before the extension the comparison searched its points on (22) and measured
 The comparison also splits the failures by bound. ngspice reads each margin at the switch's source,
 so the model's gate-referred σ and half-window are divided by the gate-per-source slope
 1 + γ/(2√(2φ_F + V'_X)), 1.429 at V'_X = V_OD of the CS, where both edges of a window this narrow
-sit. Note that the CS's own V_T term of (18), 0.49 mV in quadrature within the 4.69 mV, moves the margin
-at the source directly and is divided by the slope as well, which understates that term slightly.
+sit. Note that the CS's own V_T term of (18), 0.49 mV in quadrature within the 4.69 mV, moves
+the margin at the source directly and is divided by the slope as well, which understates that
+term slightly.
 
 | figure | 3.0 V | 2.9 V | 2.8 V |
 |---|---|---|---|
