@@ -1,0 +1,1 @@
+"""Comparisons of the models with ngspice and sign-off"""
