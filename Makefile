@@ -5,7 +5,7 @@ PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 TEMPER = $(PYTHON) -m temper.cli
 SIZING = design/fbdac4.sizing.json
 
-.PHONY: all netlists layout check-layout characterise check-characterisation static dynamic transient compare-inl compare-cell compare-sat compare-dynamic crossing \
+.PHONY: all netlists layout check-layout characterise check-characterisation static dynamic transient compare-inl compare-cell compare-sat compare-dynamic compare-sigma crossing \
 	signoff promote test clean
 
 all: netlists layout check-layout signoff
@@ -50,6 +50,10 @@ compare-sat:
 
 compare-dynamic:
 	$(TEMPER) compare-dynamic --work build/compare/dynamic
+
+# Hold the model's sigma/I against the Monte Carlo of the last sign-off run
+compare-sigma:
+	$(TEMPER) compare-sigma --signoff build/signoff/fbdac4
 
 # Rewrite the committed crossing calibration and its curve from a run of the comparison
 crossing:

@@ -136,6 +136,13 @@ def _compare_dynamic(args):
     return compare_dynamic.main(["--work", args.work, *extra])
 
 
+def _compare_sigma(args):
+    from .compare import sigma
+
+    paths = {"sizing": args.sizing, "record": args.record, "limits": args.limits, "spec": args.spec}
+    return sigma.main(args.signoff, paths)
+
+
 def _design_arguments(command):
     """Inputs of a model of the design: sizing, record, specification and design targets."""
     command.add_argument("--sizing", default=SIZING)
@@ -215,6 +222,13 @@ def main(argv=None):
     command.add_argument("--plot", help="also write the calibration curves to this PNG")
     command.add_argument("--calibration", help="also write the calibration to this JSON file")
     command.set_defaults(run=_compare_dynamic)
+
+    # Add the comparison of the model's sigma/I with sign-off
+    command = commands.add_parser("compare-sigma", help="predicted sigma/I at every corner against the Monte Carlo "
+                                                        "of signoff's sigma_i row on the extracted array")
+    command.add_argument("--signoff", default="build/signoff/fbdac4", help="signoff's output folder of the block")
+    _design_arguments(command)
+    command.set_defaults(run=_compare_sigma)
 
     args = parser.parse_args(argv)
     try:
