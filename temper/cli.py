@@ -174,6 +174,13 @@ def _add_workers(command):
                          help=f"parallel ngspice runs (default: the {spice.available_workers()} CPUs this process may use)")
 
 
+def _compare_sigma(args):
+    from .compare import sigma
+
+    paths = {"sizing": args.sizing, "record": args.record, "limits": args.limits, "spec": args.spec}
+    return sigma.main(args.signoff, paths)
+
+
 def _design_arguments(command):
     """Inputs of a model of the design: sizing, record, specification and design targets."""
     command.add_argument("--sizing", default=SIZING)
@@ -298,6 +305,13 @@ def main(argv=None):
     command.add_argument("--sizing", default=SIZING)
     _add_workers(command)
     command.set_defaults(run=_compare_dynamic)
+
+    # Add the comparison of the model's sigma/I with sign-off
+    command = commands.add_parser("compare-sigma", help="predicted sigma/I at every corner against the Monte Carlo "
+                                                        "of signoff's sigma_i row on the extracted array")
+    command.add_argument("--signoff", default="build/signoff/fbdac4", help="signoff's output folder of the block")
+    _design_arguments(command)
+    command.set_defaults(run=_compare_sigma)
 
     args = parser.parse_args(argv)
     try:
