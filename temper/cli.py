@@ -174,6 +174,35 @@ def _add_workers(command):
                          help=f"parallel ngspice runs (default: the {spice.available_workers()} CPUs this process may use)")
 
 
+def _size(args):
+    from .dynamic import calibration
+    from .procedure import inputs, plot, report as size_report, run as procedure, sizing_file, skew
+
+    data = inputs.load(args.spec, args.limits, args.record)
+    result = procedure.procedure(data)
+    for line in size_report.lines(result):
+        print(line)
+
+    # Pick the block's skew from the crossing calibration
+    names = [corner.name for corner in data.corners]
+    try:
+        calibrations = calibration.read(args.calibration, names)[1]
+        chosen_ns, by_corner = skew.block_skew_ns(data, result["simple"], calibrations)
+    except calibration.CrossingError as error:
+        print(f"temper size: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in by_corner.items():
+        print(f"skew of the common gamma_X at {name}: {value:+.3f} ns, {value - chosen_ns:+.3f} ns from the block's")
+    print(f"block skew {chosen_ns:+.3f} ns, from {args.calibration}")
+
+    paths = {"spec": args.spec, "limits": args.limits, "record": args.record, "calibration": args.calibration}
+    table = sizing_file.content(result, data, paths, sizing_file.CORE, kit.KIT, chosen_ns)
+    print(f"temper size: wrote {sizing_file.write(table, args.out)}")
+    if args.plot:
+        print(f"temper size: wrote {plot.write(result, data, args.plot)}")
+    return 0
+
+
 def _compare_sigma(args):
     from .compare import sigma
 
@@ -305,6 +334,18 @@ def main(argv=None):
     command.add_argument("--sizing", default=SIZING)
     _add_workers(command)
     command.set_defaults(run=_compare_dynamic)
+
+    # Add the design procedure
+    command = commands.add_parser("size", help="size the simple and the cascoded cell from the specification by the "
+                                               "procedure, and write the sizing file")
+    command.add_argument("--spec", default="spec/fbdac4.toml")
+    command.add_argument("--limits", default="signoff/fbdac4.limits.toml")
+    command.add_argument("--record", default="data/sg13g2_hv.json")
+    command.add_argument("--calibration", default="data/crossing_calibration.json",
+                         help="crossing calibration that the block's skew is read from")
+    command.add_argument("--out", default=SIZING, help="sizing file to write")
+    command.add_argument("--plot", help="also write the plot of CS area against overdrive to this PNG")
+    command.set_defaults(run=_size)
 
     # Add the comparison of the model's sigma/I with sign-off
     command = commands.add_parser("compare-sigma", help="predicted sigma/I at every corner against the Monte Carlo "

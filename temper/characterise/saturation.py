@@ -12,8 +12,8 @@ SPEC = Path("spec/fbdac4.toml")
 # Current source: one device a length and aspect ratio at |VDS| CS_VDS_V, source and bulk on VDD
 CS_VDS_V = 0.5
 CS_LENGTHS_UM = (10.0, 15.0, 20.0, 30.0, 40.0)
-CS_RATIO_RANGE = (0.03, 4.0)
-CS_RATIO_POINTS = 22
+CS_RATIO_RANGE = (0.03, 3.0)
+CS_RATIO_POINTS = 21
 CS_QUANTITIES = ("ids", "vds", "vsb", "vgs", "vdss", "vth", "gm", "gds")
 
 # Switch: every size with its source swept down from VDD, the bulk left on VDD and the drain held below the source

@@ -161,3 +161,15 @@ def sw_point(table, w_um, l_um, vsb_v):
     value = _along(table.sw[size], vsb_v, keys, "V_SB", " V", f"{where}, W {w_um:g} um L {l_um:g} um")
     return {"vgs_v": value["vgs_v"], "vdss_v": value["vdss_v"], "vth_v": value["vth_v"],
             "gm_s": value["gm_us"] * 1e-6, "gmb_s": value["gmb_us"] * 1e-6}
+
+
+def cs_ratio_range(table):
+    """W/L of the CS that every length of the table covers."""
+    lows = [math.exp(points[0][0]) for _, points in table.cs]
+    highs = [math.exp(points[-1][0]) for _, points in table.cs]
+    return max(lows), min(highs)
+
+
+def cs_length_range(table):
+    """Least and greatest CS length of the table, um."""
+    return table.cs[0][0], table.cs[-1][0]

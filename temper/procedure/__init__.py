@@ -1,0 +1,1 @@
+"""Design procedure of the current cell"""
