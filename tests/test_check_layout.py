@@ -193,3 +193,19 @@ def test_ring_on_wrong_net_fails(tmp_path):
 def test_unequal_halves_fail(tmp_path):
     report = check(tmp_path, lengths={5: 4.5})
     assert any(fault.startswith("halves differ in size") for fault in report.faults), report.faults
+
+
+def test_master_of_its_own_length_passes(tmp_path):
+    report = check(tmp_path, master_length=4.5)
+    assert not any(fault.startswith("halves differ in size") for fault in report.faults), report.faults
+
+
+def test_unequal_master_halves_fail(tmp_path):
+    report = check(tmp_path, lengths={0: 4.5})
+    assert any(fault.startswith("halves differ in size") and fault.endswith("among the master halves")
+               for fault in report.faults), report.faults
+
+
+def test_unequal_unit_halves_are_named(tmp_path):
+    report = check(tmp_path, lengths={5: 4.5})
+    assert any(fault.endswith("among the unit halves") for fault in report.faults), report.faults

@@ -54,11 +54,12 @@ def members(devices, units):
             places = ", ".join(half.place for half in halves) or "none"
             faults.append(f"{net}: {len(halves)} halves, not 2 ({places})")
 
-    # Compare the sizes of every half
-    sizes = {(round(half.w, 6), round(half.l, 6)) for halves in groups.values() for half in halves}
-    if len(sizes) > 1:
-        listed = ", ".join(f"W {w} L {l}" for w, l in sorted(sizes))
-        faults.append(f"halves differ in size: {listed} um")
+    # Compare the units' halves with each other, and the master's halves with each other
+    for label, nets in (("unit", [net for net in groups if net != GATE_BUS]), ("master", [GATE_BUS])):
+        sizes = {(round(half.w, 6), round(half.l, 6)) for net in nets for half in groups[net]}
+        if len(sizes) > 1:
+            listed = ", ".join(f"W {w} L {l}" for w, l in sorted(sizes))
+            faults.append(f"halves differ in size: {listed} um, among the {label} halves")
     return groups, faults
 
 

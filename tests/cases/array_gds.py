@@ -143,7 +143,8 @@ def outlines():
 
 
 def write(path, cell=CELL, gap_um=0.0, shift_segment_um=0.0, offsets=None, swap=None, source_nets=None,
-          drop_dummy=None, devices=True, labels=True, ring_nets=("VDD", "VSS"), lengths=None):
+          drop_dummy=None, devices=True, labels=True, ring_nets=("VDD", "VSS"), lengths=None,
+          master_length=None):
     """Write the array to path; returns path.
 
     gap_um: length of a gap cut out of the middle of the n-tap ring's bottom segment (tap, cuts, Metal1).
@@ -156,6 +157,7 @@ def write(path, cell=CELL, gap_um=0.0, shift_segment_um=0.0, offsets=None, swap=
     ring_nets: labels of the n-tap and p-tap rings; a ring label other than VDD or VSS leaves that
     name as a stray text outside the rings, so every label is still present.
     lengths: {unit: l_um}, the gate length of half 0 of that unit.
+    master_length: the gate length of both halves of the master (unit 0), um.
     """
     rules = kit.drc_rules()
     band, contact, space = tap_band(), rules["Cnt_a"], rules["Cnt_b"]
@@ -177,6 +179,8 @@ def write(path, cell=CELL, gap_um=0.0, shift_segment_um=0.0, offsets=None, swap=
                 drain = drain_net(swap[1] if unit == swap[0] else swap[0])
             source = source_nets.get(unit, source)
         length = lengths.get(unit, L_UM) if half == 0 else L_UM
+        if unit == 0 and master_length is not None:
+            length = master_length
         draw_device(shapes, texts, x, y, source, drain, "VDD" if unit is None else "VBP", length)
 
     # n-tap ring inside the NWell
