@@ -46,6 +46,7 @@ HALF_LOOP_GAIN = 1e5
 # Tolerances of the read-back biases
 BIAS_TOLERANCE_V = 1e-3
 HALF_CURRENT_TOLERANCE = 1e-2
+HALF_RELTOL = 1e-6
 
 
 class TechnologyError(Exception):
@@ -92,7 +93,8 @@ def half_bias(design):
     """Geometry and current of one half of the sized current source."""
     if design.device != PMOS:
         raise TechnologyError(f"current source device {design.device!r} is not {PMOS}")
-    return {"w_um": design.half_w_um, "l_um": design.l_um, "current_na": design.iunit_na / design.halves}
+    return {"w_um": design.half_w_um, "l_um": design.l_um, "current_na": design.iunit_na / design.halves,
+            "reltol": HALF_RELTOL}
 
 
 def transfer_deck(device, corner, half=None):

@@ -17,7 +17,9 @@ x{{ probe.name }} d g s {{ probe.bulk or "s" }} {{ device }} w={{ w_um }}u l={{ 
 {% if half %}
 
 * CS half at its current: the gate follows the drain's error from its target, so |VDS| and the current hold
-* together; the node guesses keep the loop off a solution with the gate far outside the rails
+* together; the node guesses keep the loop off a solution with the gate far outside the rails. The
+* tolerance is tightened because the default leaves a 100 nA branch beside the mA sweeps off by 1 %.
+.options reltol={{ half.reltol }}
 xhalf dhalf ghalf s s {{ device }} w={{ half.w_um }}u l={{ half.l_um }}u ng=1
 ihalf dhalf 0 dc {{ half.current_na }}n
 vtarget thalf 0 {{ half.drain_node }}
