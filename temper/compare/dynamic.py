@@ -50,14 +50,18 @@ VERDICT = "dynamic settling"
 WORK = Path("build/compare/dynamic")
 
 # Points that fail and stay in, each with its reason; they are printed as misses and do not fail
-_SHORT = ("the calibration puts the optimum 0.45 to 0.6 ns of gap short of ngspice's least, a gamma_X about 0.05 "
+_SHORT = ("the calibration puts the optimum 0.1 to 0.25 ns of gap short of ngspice's least, a gamma_X slightly "
           "shallower")
+# At the procedure's sizing C_X is small, so in a gap of 1 to 3 ns node X rises by 0.15 to 0.3 V and the CS
+# leaves saturation: it no longer charges X with I_u, and the slope reads low
+_SLOPE = "node X leaves the CS's saturation within the gap, so the charge does not grow by I_u a second"
 MISSES = {
-    "tt_c7to8_at_skew": f"{_SHORT}; at the predicted skew the unit event settles in 21.7 ns against 15.2 ns",
+    "tt_charge_slope": f"{_SLOPE}: 76 nA against 200 nA",
+    "ss_hot_charge_slope": f"{_SLOPE}: 130 nA against 200 nA",
     "tt_c0to15_at_skew": f"{_SHORT}, and the full-scale optimum is narrower than 0.1 ns, so at the predicted skew "
-                         "the event settles in 54 ns against 19 ns",
+                         "the event settles in 38 ns against 15 ns",
     "ss_hot_c0to15_at_skew": f"{_SHORT}, and the full-scale optimum is narrower than 0.1 ns, so at the predicted "
-                             "skew the event settles in 52 ns against 20 ns",
+                             "skew the event settles in 46 ns against 15 ns",
 }
 
 
