@@ -8,10 +8,14 @@ SIZING = design/fbdac4.sizing.json
 WORKERS ?=
 WORKER_OPTION = $(if $(WORKERS),--workers $(WORKERS))
 
-.PHONY: all netlists layout check-layout characterise check-characterisation static dynamic transient compare-inl compare-cell compare-sat compare-dynamic compare-sigma crossing \
+.PHONY: all size netlists layout check-layout characterise check-characterisation static dynamic transient compare-inl compare-cell compare-sat compare-dynamic compare-sigma crossing \
 	signoff promote test clean
 
-all: netlists layout check-layout signoff
+all: size netlists layout check-layout signoff
+
+# Size the cell by the procedure and write the sizing file and the area plot
+size:
+	$(TEMPER) size --plot doc/procedure/area.png
 
 # Build the views from the sizing file
 netlists:
