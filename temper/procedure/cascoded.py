@@ -3,6 +3,7 @@
 import math
 
 from ..static import saturation
+from ..static.device import ModelError
 from . import area, simple, window
 
 
@@ -38,6 +39,12 @@ def corner_point(inputs, corner, sw_size, cas_size, w_um, l_um, s_row):
     def cas(y):
         return saturation.sw_point(table, *cas_size, max(y, 0.0))
 
+    def root(condition, *bracket):
+        try:
+            return window.source_at(condition, *bracket)
+        except ModelError as error:
+            raise ModelError(f"sat_margin at {corner.name}, output {inputs.vout_max_v:g} V: {error}") from error
+
     # Equal margins of the three devices
     def stack(common):
         y = cs["vdss_v"] + common
@@ -48,16 +55,16 @@ def corner_point(inputs, corner, sw_size, cas_size, w_um, l_um, s_row):
         y, x = stack(common)
         return headroom - x - sw(x)["vdss_v"] - common
 
-    common = window.source_at(excess, -cs["vdss_v"], 0.45)
+    common = root(excess, -cs["vdss_v"], 0.45)
     y_equal, x_equal = stack(common)
     vbc = _gate(vdd, cas, y_equal)
     vswon = _gate(vdd, sw, x_equal)
 
     # SW window with VBC at its level, CAS window with VSWON at its level
-    swon_low = _gate(vdd, sw, window.source_at(lambda x: headroom - x - sw(x)["vdss_v"] - margin))
+    swon_low = _gate(vdd, sw, root(lambda x: headroom - x - sw(x)["vdss_v"] - margin))
     swon_high = _gate(vdd, sw, y_equal + cas(y_equal)["vdss_v"] + margin)
     vbc_high = _gate(vdd, cas, cs["vdss_v"] + margin)
-    vbc_low = _gate(vdd, cas, window.source_at(lambda y: x_equal - y - cas(y)["vdss_v"] - margin, 0.0, x_equal))
+    vbc_low = _gate(vdd, cas, root(lambda y: x_equal - y - cas(y)["vdss_v"] - margin, 0.0, x_equal))
 
     sw_upper, sw_lower, cas_lower = _sigmas(inputs, sw_size, cas_size, (w_um, l_um), sigma, sw(x_equal), cas(y_equal))
     error = inputs.generator_error_v

@@ -32,7 +32,10 @@ def corner_point(inputs, corner, sw_size, w_um, l_um, s_row):
     def switch(x_primed_v):
         return saturation.sw_point(corner.saturation, *sw_size, x_primed_v)
 
-    edge = window.edges(switch, cs, corner.vdd_v, inputs.vout_max_v, inputs.sat_margin_v)
+    try:
+        edge = window.edges(switch, cs, corner.vdd_v, inputs.vout_max_v, inputs.sat_margin_v)
+    except ModelError as error:
+        raise ModelError(f"sat_margin at {corner.name}, output {inputs.vout_max_v:g} V: {error}") from error
     on = dict(switch(edge["x_equal_primed_v"]))
     on["gm_over_i_per_v"] = on["gm_s"] / inputs.iunit_a
     upper, lower = window.sigmas(inputs.mismatch, sw_size, (w_um, l_um), sigma, on, inputs.generator_sigma_v)
@@ -45,6 +48,12 @@ def corner_point(inputs, corner, sw_size, w_um, l_um, s_row):
 
 def worst_sigma(inputs, w_um, l_um):
     return max(unit_sigma_rel(inputs, corner, w_um, l_um)[0] for corner in inputs.corners)
+
+
+def worst_corner(inputs, w_um, l_um):
+    """Name of the corner of largest sigma_I/I at a geometry."""
+    found = {corner.name: unit_sigma_rel(inputs, corner, w_um, l_um)[0] for corner in inputs.corners}
+    return max(found, key=found.get)
 
 
 def length_range(inputs):
@@ -61,7 +70,8 @@ def at_ratio(inputs, place, ratio, target_rel):
         area_um2 = area.area_for(lambda w, l: worst_sigma(inputs, w, l), target_rel, ratio,
                                  ratio * shortest ** 2, ratio * longest ** 2)
     except ModelError as error:
-        return {"spare_v": float("-inf"), "narrowest": "every corner", "reason": str(error)}
+        corner = worst_corner(inputs, *area.shape(ratio * longest ** 2, ratio))
+        return {"spare_v": float("-inf"), "narrowest": corner, "reason": f"sigma_i at {corner}: {error}"}
     return place(*area.shape(area_um2, ratio))
 
 
@@ -78,6 +88,8 @@ def search(inputs, place, target_rel, ratio_range, name):
     leaves a spare of at least 0 at the narrowest corner, by bisection in log W/L, then put on the grid."""
     low, high = ratio_range
     widest = at_ratio(inputs, place, high, target_rel)
+    if "reason" in widest:
+        raise ModelError(f"{name}: {widest['reason']}")
     if widest["spare_v"] < 0:
         raise ModelError(f"{name}: the window is closed at {widest['narrowest']} by {-widest['spare_v'] * 1e3:.1f} mV "
                          f"even at W/L {high:g}, the table's largest")
