@@ -8,6 +8,7 @@ from ..characterise import record
 from ..dynamic.cell import load_table
 from ..static import saturation
 from ..static.case import CaseError, Mismatch, number, read_toml
+from ..static.device import ModelError
 
 PMOS = "sg13_hv_pmos"
 SPEC = Path("spec/fbdac4.toml")
@@ -102,7 +103,11 @@ def load(spec_path=SPEC, limits_path=LIMITS, record_path=RECORD):
         entry = data.get("technology", {}).get(PMOS, {}).get(corner.name)
         if not isinstance(entry, dict):
             raise CaseError(f"{record_path}: {PMOS} has no technology entry at {corner.name}")
-        found.append(Corner(corner.name, corner.vdd, corner.temp, entry, saturation.load(data.get("saturation"), corner.name)))
+        try:
+            table = saturation.load(data.get("saturation"), corner.name)
+        except ModelError as error:
+            raise ModelError(f"{record_path}: {error}") from error
+        found.append(Corner(corner.name, corner.vdd, corner.temp, entry, table))
 
     return Inputs(
         bits=bits,
@@ -119,8 +124,8 @@ def load(spec_path=SPEC, limits_path=LIMITS, record_path=RECORD):
         rout_min_ohm=number(rows["rout"], "min", f"{limits} rout", positive=True) * 1e6,
         settle_max_s=number(rows["settle"], "max", f"{limits} settle", positive=True) * 1e-9,
         idd_max_a=number(rows["idd"], "max", f"{limits} idd", positive=True) * 1e-6,
-        generator_sigma_v=number(generator, "sigma_mv", f"{where} [vswon]") * 1e-3,
-        generator_error_v=number(generator, "systematic_mv", f"{where} [vswon]") * 1e-3,
+        generator_sigma_v=number(generator, "sigma_mv", f"{where} [vswon]", nonnegative=True) * 1e-3,
+        generator_error_v=number(generator, "systematic_mv", f"{where} [vswon]", nonnegative=True) * 1e-3,
         generator_current_a=number(generator, "current_ua", f"{where} [vswon]", positive=True) * 1e-6,
         r_vg_ohm=r_vg,
         c_vg_f=c_vg,
