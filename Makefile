@@ -8,7 +8,7 @@ SIZING = design/fbdac4.sizing.json
 WORKERS ?=
 WORKER_OPTION = $(if $(WORKERS),--workers $(WORKERS))
 
-.PHONY: all netlists layout check-layout characterise check-characterisation static dynamic transient compare-inl compare-cell compare-sat compare-dynamic compare-sigma crossing \
+.PHONY: all netlists layout check-layout characterise check-characterisation static dynamic transient compare-inl compare-cell compare-edges compare-sat compare-dynamic compare-sigma crossing \
 	signoff promote test clean
 
 all: netlists layout check-layout signoff
@@ -47,6 +47,10 @@ compare-inl:
 
 compare-cell:
 	$(TEMPER) compare-cell --work build/compare/cell $(WORKER_OPTION)
+
+# Hold the procedure's window edges against a nominal sweep of the unit cell
+compare-edges:
+	$(TEMPER) compare-edges --work build/compare/edges $(WORKER_OPTION)
 
 compare-sat:
 	$(TEMPER) compare-sat --work build/compare/sat $(WORKER_OPTION)

@@ -7,7 +7,7 @@ from pathlib import Path
 from . import corners, kit, netlist, placement, sizing, spice
 from .characterise import mismatch, pelgrom, record, study, technology
 from .check import extract, layers, matching
-from .compare import cell as compare_cell, inl as compare_inl, sat as compare_sat, sat_runs
+from .compare import cell as compare_cell, edges as compare_edges, inl as compare_inl, sat as compare_sat, sat_runs
 from .compare.common import CompareError
 from .layout import array, magic
 from .static import case, inl, report
@@ -141,6 +141,10 @@ def _compare_inl(args):
 
 def _compare_cell(args):
     return compare_cell.compare(work=args.work, workers=args.workers, progress="compare-cell")
+
+
+def _compare_edges(args):
+    return compare_edges.compare(work=args.work, workers=args.workers, progress="compare-edges")
 
 
 def _compare_sat(args):
@@ -307,6 +311,11 @@ def main(argv=None):
     command.add_argument("--work", default=str(compare_cell.WORK))
     _add_workers(command)
     command.set_defaults(run=_compare_cell)
+    command = commands.add_parser("compare-edges", help="the procedure's VSWON window edges against a nominal sweep "
+                                                        "of the unit cell at every corner")
+    command.add_argument("--work", default=str(compare_edges.WORK))
+    _add_workers(command)
+    command.set_defaults(run=_compare_edges)
     command = commands.add_parser("compare-sat", help="saturation yield of (22) against a Monte Carlo of the switched array")
     command.add_argument("--work", default=str(compare_sat.WORK))
     command.add_argument("--samples", type=int, default=compare_sat.SAMPLES,
