@@ -185,7 +185,7 @@ def test_static_command_lines_are_the_flat_lines_of_before(run_temper):
     result = run_temper("static", "--lines")
     assert result.returncode == 0, result.stderr
     expected = LINES.read_text().splitlines()
-    assert expected[0].startswith("# temper static of the design on commit 34967bb")
+    assert expected[0].startswith("# temper static --lines of the design at ")
     assert result.stdout.splitlines() == expected[1:]
     assert result.stdout.splitlines() == report.lines(_design()[1])
 

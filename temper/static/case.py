@@ -68,6 +68,7 @@ class Case:
     units: int                  # cells of the DAC that the sat row judges
     row_samples: int            # Monte Carlo samples the sat row judges at one corner
     row_margin_v: float         # least margin past the saturation edge that the sat row asks
+    saturation: object = None   # PSP table of the corner, or why the record has none; None in a case file
 
     @property
     def iunit_a(self):

@@ -6,7 +6,9 @@ from pathlib import Path
 
 from .. import corners, sizing
 from ..characterise import record
+from . import saturation
 from .case import Case, CaseError, Device, Mismatch, checked, number, read_toml
+from .device import ModelError
 
 SPEC = Path("spec/fbdac4.toml")
 PMOS = "sg13_hv_pmos"
@@ -121,6 +123,10 @@ def cases(sizing_path, record_path, limits_path, spec_path=SPEC, cell="simple"):
         entry = technology.get(corner.name)
         if not isinstance(entry, dict):
             raise CaseError(f"{where}: corner is missing from the record")
+        try:
+            table = saturation.load(data.get("saturation"), corner.name)
+        except ModelError as error:
+            table = f"{record_path}: {error}"
         found.append(checked(Case(
             name=corner.name,
             cell=cell,
@@ -146,5 +152,6 @@ def cases(sizing_path, record_path, limits_path, spec_path=SPEC, cell="simple"):
             units=design.units,
             row_samples=limits["samples"],
             row_margin_v=limits["margin_v"],
+            saturation=table,
         )))
     return found

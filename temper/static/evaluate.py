@@ -2,7 +2,8 @@
 
 import math
 
-from . import accuracy, bias, impedance, inl, windows
+from ..procedure import window
+from . import accuracy, bias, impedance, inl, saturation, windows
 from .device import ModelError, overdrive_v, transconductance_s
 
 # Figure, and whether its worst corner is the greatest or the least value
@@ -14,6 +15,9 @@ WORST = {
     "window_spare_mv": min,
 }
 
+
+# Edges of the procedure's window from PSP's vdss, which keep the sat row's margin
+PSP_EDGES = ("vswon_psp_low_v", "vswon_psp_high_v", "vswon_psp_equal_v")
 
 # Safety margins of the older rule (15), for the area comparison of the paper's Fig. 4
 SAFETY_MARGINS_V = (0.5, 0.3, 0.15)
@@ -114,6 +118,8 @@ def figures(case):
         edge_names, edge_needs = ("vswon_low_v", "vswon_high_v", "vbc_low_v", "vbc_high_v"), biases
     edges = []
     _group(found, unavailable, edge_names, lambda: _edge_figures(case, found, edges), edge_needs)
+    if simple:
+        _group(found, unavailable, PSP_EDGES, lambda: _psp_edges(case))
     sigmas = _sigmas(case, sigma)
     found["sigma_sw_upper_mv"] = sigmas[0][0] * 1e3                             # (17), (24)
     found["sigma_sw_lower_mv"] = sigmas[0][1] * 1e3                             # (18), (24)
@@ -182,6 +188,22 @@ def _edge_figures(case, found, edges):
             "vswon_high_v": windows.as_vswon_v(case, switch[1]),
             "vbc_low_v": windows.as_vswon_v(case, cascode[0]),
             "vbc_high_v": windows.as_vswon_v(case, cascode[1])}
+
+
+def _psp_edges(case):
+    """The procedure's VSWON edges and equal-margin point at the highest output, from the case's PSP tables."""
+    table = case.saturation
+    if table is None:
+        raise ModelError("the case gives no PSP saturation tables")
+    if isinstance(table, str):
+        raise ModelError(table)
+    cs = saturation.cs_point(table, case.cs.w_um, case.cs.l_um)
+
+    def switch(x_primed_v):
+        return saturation.sw_point(table, case.sw.w_um, case.sw.l_um, x_primed_v)
+
+    edge = window.edges(switch, cs, case.vdd_v, case.vout_max_v, case.row_margin_v)
+    return {name: edge[name.replace("_psp", "")] for name in PSP_EDGES}
 
 
 def _sigmas(case, sigma_unit_rel):
