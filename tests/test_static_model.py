@@ -12,6 +12,8 @@ from temper.static import accuracy, bias, case, device, evaluate, frame, impedan
 CASES = Path(__file__).resolve().parent / "cases"
 SIMPLE = CASES / "static_simple.toml"
 CASCODED = CASES / "static_cascoded.toml"
+# A case file holds no PSP saturation tables, so the simple cell's PSP edges have no value
+NO_TABLES = {"simple": dict.fromkeys(evaluate.PSP_EDGES, "the case gives no PSP saturation tables"), "cascoded": {}}
 
 
 def flat(path):
@@ -298,7 +300,7 @@ def test_case_file_refuses_an_unknown_key(tmp_path, source, old, new, where, key
 ])
 def test_case_takes_zero_and_gives_finite_figures(tmp_path, source, old, new):
     found, unavailable = evaluate.figures(case.load(_write(tmp_path, _edited(old, new, source))))
-    assert unavailable == {}
+    assert unavailable == NO_TABLES[case.load(source).cell]
     assert len(found) == len(evaluate.figures(case.load(source))[0])
     assert all(math.isfinite(value) for value in found.values())
 
@@ -343,7 +345,7 @@ def test_a_target_the_model_cannot_reach_leaves_the_other_figures(tmp_path):
     path = _write(tmp_path, _edited("sigma_target_rel = 0.005", "sigma_target_rel = 0.0002"))
     found, unavailable = evaluate.figures(case.load(path))
     nominal, _ = evaluate.figures(case.load(SIMPLE))
-    assert list(unavailable) == ["target_vod_v"]
+    assert list(unavailable) == ["target_vod_v", *NO_TABLES["simple"]]
     assert "cannot reach sigma 0.0002" in unavailable["target_vod_v"]
     assert list(found) == [name for name in nominal if name != "target_vod_v"]
     for name in nominal:
