@@ -15,11 +15,11 @@ from .common import FAILED, NOT_RUN, PASSED, PATHS, CompareError, error_line, po
 
 # A procedure edge within 12 mV of the nominal sweep passes. The tables read the SW at 0.8 V from drain
 # to source and the CS as one device of the unit's width, while at the switch edge the SW has 0.15 to
-# 0.2 V and the cell draws the CS as two halves. PSP then gives the SW a |V_GS| 6 to 8 mV higher, which
-# moves the switch edge as much, and each narrow half a vdss 5 to 6 mV lower, which reaches the gate
-# about 1.5 times larger through the switch's body effect. Interpolation adds under 1 mV. A 50 mV
-# error fails, and so do swapped edges, which an open window keeps more than twice the generator's
-# 25 mV systematic error apart.
+# 0.2 V and the cell draws the CS as two halves. For a switch 0.5 um long PSP then gives a |V_GS| 6 to
+# 8 mV higher, which moves the switch edge as much, and for halves 0.8 um wide a vdss 5 to 6 mV lower,
+# which reaches the gate about 1.5 times larger through the switch's body effect. Interpolation adds
+# under 1 mV. A 50 mV error fails, and so do swapped edges, which an open window keeps more than twice
+# the generator's 25 mV systematic error apart.
 TOLERANCE_V = 0.012
 EDGES = ("low", "high", "equal")
 GATE_STEP_V = 0.001
