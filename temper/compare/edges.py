@@ -115,8 +115,9 @@ def job(corner, design_sizing, cell_file, vout_v, vbp_guess_v):
         temperature_c=corner.temp, vdd_v=corner.vdd, iunit_na=design_sizing.iunit_na,
         halves=design_sizing.master_halves, device=design_sizing.device,
         half_w_um=numbers.deck(round(design_sizing.master_half_w_um, 4)),
-        l_um=numbers.deck(round(design_sizing.master_l_um, 4)), vbp_guess_v=round(vbp_guess_v, 4), cell_file=cell_file, vout_v=vout_v,
-        gate_start_v=round(vout_v - GATE_BELOW_OUTPUT_V, 4), gate_stop_v=round(corner.vdd - 0.5, 4), gate_step_v=GATE_STEP_V)
+        l_um=numbers.deck(round(design_sizing.master_l_um, 4)), vbp_guess_v=round(vbp_guess_v, 4),
+        cell_file=cell_file, vout_v=vout_v, gate_start_v=round(vout_v - GATE_BELOW_OUTPUT_V, 4),
+        gate_stop_v=round(corner.vdd - 0.5, 4), gate_step_v=GATE_STEP_V)
     return spice.Job(f"edges_{corner.name}_{evaluate._vout_name(vout_v)}", deck, ("points",))
 
 
