@@ -8,7 +8,7 @@ SIZING = design/fbdac4.sizing.json
 WORKERS ?=
 WORKER_OPTION = $(if $(WORKERS),--workers $(WORKERS))
 
-.PHONY: all size netlists layout check-layout characterise check-characterisation static dynamic transient compare-inl compare-cell compare-edges compare-sat compare-dynamic compare-sigma crossing \
+.PHONY: all size sized netlists layout check-layout characterise check-characterisation static dynamic transient compare-inl compare-cell compare-edges compare-sat compare-dynamic compare-sigma crossing \
 	signoff promote test clean
 
 all: size netlists layout check-layout signoff
@@ -16,6 +16,10 @@ all: size netlists layout check-layout signoff
 # Size the cell by the procedure and write the sizing file and the area plot
 size:
 	$(TEMPER) size --plot doc/procedure/area.png
+
+# Size the cell again into build/, for signoff's rebuilt check of the committed sizing file
+sized:
+	$(TEMPER) size --out build/design/fbdac4.sizing.json
 
 # Build the views from the sizing file
 netlists:
