@@ -14,6 +14,10 @@ sys.path.insert(0, str(ROOT))
 from temper import sizing  # noqa: E402
 
 SIZING = ROOT / "design" / "fbdac4.sizing.json"
+
+# Provisional sizing and the record at its size, kept as fixed inputs of the worked examples
+PROVISIONAL = ROOT / "tests" / "cases" / "provisional.sizing.json"
+PROVISIONAL_RECORD = ROOT / "tests" / "cases" / "provisional.record.json"
 TEMPER_LIMIT_S = 120
 
 
@@ -33,6 +37,30 @@ def committed():
 def sizing_table():
     """Fresh copy of the committed sizing file as a dict."""
     return json.loads(SIZING.read_text())
+
+
+@pytest.fixture
+def provisional_path():
+    """Path of the provisional sizing file in tests/cases."""
+    return PROVISIONAL
+
+
+@pytest.fixture
+def provisional():
+    """Sizing of the provisional file: CS W 6 x L 30 um in two halves, SW 1 x 1 um, cascode 1 x 2 um."""
+    return sizing.load(PROVISIONAL)
+
+
+@pytest.fixture
+def provisional_table():
+    """Fresh copy of the provisional sizing file as a dict."""
+    return json.loads(PROVISIONAL.read_text())
+
+
+@pytest.fixture
+def provisional_record_path():
+    """Path of the trimmed record at the provisional sizing in tests/cases."""
+    return PROVISIONAL_RECORD
 
 
 @pytest.fixture

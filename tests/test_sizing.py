@@ -25,20 +25,36 @@ def load_error(path):
     return str(caught.value)
 
 
-def test_committed_file_loads(committed):
-    assert committed.w_um == 6
-    assert committed.l_um == 30
+def test_committed_file_loads(committed, sizing_table):
+    assert (committed.w_um, committed.l_um) == (sizing_table["cs"]["w_um"], sizing_table["cs"]["l_um"])
     assert committed.halves == 2
-    assert committed.provisional is True
-    assert committed.sw == sizing.Transistor("sg13_hv_pmos", 1.0, 1.0)
-    assert committed.cas == sizing.Transistor("sg13_hv_pmos", 1.0, 2.0)
+    assert committed.provisional is False
+    for name in ("sw", "cas"):
+        assert getattr(committed, name) == sizing.Transistor(*(sizing_table[name][key] for key in sizing.TRANSISTOR_KEYS))
 
 
 def test_committed_master_equals_the_units(committed):
-    assert (committed.master_w_um, committed.master_l_um, committed.master_halves) == (6, 30, 2)
+    assert (committed.master_w_um, committed.master_l_um, committed.master_halves) == \
+        (committed.w_um, committed.l_um, committed.halves)
     assert (committed.master_half_w_um, committed.master_l_um) == (committed.half_w_um, committed.l_um)
-    assert committed.generator.startswith("provisional")
-    assert (committed.inputs, committed.bias, committed.skew_ns) == ({}, {}, None)
+    assert committed.generator.startswith("`temper size`")
+    assert committed.inputs and committed.bias and committed.skew_ns is not None
+
+
+def test_provisional_file_loads(provisional):
+    assert provisional.w_um == 6
+    assert provisional.l_um == 30
+    assert provisional.halves == 2
+    assert provisional.provisional is True
+    assert provisional.sw == sizing.Transistor("sg13_hv_pmos", 1.0, 1.0)
+    assert provisional.cas == sizing.Transistor("sg13_hv_pmos", 1.0, 2.0)
+
+
+def test_provisional_master_equals_the_units(provisional):
+    assert (provisional.master_w_um, provisional.master_l_um, provisional.master_halves) == (6, 30, 2)
+    assert (provisional.master_half_w_um, provisional.master_l_um) == (provisional.half_w_um, provisional.l_um)
+    assert provisional.generator.startswith("provisional")
+    assert (provisional.inputs, provisional.bias, provisional.skew_ns) == ({}, {}, None)
 
 
 def test_missing_file(tmp_path):
@@ -202,11 +218,12 @@ def test_missing_or_garbled_kit_generator_parameters_fail(tmp_path, monkeypatch,
 
 
 @pytest.mark.parametrize("command", [["netlist"], ["layout", "--script-only"]])
-def test_sizes_in_metres_stop_the_command_with_one_line(run_temper, sizing_table, write_sizing, tmp_path, command):
+def test_sizes_in_metres_stop_the_command_with_one_line(run_temper, provisional_table, write_sizing, tmp_path,
+                                                        command):
     for name in ("cs", "sw", "cas"):
-        sizing_table[name]["w_um"] *= 1e-6
-        sizing_table[name]["l_um"] *= 1e-6
-    path = write_sizing(sizing_table)
+        provisional_table[name]["w_um"] *= 1e-6
+        provisional_table[name]["l_um"] *= 1e-6
+    path = write_sizing(provisional_table)
     result = run_temper(*command, "--sizing", str(path), "--out", str(tmp_path / "out"))
     assert result.returncode == 1
     assert result.stderr.strip().splitlines() == [
@@ -244,9 +261,9 @@ def test_generated_file_loads(generated, write_sizing):
     assert loaded.skew_ns == -0.4
 
 
-def test_master_of_its_own_size_loads(sizing_table, write_sizing):
-    sizing_table["cs"]["l_um"] = 15.0
-    loaded = sizing.load(write_sizing(sizing_table))
+def test_master_of_its_own_size_loads(provisional_table, write_sizing):
+    provisional_table["cs"]["l_um"] = 15.0
+    loaded = sizing.load(write_sizing(provisional_table))
     assert (loaded.l_um, loaded.master_l_um) == (15.0, 30.0)
     assert (loaded.half_w_um, loaded.master_half_w_um) == (3.0, 3.0)
 
