@@ -60,9 +60,9 @@ def test_models_line(one_geometry):
         assert re.search(r"^\.option seed=\d+$", job.deck, re.M)
 
 
-def test_sized_half_included(sizing_path, committed):
-    geometries = mismatch.geometries(sizing_path)
-    assert (committed.half_w_um, committed.l_um) == (3.0, 30.0)
+def test_sized_half_included(provisional_path, provisional):
+    geometries = mismatch.geometries(provisional_path)
+    assert (provisional.half_w_um, provisional.l_um) == (3.0, 30.0)
     assert (3.0, 30.0) in geometries
     assert len(geometries) == len(mismatch.WIDTHS_UM) * len(mismatch.LENGTHS_UM) + 1
 
@@ -78,9 +78,9 @@ def test_seeds_fixed_and_distinct(sizing_path):
     assert set(seeds) <= set(spice.SEEDS)
 
 
-def test_subset_keeps_seeds(sizing_path):
-    every = {(deck.w_um, deck.l_um): deck for deck in mismatch.plan("sg13_hv_nmos", sizing_path)}
-    (chosen,) = mismatch.plan("sg13_hv_nmos", sizing_path, only=[(3, 30)])
+def test_subset_keeps_seeds(provisional_path):
+    every = {(deck.w_um, deck.l_um): deck for deck in mismatch.plan("sg13_hv_nmos", provisional_path)}
+    (chosen,) = mismatch.plan("sg13_hv_nmos", provisional_path, only=[(3, 30)])
     assert chosen == every[(3.0, 30.0)]
 
 

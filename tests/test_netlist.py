@@ -100,10 +100,10 @@ def test_length_on_grid_kept(sizing_table, write_sizing):
 
 
 @pytest.mark.parametrize("unit_l, master_l", [(15, 30), (30, 15)], ids=["master-longer", "master-shorter"])
-def test_master_at_its_own_size(sizing_table, write_sizing, unit_l, master_l):
-    sizing_table["cs"]["l_um"] = unit_l
-    sizing_table["master"].update(w_um=8, l_um=master_l)
-    design = sizing.load(write_sizing(sizing_table))
+def test_master_at_its_own_size(provisional_table, write_sizing, unit_l, master_l):
+    provisional_table["cs"]["l_um"] = unit_l
+    provisional_table["master"].update(w_um=8, l_um=master_l)
+    design = sizing.load(write_sizing(provisional_table))
     sizes = {}
     for device in instances(netlist.render(design, SOURCE)):
         role = "master" if device["drain"] == "VBP" else "dummy" if device["drain"] == "VDD" else "unit"
@@ -220,11 +220,11 @@ def test_unit_sizes_follow_sizing_file(committed, sizing_table, cascoded):
         assert microns(devices[name]["parameters"]["l"]) == sizing_table[key]["l_um"], name
 
 
-def test_unit_other_sizes(sizing_table, write_sizing):
-    sizing_table["cs"]["w_um"] = 8
-    sizing_table["sw"] = {"device": "sg13_hv_pmos", "w_um": 2.5, "l_um": 0.5}
-    sizing_table["cas"] = {"device": "sg13_hv_pmos", "w_um": 1.5, "l_um": 3.125}
-    devices = by_name(netlist.render_unit(sizing.load(write_sizing(sizing_table)), SOURCE, cascoded=True))
+def test_unit_other_sizes(provisional_table, write_sizing):
+    provisional_table["cs"]["w_um"] = 8
+    provisional_table["sw"] = {"device": "sg13_hv_pmos", "w_um": 2.5, "l_um": 0.5}
+    provisional_table["cas"] = {"device": "sg13_hv_pmos", "w_um": 1.5, "l_um": 3.125}
+    devices = by_name(netlist.render_unit(sizing.load(write_sizing(provisional_table)), SOURCE, cascoded=True))
     sizes = {name: (device["parameters"]["w"], device["parameters"]["l"]) for name, device in devices.items()}
     assert sizes == {"XCS_A": ("4u", "30u"), "XCS_B": ("4u", "30u"), "XCAS": ("1.5u", "3.125u"),
                      "XSW": ("2.5u", "0.5u"), "XSWB": ("2.5u", "0.5u")}

@@ -51,7 +51,7 @@ def test_other_models_fail(tmp_path):
         record.load(write_json(tmp_path, data))
 
 
-def test_predicted_unit_against_worked_figure(committed):
+def test_predicted_unit_against_worked_figure(provisional):
     # Card values as pair constants: 4.5 mV um and 0.4 % um per device, 3 nm of W and L
     constants = {
         "a_vt_mv_um": {"value": 4.5 * math.sqrt(2), "low": 4.5 * math.sqrt(2), "high": 4.5 * math.sqrt(2)},
@@ -60,7 +60,7 @@ def test_predicted_unit_against_worked_figure(committed):
         "sigma_l_nm": {"value": 3.0, "low": 3.0, "high": 3.0},
     }
     technology = {"tt": {"gm_over_id_per_v": 6.83}}
-    predicted = study.predicted_unit(constants, technology, committed)["tt"]
+    predicted = study.predicted_unit(constants, technology, provisional)["tt"]
 
     # One half of 3 x 30 um: threshold, mobility, width and length terms, then two halves and the ratio
     half = math.sqrt((6.83 * 4.5e-3 / math.sqrt(90)) ** 2 + (0.4e-2 / math.sqrt(90)) ** 2 + (3e-3 / 3) ** 2
