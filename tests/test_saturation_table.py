@@ -227,15 +227,23 @@ def test_unit_current_of_the_specification(root, tmp_path):
 
 # Grids and decks
 
+def cs_count():
+    return len(saturation.CS_LENGTHS_UM) * saturation.CS_RATIO_POINTS
+
+
+def sw_count():
+    return len(saturation.SW_WIDTHS_UM) * len(saturation.SW_LENGTHS_UM)
+
+
 def test_grids():
     ratios = saturation.cs_ratios()
-    assert len(ratios) == 16 and ratios[0] == 0.03 and ratios[-1] == 1.0
+    assert len(ratios) == saturation.CS_RATIO_POINTS and ratios[0] == 0.03 and ratios[-1] == 3.0
     steps = np.diff(np.log(ratios))
     assert np.allclose(steps, steps[0], rtol=1e-4)
     assert saturation.vsb_grid() == tuple(round(0.1 * k, 9) for k in range(17))
     probes = saturation.cs_probes()
-    assert len(probes) == 80 and min(probe["w_um"] for probe in probes) == pytest.approx(0.3)
-    assert len(saturation.sw_probes()) == 16
+    assert len(probes) == cs_count() and min(probe["w_um"] for probe in probes) == pytest.approx(0.3)
+    assert len(saturation.sw_probes()) == sw_count()
 
 
 def test_width_below_the_kit_least_raises():
@@ -252,9 +260,10 @@ def test_deck_holds_every_device_and_names_every_figure(table):
     cs, sw = saturation.cs_probes(), saturation.sw_probes()
     job = saturation.deck(table["ss_hot"], CURRENT_NA, cs, sw, 15.0, 0.55)
     assert job.name == "saturation_ss_hot"
-    assert job.deck.count("sg13_hv_pmos w=") == 96
+    assert job.deck.count("sg13_hv_pmos w=") == cs_count() + sw_count()
     assert ".options klu" in job.deck and "dc vsource 3 1.4 -0.1" in job.deck
-    assert len(job.expected) == 80 * len(saturation.CS_QUANTITIES) + 1 + 17 * (1 + 16 * len(saturation.SW_QUANTITIES))
+    assert len(job.expected) == (cs_count() * len(saturation.CS_QUANTITIES) + 1
+                                 + saturation.SW_VSB_POINTS * (1 + sw_count() * len(saturation.SW_QUANTITIES)))
     with pytest.raises(SaturationError, match="needs current sources and switches"):
         saturation.deck(table["tt"], CURRENT_NA, cs, [], KPRIME_UA, VT_V)
 
@@ -423,9 +432,11 @@ def test_tt_table_against_single_devices(table, tmp_path):
     entry = saturation.reduce([tt], {job.name: found}, SQUARE_LAW, CURRENT_NA, cs, sw)["tt"]
     print(f"table at tt: {len(cs)} current sources at L 20 um, switch 1 x 1 um over {saturation.SW_VSB_POINTS} levels")
 
-    # Hold the CS at W/L 0.195 and the switch at V_SB 0.5 V against their own sweeps
+    # Hold the CS at the ninth ratio of the log grid and the switch at V_SB 0.5 V against their own sweeps
+    low, high = saturation.CS_RATIO_RANGE
     row = entry["cs"][0]["points"][8]
-    assert row["w_um"] / row["l_um"] == pytest.approx(0.1947, abs=1e-4)
+    assert row["w_um"] / row["l_um"] == pytest.approx(low * (high / low) ** (8 / (saturation.CS_RATIO_POINTS - 1)),
+                                                      abs=1e-4)
     point = entry["sw"][0]["points"][5]
     assert point["vsb_v"] == 0.5
     jobs = [spice.Job("single_cs", single_device_deck(tt, row, tt.vdd, tt.vdd - 0.5, row["vgs_v"]),
