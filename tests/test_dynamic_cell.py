@@ -12,6 +12,9 @@ from temper.static.case import CaseError
 ROOT = Path(__file__).resolve().parent.parent
 PATHS = tuple(str(ROOT / name) for name in ("design/fbdac4.sizing.json", "data/sg13g2_hv.json",
                                            "signoff/fbdac4.limits.toml", "spec/fbdac4.toml"))
+PROVISIONAL = tuple(str(ROOT / name) for name in ("tests/cases/provisional.sizing.json",
+                                                 "tests/cases/provisional.record.json", "signoff/fbdac4.limits.toml",
+                                                 "spec/fbdac4.toml"))
 
 
 def test_load_model_from_the_spec():
@@ -33,9 +36,9 @@ def test_load_model_missing(tmp_path):
 
 def test_node_x_capacitance_at_tt_by_hand():
     # Two CS drains (cjd + cgdol), the on switch at its source-to-bulk voltage (cjs + cgs + cgsol), the off switch
-    # (cjs + cgsol), all from the record
-    record = json.load(open(PATHS[1]))["technology"]["sg13_hv_pmos"]["tt"]["cell_devices"]
-    tt = next(item for item in cell.cells(*PATHS) if item.corner == "tt")
+    # (cjs + cgsol), all from the record at the provisional sizing
+    record = json.load(open(PROVISIONAL[1]))["technology"]["sg13_hv_pmos"]["tt"]["cell_devices"]
+    tt = next(item for item in cell.cells(*PROVISIONAL) if item.corner == "tt")
     half = record["cs"]["op"]
     off = record["sw"]["off"]
     rows = record["sw"]["by_vsb"]

@@ -11,12 +11,15 @@ from temper.static.case import CaseError
 ROOT = Path(__file__).resolve().parent.parent
 PATHS = tuple(str(ROOT / name) for name in ("design/fbdac4.sizing.json", "data/sg13g2_hv.json",
                                            "signoff/fbdac4.limits.toml", "spec/fbdac4.toml"))
+PROVISIONAL = tuple(str(ROOT / name) for name in ("tests/cases/provisional.sizing.json",
+                                                 "tests/cases/provisional.record.json", "signoff/fbdac4.limits.toml",
+                                                 "spec/fbdac4.toml"))
 
 
 def test_design_cases_follow_the_corners_and_the_record():
-    cases = design.cases(*PATHS)
+    cases = design.cases(*PROVISIONAL)
     assert [item.name for item in cases] == ["tt", "ss_hot", "fs_hot", "ff_cold", "sf_cold"]
-    record = json.load(open(PATHS[1]))
+    record = json.load(open(PROVISIONAL[1]))
     sw = record["technology"]["sg13_hv_pmos"]["ss_hot"]["cell_devices"]["sw"]
     ss_hot = cases[1]
     assert ss_hot.vdd_v == 3.0
