@@ -96,7 +96,8 @@ def test_dynamic_command_lines_are_the_flat_lines_of_before(run_temper):
     result = run_temper("dynamic", "--lines")
     assert result.returncode == 0, result.stderr
     expected = LINES.read_text().splitlines()
-    assert expected[0].startswith("# temper dynamic of the design and data/crossing_calibration.json on commit 34967bb")
+    assert expected[0].startswith("# temper dynamic --lines of the design and data/crossing_calibration.json on commit "
+                                  "0c0c915, 2026-12-23")
     assert result.stdout.splitlines() == expected[1:]
 
 
