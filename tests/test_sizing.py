@@ -30,7 +30,8 @@ def test_committed_file_loads(committed, sizing_table):
     assert committed.halves == 2
     assert committed.provisional is False
     for name in ("sw", "cas"):
-        assert getattr(committed, name) == sizing.Transistor(*(sizing_table[name][key] for key in sizing.TRANSISTOR_KEYS))
+        expected = sizing.Transistor(*(sizing_table[name][key] for key in sizing.TRANSISTOR_KEYS))
+        assert getattr(committed, name) == expected, name
 
 
 def test_committed_master_equals_the_units(committed):
