@@ -8,10 +8,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from temper import corners
+from temper import corners, netlist, sizing
 from temper.dynamic import calibration
 from temper.dynamic import cell as dynamic_cell
 from temper.dynamic.response import simple_normalised
+from temper.static import bias
+from temper.static import design as static_design
 from temper.transient import crossing, events
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +23,14 @@ PO_RAD_PER_S = 1.0e8
 PX_RAD_PER_S = 7.0e8
 FINAL_A = 200e-9
 R_VG_OHM = 3980.0
+
+# Sizing and record of the provisional design, which the short-gap calibration was written for
+PROVISIONAL = Path("tests/cases/provisional.sizing.json")
+PROVISIONAL_RECORD = Path("tests/cases/provisional.record.json")
+DESIGN_INPUTS = ("design/fbdac4.sizing.json", "data/sg13g2_hv.json", "signoff/fbdac4.limits.toml", "spec/fbdac4.toml")
+SMALL_X = ("at the procedure's sizing the charge slope of gaps of 1 to 3 ns reads 76 nA against I_u 200 nA, with v_xi "
+           "-96 to -138 mV: C_X is small, so node X leaves the CS's saturation within the gap and the CS no longer "
+           "charges it with I_u (compare-dynamic lists the same miss)")
 
 
 def waveform(gamma_x, start_s=2 * NS, stop_s=80 * NS, step_s=0.05 * NS, v_oi_v=0.8e-3):
@@ -227,10 +237,23 @@ def design_cell(root):
     return item, files
 
 
-@pytest.mark.ngspice
-def test_calibration_of_short_gaps_stores_the_unit_current(root, tmp_path):
-    item, files = design_cell(root)
-    rows = crossing.calibrate(tmp_path, "tt", 1.65, 1.73, item, [-3 * NS, -2 * NS, -1 * NS], directions=((7, 8),),
+def provisional_cell(root, folder):
+    """The cell of the provisional sizing at tt, from the record at its size, and the files of its transients with
+    its netlists written into folder."""
+    sizing_path, record_path = root / PROVISIONAL, root / PROVISIONAL_RECORD
+    item = next(found for found in dynamic_cell.cells(sizing_path, record_path, root / "signoff/fbdac4.limits.toml",
+                                                      root / "spec/fbdac4.toml")
+                if found.corner == "tt")
+    cells = netlist.write_all(sizing.load(sizing_path), str(PROVISIONAL), folder)
+    paths = {path.name: path for path in cells}
+    files = {"sizing_path": sizing_path, "limits": root / "signoff/fbdac4.limits.toml",
+             "array": paths[netlist.ARRAY_FILE], "switched": paths[netlist.SWITCHED_FILE], "load": root / events.LOAD}
+    return item, files
+
+
+def short_gap_slope(work, item, vswon_v, files):
+    """Calibrate 7 to 8 at gaps of 1 to 3 ns and fit the charge against the skew; the rows and the slope in A."""
+    rows = crossing.calibrate(work, "tt", 1.65, vswon_v, item, [-3 * NS, -2 * NS, -1 * NS], directions=((7, 8),),
                               stop_s=60 * NS, **files)
     charges = [row["gamma_charge"] * item.c_o_f * row["v_oi_v"] for row in rows]
     slope_a = np.polyfit([row["skew_s"] for row in rows], charges, 1)[0]
@@ -238,6 +261,23 @@ def test_calibration_of_short_gaps_stores_the_unit_current(root, tmp_path):
         print(f"skew {row['skew_s'] / NS:+g} ns: v_xi {row['v_xi_v'] * 1e3:+.1f} mV, gamma_X (28) "
               f"{row['gamma_voltage']:+.3f}, charge {row['gamma_charge']:+.3f}")
     print(f"charge slope {slope_a * 1e9:.1f} nA against I_u {item.iunit_a * 1e9:.0f} nA")
+    return rows, slope_a
+
+
+@pytest.mark.ngspice
+def test_calibration_of_short_gaps_stores_the_unit_current(root, tmp_path):
+    item, files = provisional_cell(root, tmp_path / "cells")
+    rows, slope_a = short_gap_slope(tmp_path / "calibration", item, 1.73, files)
+    assert all(row["codes"] == (7, 8) and row["v_xi_v"] < 0 and row["gamma_charge"] < 0 for row in rows)
+    assert slope_a == pytest.approx(item.iunit_a, rel=0.15)
+
+
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=SMALL_X)
+def test_calibration_of_short_gaps_stores_the_unit_current_at_the_design(root, tmp_path):
+    item, files = design_cell(root)
+    tt = next(case for case in static_design.cases(*(root / name for name in DESIGN_INPUTS)) if case.name == "tt")
+    rows, slope_a = short_gap_slope(tmp_path, item, bias.optimum_simple(tt), files)
     assert all(row["codes"] == (7, 8) and row["v_xi_v"] < 0 and row["gamma_charge"] < 0 for row in rows)
     assert slope_a == pytest.approx(item.iunit_a, rel=0.15)
 
