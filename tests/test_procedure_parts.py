@@ -5,7 +5,8 @@ from statistics import NormalDist
 
 import pytest
 
-from temper.procedure import area, target, window
+from temper.procedure import area, target
+from temper.static import psp_window as window
 from temper.static.case import Mismatch
 from temper.static.device import ModelError
 

@@ -6,7 +6,8 @@ from pathlib import Path
 
 from .. import corners, kit, netlist, numbers, sizing, spice, template
 from ..characterise.record import RecordError
-from ..procedure import inputs as procedure_inputs, simple, window
+from ..procedure import inputs as procedure_inputs, simple
+from ..static import psp_window as window
 from ..static import design, evaluate, saturation
 from ..static.case import CaseError, checked
 from ..static.device import ModelError

@@ -2,9 +2,9 @@
 
 import math
 
-from ..static import saturation
+from ..static import psp_window as window, saturation
 from ..static.device import ModelError
-from . import area, simple, window
+from . import area, simple
 
 
 def _gate(vdd_v, follower, source_primed_v):

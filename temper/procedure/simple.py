@@ -3,9 +3,9 @@
 import math
 
 from ..layout.geometry import GRID_UM
-from ..static import saturation, windows
+from ..static import psp_window as window, saturation, windows
 from ..static.device import ModelError
-from . import area, window
+from . import area
 
 HALVES = 2
 # A miss of the sat row is allowed with this probability over every bound that the row judges

@@ -2,7 +2,7 @@
 
 import math
 
-from ..procedure import window
+from . import psp_window as window
 from . import accuracy, bias, impedance, inl, saturation, windows
 from .device import ModelError, overdrive_v, transconductance_s
 

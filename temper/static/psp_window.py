@@ -2,7 +2,7 @@
 
 import math
 
-from ..static.device import ModelError
+from .device import ModelError
 
 ITERATIONS = 60
 
