@@ -24,7 +24,14 @@ CELL_FILES = {"simple": "cells/fbdac4_unit.spice", "cascoded": "cells/fbdac4_uni
 WORK = Path("build/compare/cell")
 
 # Points that fail and stay in, each with its reason; they are printed as misses and do not fail
-MISSES = {}
+# The sized CS sits at a square-law V_OD of 0.45 V at tt against PSP's vdss of 0.30 V, so the optimum
+# of (10), which takes the square law's edges, lies far below the real equal-margin point. The
+# procedure takes the PSP edges instead, which temper compare-edges holds within 12 mV.
+_SQUARE_LAW = "the square law's V_OD of the CS lies 0.15 V above PSP's vdss at the procedure's sizing, so (10) sits low"
+MISSES = {
+    "bias_1v65": f"{_SQUARE_LAW}: 1.212 V against 1.390 V",
+    "bias_2v30": f"{_SQUARE_LAW}: 1.655 V against 1.829 V",
+}
 
 
 def _inputs(paths, cell):
