@@ -15,7 +15,7 @@ from another run name that run where they are given.
 
 One deck per geometry holds 200 independent pairs at tt and 27 °C. Each instance draws its own
 mismatch from the kit's mismatch section. The geometries are W 0.5, 1, 2 and 5 µm by L 0.5, 1, 2,
-5, 10, 20 and 30 µm, plus the sized CS half (3 µm × 30 µm). Each pair is read at four gate
+5, 10, 20 and 30 µm, plus the sized CS half (0.785 µm × 21.175 µm). Each pair is read at four gate
 biases (|V_GS| 0.8, 1.0, 1.3 and 1.8 V, |V_DS| 1.5 V), and gm/I comes from a nominal instance
 in the same deck.
 
@@ -77,11 +77,11 @@ of at most 0.51 mV.
 
 | corner | K' pmos (µA/V²) | V_T pmos (V) | γ pmos (V^½) | K' nmos (µA/V²) | V_T nmos (V) | vdss of the CS half (V) | gm/I of the CS half (1/V) |
 |---|---|---|---|---|---|---|---|
-| tt | 25.1 | 0.641 | 1.01 | 95.4 | 0.584 | 0.210 | 6.82 |
-| ss_hot | 15.8 | 0.541 | 1.02 | 56.2 | 0.496 | 0.259 | 5.47 |
-| fs_hot | 16.1 | 0.517 | 1.00 | 61.9 | 0.435 | 0.257 | 5.52 |
-| ff_cold | 35.3 | 0.670 | 0.97 | 139.5 | 0.617 | 0.178 | 8.10 |
-| sf_cold | 34.5 | 0.695 | 0.98 | 125.2 | 0.683 | 0.179 | 8.02 |
+| tt | 25.1 | 0.641 | 1.01 | 95.4 | 0.584 | 0.298 | 4.48 |
+| ss_hot | 15.8 | 0.541 | 1.02 | 56.2 | 0.496 | 0.363 | 3.59 |
+| fs_hot | 16.1 | 0.517 | 1.00 | 61.9 | 0.435 | 0.361 | 3.64 |
+| ff_cold | 35.3 | 0.670 | 0.97 | 139.5 | 0.617 | 0.253 | 5.33 |
+| sf_cold | 34.5 | 0.695 | 0.98 | 125.2 | 0.683 | 0.255 | 5.27 |
 
 The plots below show the threshold against the source-to-bulk bias at every corner, the points
 that the fit of γ and 2φ_F uses.
@@ -90,15 +90,19 @@ that the fit of γ and 2φ_F uses.
 
 ![Threshold against |V_SB| at every corner, sg13_hv_nmos, W 10 µm L 10 µm](characterisation/threshold_sg13_hv_nmos.png)
 
-The CS half is read at 100 nA and |V_DS| 1.0 V. With the constants of L 10 µm above, the square
-law reproduces its current within 2.1 % at the measured |V_GS| at every corner (arithmetic on
-the record). With the constants fitted at the half's own length of 30 µm (the record's
-by_length entries), which the sizing uses, it reads 3.0 % low at tt and 4.1 % and 4.3 % low at
-ff_cold and sf_cold.
+The CS half (0.785 µm × 21.175 µm) is read at 100 nA and |V_DS| 1.0 V. Its vdss and gm/I in the
+table come from the record committed in 0c0c915, which `make characterise` on commit d7fc7f1
+(2026-12-23) writes again unchanged. With the constants of L 10 µm above, the square law
+reproduces its current 5.0 % low at ss_hot and fs_hot, 8.0 % low at tt and 11.3 % low at the
+cold corners, at the measured |V_GS| (arithmetic on the record). With the constants interpolated
+at the half's own length between the record's by_length entries at 10 and 30 µm, it reads 5.6 %,
+8.7 % and 12.2 % low. The half sits at a larger overdrive than the W 10 µm device, where the
+square law errs more.
 
 K' depends on the threshold it is read against. PSP's own threshold (the operating-point value
-vth) of both the W 10 µm L 10 µm device and the CS half is 0.690 V at tt, 49 mV above the V_T
-of (2), and read against it the CS half gives K' of about 37 µA/V². The threshold comes from
+vth) of both the W 10 µm L 10 µm device and a CS half of the provisional size (3 µm × 30 µm) is
+0.690 V at tt, 49 mV above the V_T of (2), and read against it that half gives K' of about
+37 µA/V². The threshold comes from
 doc/runs/psp_vth.sp, an ngspice operating point at tt (`PDK=ihp-sg13g2 ngspice -b psp_vth.sp`,
 ngspice-45, 2026-12-22).
 
@@ -108,17 +112,20 @@ leaves an rms residual of 72 to 76 %. The record keeps the constants per length,
 must use those at its own length, with the rout bench as the judge.
 
 Junction capacitance of the kit's default drain is 0.24 to 0.30 fF per µm of width, and overlap
-capacitance 0.16 to 0.18 fF/µm (pmos). The length of 30 µm lies past the kit's stated range
-of 0.4 to 10 µm (pmosHV_minL and pmosHV_maxL in the kit's sg13g2_tech.json of its KLayout
+capacitance 0.16 to 0.18 fF/µm (pmos). The CS length of 21.175 µm lies past the kit's stated
+range of 0.4 to 10 µm (pmosHV_minL and pmosHV_maxL in the kit's sg13g2_tech.json of its KLayout
 device library), so every figure at that length is an extrapolation of the model.
 
 ### Cell devices at their own geometry
 
 The constants above come from W 10 µm devices, which overstate r_ds of the narrow switch. Each
 device of the unit cell is therefore characterised again at its drawn W and L and at its own
-current, with the bulk on the source. These are one CS half (3 µm × 30 µm at 100 nA), the switch
-(1 µm × 1 µm at 200 nA) and the cascode (1 µm × 2 µm at 200 nA). K' and V_T come from the same
-fit of (2) at |V_DS| 1.0 V, and V_OD is the square-law overdrive at the device's current. For
+current, with the bulk on the source. These are one CS half (0.785 µm × 21.175 µm at 100 nA),
+the switch (1 µm × 0.5 µm at 200 nA) and the cascode (4 µm × 0.5 µm at 200 nA) of the sizing
+file. The CS half rows of the tables below come from the committed record named above. The switch
+and cascode rows, and the checks of r_ds after the tables, were made at the provisional sizes
+(switch 1 µm × 1 µm, cascode 1 µm × 2 µm) with the record named at the start of this guide.
+K' and V_T come from the same fit of (2) at |V_DS| 1.0 V, and V_OD is the square-law overdrive at the device's current. For
 the drain sweep, a replica of the same size carries the current, and a servo sets its gate so
 that it sits at |V_DS| 1.0 V. The swept device shares that gate, so it carries the current
 within 1 % at |V_DS| 1.0 V. The sweep runs in 50 mV steps from the first step at or above
@@ -129,26 +136,27 @@ holds the results under cell_devices of each pmos corner.
 |---|---|---|---|---|---|---|
 | tt | switch | 0.0336 | -0.067 | 0.115 | 0.20 to 2.0 | 20 % |
 | tt | cascode | 0.0216 | -0.068 | 0.168 | 0.25 to 2.0 | 11 % |
-| tt | CS half | 0.0647 | -0.053 | 0.281 | 0.35 to 2.0 | 31 % |
+| tt | CS half | 0.0474 | -0.023 | 0.447 | 0.50 to 2.0 | 24 % |
 | ss_hot | switch | 0.0311 | -0.051 | 0.146 | 0.20 to 2.0 | 33 % |
 | ss_hot | cascode | 0.0196 | -0.073 | 0.214 | 0.30 to 2.0 | 12 % |
-| ss_hot | CS half | 0.0617 | -0.058 | 0.355 | 0.45 to 2.0 | 21 % |
+| ss_hot | CS half | 0.0437 | -0.017 | 0.570 | 0.65 to 2.0 | 16 % |
 | fs_hot | switch | 0.0311 | -0.053 | 0.144 | 0.20 to 2.0 | 32 % |
 | fs_hot | cascode | 0.0196 | -0.075 | 0.211 | 0.30 to 2.0 | 12 % |
-| fs_hot | CS half | 0.0617 | -0.062 | 0.351 | 0.45 to 2.0 | 21 % |
+| fs_hot | CS half | 0.0436 | -0.022 | 0.564 | 0.65 to 2.0 | 16 % |
 | ff_cold | switch | 0.0392 | -0.045 | 0.097 | 0.15 to 2.0 | 22 % |
 | ff_cold | cascode | 0.0238 | -0.050 | 0.141 | 0.20 to 2.0 | 13 % |
-| ff_cold | CS half | 0.0685 | -0.052 | 0.236 | 0.30 to 2.0 | 35 % |
+| ff_cold | CS half | 0.0485 | -0.052 | 0.373 | 0.45 to 2.0 | 26 % |
 | sf_cold | switch | 0.0390 | -0.044 | 0.098 | 0.15 to 2.0 | 22 % |
 | sf_cold | cascode | 0.0238 | -0.049 | 0.142 | 0.20 to 2.0 | 13 % |
-| sf_cold | CS half | 0.0686 | -0.050 | 0.239 | 0.30 to 2.0 | 35 % |
+| sf_cold | CS half | 0.0486 | -0.048 | 0.377 | 0.45 to 2.0 | 26 % |
 
 Equation (7) follows λ of these devices only roughly over the sweep, with an rms residual of 11
 to 35 %. The fit is closest near the middle of the range and errs at the ends. At tt, r_ds of
 the switch from its own constants is 0.82, 0.93 and 1.16 times ngspice's 1/gds at |V_DS| 0.4,
 1.0 and 2.0 V. The W 10 µm constants at L 1 µm give 1.21, 1.46 and 1.83 times at the same
 points. Over every device and corner, the ratio lies between 0.86 and 1.06 at |V_DS| 1.0 V and
-between 0.70 and 1.20 at 0.4 and 2.0 V, where the CS half reads lowest (0.70 to 0.82 at 2.0 V).
+between 0.70 and 1.20 at 0.4 and 2.0 V, where the provisional CS half read lowest (0.70 to 0.82
+at 2.0 V).
 You should use the cell_devices constants for the cell's own devices and allow for an error of
 up to 30 % from (7) away from |V_DS| 1.0 V.
 
@@ -233,20 +241,20 @@ The values at tt are given below.
 |---|---|---|---|---|---|---|---|
 | switch, \|V_SB\| 0 V | 2.704 | 1.346 | 1.791 | 0.1755 | 0.1749 | 0.3855 | 0.2907 |
 | switch, \|V_SB\| 0.5 V | 2.743 | 1.118 | 1.871 | 0.1756 | 0.1751 | 0.3245 | 0.2681 |
-| CS half, \|V_SB\| 0 V | 0.6825 | 0.3359 | 228.6 | 0.5166 | 0.5150 | 1.097 | 0.8244 |
+| CS half, \|V_SB\| 0 V | 0.4483 | 0.2241 | 46.75 | 0.1390 | 0.1386 | 0.3090 | 0.2333 |
 | off switch, \|V_SB\| 0.5 V | | | 0.0013 | 0.1748 | | 0.3245 | |
 
-The CS half's gm/I is 6.82 /V, the same as the figure of the technology table above. Its cjd is
+The CS half's gm/I is 4.48 /V, the same as the figure of the technology table above. Its cjd is
 checked against the junction capacitance per width of the W 10 µm device, read at the same
-|V_DB| of 1.0 V. The record's cj_ff_per_um of 0.2692 fF/µm times W 3 µm gives 0.8077 fF, and
-PSP reads 0.8244 fF, which is 2.1 % higher. The check (a test on the record in
-tests/test_technology.py) allows 5 %, and it holds at every corner with 2.1 % at each. The
+|V_DB| of 1.0 V. The record's cj_ff_per_um of 0.2692 fF/µm times W 0.785 µm gives 0.2114 fF, and
+PSP reads 0.2333 fF, which is 10.4 % higher, and 10.4 to 10.5 % at every corner. The check (a test
+on the record in tests/test_technology.py) allows 5 %, so it fails on this record. The
 difference is the STI edge of the drain. The kit's subcircuit sets PD = 2 (W + 0.34 µm), and PSP
 takes PD − W = W + 0.68 µm as the STI edge, which does not scale with W. At tt, PSP splits the
 W 10 µm device's cjd of 2.692 fF into 2.080 fF of bottom, 0.375 fF on 10.68 µm of STI edge and
-0.238 fF of gate edge (its op values cjdbot, cjdsti and cjdgat). The 3 µm half has 3.68 µm of STI
-edge instead of 3.20 µm, so it carries 0.017 fF more than the per-width scaling, which is the
-2.1 %.
+0.238 fF of gate edge (its op values cjdbot, cjdsti and cjdgat). The 0.785 µm half has 1.465 µm
+of STI edge instead of the 0.838 µm that per-width scaling gives, so it carries 0.022 fF more,
+which is the 10.4 %. At the provisional width of 3 µm the same edge gave 2.1 %.
 
 ## Saturation tables of the pmos
 
@@ -261,12 +269,12 @@ depend on the sizing that the procedure writes.
 
 | table | sizes | bias | values of each point |
 |---|---|---|---|
-| cs | L 10, 15, 20, 30 and 40 µm, W/L 0.03 to 1.0 on a log grid of 16 points, W = W/L × L | source at VDD, \|V_DS\| 0.5 V | w_um, l_um, vgs_v, vdss_v, vth_v, gm_us, gds_us, vod_square_v |
+| cs | L 10, 15, 20, 30 and 40 µm, W/L 0.03 to 3.0 on a log grid of 21 points, W = W/L × L | source at VDD, \|V_DS\| 0.5 V | w_um, l_um, vgs_v, vdss_v, vth_v, gm_us, gds_us, vod_square_v |
 | sw | W 0.5, 1, 2 and 4 µm by L 0.5, 1, 2 and 4 µm | source at VDD − V_SB for V_SB 0 to 1.6 V in 0.1 V steps, drain 0.8 V below the source | vsb_v, vgs_v, vdss_v, vth_v, gm_us, gmb_us |
 
 vgs_v and vth_v are magnitudes. vod_square_v is sqrt(2 I L / (K' W)) with the corner's K' of
 the technology table, and it is kept for comparison only. A servo sets each device's gate so that
-it carries the current at its |V_DS|, and one deck per corner holds all 96 devices. The switches
+it carries the current at its |V_DS|, and one deck per corner holds all 121 devices. The switches
 share one source, whose DC sweep gives every switch's row in one run. Every point is checked
 before it is written: the drain current within 0.1 % of 200 nA, |V_DS| and V_SB within 1 mV of
 their targets, every value finite and vdss positive. A point that fails stops the run with the
@@ -283,13 +291,15 @@ The CS rows at L 20 µm show how far the square law misses. At tt and ss_hot:
 | W (µm) | W/L | tt vdss (V) | tt square-law V_OD (V) | tt \|V_GS\| (V) | ss_hot vdss (V) | ss_hot square-law V_OD (V) | ss_hot \|V_GS\| (V) |
 |---|---|---|---|---|---|---|---|
 | 0.600 | 0.030 | 0.436 | 0.729 | 1.330 | 0.534 | 0.920 | 1.427 |
-| 1.931 | 0.097 | 0.273 | 0.406 | 1.044 | 0.333 | 0.513 | 1.052 |
-| 3.894 | 0.195 | 0.213 | 0.286 | 0.926 | 0.261 | 0.361 | 0.903 |
-| 7.851 | 0.393 | 0.171 | 0.202 | 0.837 | 0.213 | 0.254 | 0.791 |
-| 20.000 | 1.000 | 0.137 | 0.126 | 0.749 | 0.173 | 0.159 | 0.680 |
+| 1.897 | 0.095 | 0.275 | 0.410 | 1.047 | 0.335 | 0.517 | 1.056 |
+| 3.786 | 0.189 | 0.215 | 0.290 | 0.930 | 0.263 | 0.366 | 0.908 |
+| 7.554 | 0.378 | 0.173 | 0.205 | 0.841 | 0.215 | 0.259 | 0.796 |
+| 18.974 | 0.949 | 0.138 | 0.130 | 0.754 | 0.175 | 0.164 | 0.685 |
+| 60.000 | 3.000 | 0.116 | 0.073 | 0.676 | 0.150 | 0.092 | 0.585 |
 
-Up to W/L 0.4 the square-law V_OD is 1.2 to 1.7 times vdss at both corners, and at W/L 1.0,
-near weak inversion, it is 0.92 times vdss. Note that at ss_hot and fs_hot the CS rows of
+Up to W/L 0.4 the square-law V_OD is 1.2 to 1.8 times vdss at both corners and every length. At
+W/L 0.95 it is 0.94 times vdss, and at W/L 3.0, in weak inversion, 0.61 to 0.63 times. The sized
+CS, at W/L 0.074, lies where the square law reads about 1.55 times vdss. Note that at ss_hot and fs_hot the CS rows of
 W/L 0.03 have vdss of 0.51 to 0.55 V, above the 0.5 V of the bias, so those rows are read in the
 linear region. vdss of the switches lies between 0.085 V (ff_cold) and 0.33 V (ss_hot and
 fs_hot) over the whole table. The lengths above 10 µm lie past the kit's stated range, so, as
@@ -298,29 +308,29 @@ for the CS half, those rows are an extrapolation of the model.
 A second simulation checks the tables at tt (test_tt_table_against_single_devices in
 tests/test_saturation_table.py). It runs the deck for L 20 µm and the 1 µm × 1 µm switch, then
 sweeps the gate of a single device in 0.5 mV steps at the same bias and finds where it carries
-200 nA. The CS at W/L 0.195 agrees within 1 µV in |V_GS| and vdss, and the switch at V_SB 0.5 V
-within 3 µV and 1 µV. The test allows 1 mV.
+200 nA. On the 16-point grid of commit 34967bb the CS at W/L 0.195 agreed within 1 µV in |V_GS|
+and vdss, and the switch at V_SB 0.5 V within 3 µV and 1 µV. The test allows 1 mV.
 
-The tables come from `PYTHON_CPU_COUNT=2 .venv/bin/python -m temper.cli characterise` on commit
-34967bb with uncommitted changes, 2026-12-23. PYTHON_CPU_COUNT limits the run to two ngspice
-workers. The whole run took 1 min 57 s, and the five saturation decks alone take 4.7 s on two
-workers. Every other entry of the record came out equal to the previous one except the date. A
-new iunit_na in the specification needs a new characterisation.
+The tables of the committed record (commit 0c0c915) hold the 21-point grid, and `make
+characterise` on commit d7fc7f1 (2026-12-23) writes them again unchanged. That run took 28 s on
+8 workers, 2.2 s of it for the five saturation decks. A new iunit_na in the specification needs a
+new characterisation.
 
 ## Predicted spread of the unit
 
-From the pmos constants and the CS half's gm/I at each corner, one unit of two halves has the
-σ/I below. The mc bench reads unit 8 against the mean of 14 others, which widens σ by
-√(1 + 1/14), and that figure is given beside signoff's measurement of the array on commit
-4925c81 (*fbdac4_array: the unit-source array*, section Measured results).
+From the pmos constants and the CS half's gm/I at each corner, one unit of two halves
+(0.785 µm × 21.175 µm each) has the σ/I below, as the record's predicted_unit entry holds it. The
+mc bench reads unit 8 against the mean of 14 others, which widens σ by √(1 + 1/14), and that
+figure is given beside signoff's measurement of the array on commit d7fc7f1 (*fbdac4_array: the
+unit-source array*, section Measured results).
 
 | corner | predicted iunit_rel σ/mean | measured by signoff, 40 samples |
 |---|---|---|
-| tt | 0.256 % (0.249 to 0.263) | 0.228 % |
-| ss_hot | 0.210 % (0.203 to 0.216) | 0.188 % |
-| fs_hot | 0.211 % (0.205 to 0.218) | 0.190 % |
-| ff_cold | 0.300 % (0.293 to 0.308) | 0.267 % |
-| sf_cold | 0.298 % (0.290 to 0.305) | 0.265 % |
+| tt | 0.456 % (0.437 to 0.474) | 0.430 % |
+| ss_hot | 0.397 % (0.377 to 0.415) | 0.380 % |
+| fs_hot | 0.399 % (0.380 to 0.418) | 0.383 % |
+| ff_cold | 0.516 % (0.497 to 0.534) | 0.483 % |
+| sf_cold | 0.511 % (0.492 to 0.530) | 0.479 % |
 
-Every corner reads about 11 % below the prediction. A σ from 40 samples spreads by about 11 %,
+Every corner reads 4 to 6 % below the prediction. A σ from 40 samples spreads by about 11 %,
 and the five corners share the same 40 seeds, so the five readings are one draw and not five.
