@@ -2,12 +2,13 @@ Design review
 =============
 
 fbdac4 is a 4-bit unary current-steering feedback DAC on IHP SG13G2 3.3 V
-devices. temper is the Python tool that characterises the kit's devices and
-writes, draws and checks its unit-source array. It does not size the cell yet,
-because the array is drawn from a provisional sizing file. The table below holds
-the faults found in the one design-review round that was held on the design
-before any part was built (R1 to R10 and one near-miss). Three further cases
-(S1 to S3) come from a second reading of the design, made without simulation.
+devices. temper is the Python tool that characterises the kit's devices, sizes
+the unit cell by the procedure (``temper size``), and writes, draws and checks
+its unit-source array. The table below holds the faults found in the one
+design-review round that was held on the design before any part was built (R1
+to R10 and one near-miss). Three further cases (S1 to S3) come from a second
+reading of the design, made without simulation, and R11 to R15 from a review of
+the block plan that ran short ngspice decks of the unit cell.
 Figures credited to arithmetic come from the kit's model cards or from the
 procedure paper's equations, and the rest come from short ngspice runs of the
 kit's models. Equation numbers are those of *Mismatch and Dynamic Modeling of
@@ -16,8 +17,11 @@ Procedure*.
 
 Each row gives the failing case, its severity, the fix adopted or the reason
 for none, and the test or run that covers it. Where the covering part is
-not built yet, the row says open and names that part. The array is currently
-built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
+not built yet, the row says open and names that part. The array is built from
+the procedure's sizing, a CS of W 1.57 µm as two halves of 0.785 µm and
+L 21.175 µm with switches of W 1 µm and L 0.5 µm (*Design procedure of the
+current cell*, doc/procedure.md). Runs named without a commit below were made on
+commit d7fc7f1 (2026-12-23).
 
 .. list-table:: Findings and their coverage
    :header-rows: 1
@@ -37,33 +41,39 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        halved-CS fault has no passing row to turn into a failing one.
      - High
      - The CS is one sg13_hv_pmos of the full length, drawn as two parallel
-       halves. PSP103 has no length bins, and the CS half (W 3 µm, L 30 µm,
-       100 nA) reads vdss of 0.18 to 0.21 V at tt and the cold corners and
-       0.26 V at ss_hot and fs_hot (``temper characterise`` on commit
-       61a07f0, doc/characterisation.md). The datasheet will state a length
-       beyond the fitted range as a modelling assumption.
+       halves. PSP103 has no length bins, and the CS half (W 0.785 µm,
+       L 21.175 µm, 100 nA) reads vdss of 0.25 to 0.30 V at tt and the cold
+       corners and 0.36 V at ss_hot and fs_hot (``make characterise``,
+       doc/characterisation.md). The datasheet will state a length beyond the
+       fitted range as a modelling assumption.
      - Signoff LVS of fbdac4_array, in which every unit and the master are two
-       sg13_hv_pmos halves of W 3 µm and L 30 µm, and the device counts in
-       tests/test_netlist.py. ``temper check-layout`` traces every drawn half
+       sg13_hv_pmos halves of W 0.785 µm and L 21.175 µm, and the device counts
+       in tests/test_netlist.py. ``temper check-layout`` traces every drawn half
        from VDD to its labelled drain, so a segment in series would fail it.
        The sat row itself is open: block and its benches.
    * - R2. A 20 µm cap on the length leaves σ/I too close to 0.6 % at the
        cold corners.
      - K' rises 1.37 to 1.41 times from tt to the cold corners, so σ/I at the
        cold corners is about 17 % above tt (``temper characterise`` on commit
-       61a07f0, and signoff's mc bench on the array, doc/fbdac4_array.md). The
+       61a07f0, and signoff's mc bench on the array at the provisional sizing).
+       At the procedure's sizing it is 12 % (doc/fbdac4_array.md). The
        review's own estimate was 1.5 times and 25 %. With the row's ratio
        (unit 8 over the mean of 14, times 1.035) and the 11 % spread of a
        40-sample σ, a 2 × 10 µm source sits near the limit at ff_cold and
        sf_cold.
      - High
-     - With R1 the length is no longer capped. The procedure is to size at the
+     - With R1 the length is no longer capped. The procedure sizes at the
        worst of the five corners, with a σ/I target that leaves room for the
        40-sample spread and is stated in the sizing report.
-     - The mc bench measures sigma_i on the extracted fbdac4_array at all five
-       corners with 40 samples each, judged by ``signoff run
-       signoff/fbdac4.toml``. Sizing at the worst corner is open: static model
-       and procedure.
+     - ``temper size`` takes the CS area from (1) at the corner of largest
+       σ/I (ff_cold, 0.4897 % against its target of 0.4900 %). The target is
+       0.6 %/1.0351/1.1829, where 1.1829 is the allowance for the spread of a
+       40-sample σ, and the size report states it. The mc bench measures
+       sigma_i on the extracted fbdac4_array at all five corners with 40
+       samples each, judged by ``signoff run signoff/fbdac4.toml``, and reads
+       0.4833 % at ff_cold, the worst. ``make compare-sigma`` (a CI stage after
+       signoff) holds the model's σ/I at every corner within three standard
+       errors of a 40-sample σ (33.97 %) and reads errors of −2.8 to −6.6 %.
    * - R3. The Pelgrom fit as first written doubles A².
      - Relation (1) is the variance of one source written with pair constants,
        so fitting σ²(ΔI/I)·2WL of pair differences returns twice A². A_VT comes
@@ -113,15 +123,18 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        resampling the 40 samples.
      - ``make compare-sat`` (``temper compare-sat``, a CI stage) runs the
        switched array schematic at three stress points (VDD 3.0, 2.9 and
-       2.8 V, the output raised until (22) predicts 0.35, 0.42 and 0.49,
-       VSWON forced to the midpoint), 40 samples each, and counts a cell good
-       only when SW, SWB and CS pass at codes 0 and 15. It measures 0.288,
-       0.368 and 0.443, within a tolerance of three resampling sigmas plus
-       0.03. The yield_sw_square fault of signoff/fbdac4.toml predicts 0.35
-       to 0.49 where 0.03 to 0.15 is measured, and fails it
-       (doc/static-model.md). The run shows that the two bounds of one
-       switch share its threshold, so ngspice follows (2·yield_SW − 1)²,
-       0.05 below (22).
+       2.8 V, the output raised until the yield of a cell is predicted at
+       0.35, 0.42 and 0.49, VSWON forced to the midpoint), 40 samples each,
+       and counts a cell good only when SW, SWB and CS pass at codes 0 and 15.
+       The two bounds of one switch share its threshold, so the comparison
+       judges a correlated extension of (22), the bivariate normal yield of
+       each switch's two bounds. It predicts 0.348, 0.419 and 0.487 and
+       measures 0.330, 0.402 and 0.448, within a tolerance of three resampling
+       sigmas plus 0.03, and prints (22) beside them, 0.055 to 0.067 above the
+       measurement. The yield_sw_square fault of signoff/fbdac4.toml fails it
+       (doc/static-model.md). The procedure does not size on (22). It takes S
+       from the union bound over the 2 400 bounds of the sat row (R6), which
+       holds whatever their correlation.
    * - R6. The saturation margin is sized for one cell, but the row judges
        2 400 bounds.
      - S = inv_norm(yield_SW) at Y = 0.99 is 2.81, which is 0.25 % failure per
@@ -133,12 +146,14 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        S = inv_norm(1 − 0.05/2400) ≈ 4.1, and each bound is narrowed by the
        row's 50 mV as well. Relation (22) is kept for the yield model and its
        comparison.
-     - ``temper static`` takes S = inv_norm(1 − 0.05/2400) = 4.10 for the
-       simple cell (4.15 for the five bounds of the cascoded cell), adds the
-       row's 50 mV counted at the gate, and prints the spare half-window at
-       every corner: 43 mV at ss_hot for the provisional sizing.
-       tests/test_windows.py holds the count and the spare just either side
-       of zero. The sat row itself is open: block and its benches.
+     - ``temper size`` sizes the window with S = inv_norm(1 − 0.05/2400) =
+       4.098 for the simple cell (4.149 for the 3 000 bounds of the cascoded
+       cell), the row's 50 mV at each device's source, and the VSWON
+       generator's spread and systematic error of spec/fbdac4.toml. At the
+       procedure's sizing 0.3 mV is left at ss_hot, the narrowest corner.
+       tests/test_procedure.py holds the window just open and just closed at
+       the generator's budget, and tests/test_windows.py holds the count. The
+       sat row itself is open: block and its sat bench.
    * - R7. The settling target was 1 % of the step, but the row asks for 1 %
        of a unit.
      - On the 0→15 and 15→0 events, 1 % of a unit is 1/1500 of the step. At
@@ -161,8 +176,11 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        within 3.6 % of the predictions. It also shows that the full-scale
        optimum is narrower than 0.1 ns of skew, so at the tool's own skew
        the 0→15 event settles in 52 to 54 ns against 19 to 20 ns predicted
-       (listed misses). The settle and crossing rows are open: block and
-       its benches.
+       (listed misses). Those figures are of the provisional sizing. At the
+       procedure's sizing ``make crossing`` puts the 0→15 event at its
+       predicted optimum skew at 38 ns (tt) and 46 ns (ss_hot) against 15 ns
+       predicted, also listed misses (doc/procedure.md, section Misses). The
+       settle and crossing rows are open: block and its benches.
    * - R8. A ``[[rebuilt]]`` check either cannot fail or always fails.
      - ``temper netlist`` wrote cells/\*.spice in place and CI rebuilt them
        before sign-off, so each committed file was compared with itself. The
@@ -201,8 +219,10 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
      - Low
      - None. The design is not weakened so that this fault fails, and if
        halved_cs_sigma passes it is listed as a miss.
-     - Open: block and its benches, with which the halved_cs_sigma and
-       halved_cs_sat faults are added.
+     - The halved_cs_sigma fault of signoff/fbdac4.toml halves the units'
+       length and keeps the master, and it fails sigma_i at the procedure's
+       sizing (see R13). The halved_cs_sat fault is open: block and its sat
+       bench.
    * - S1. The settle bench can take a slowly drifting current as i(∞).
      - Events are 1 µs apart and i(∞) has no defined source, so it reads
        naturally as the value just before the next event. With about 9 pF of
@@ -211,8 +231,8 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        15 × 1.5 µS × 0.5 mV ≈ 11 nA of output error against the 2 nA allowed,
        yet the row passes against the 1 µs value while true settling takes
        about 10 µs. The case holds for the array as drawn: an AC run on the
-       bus (doc/runs/vbp_pole.sp, schematic array at tt) gives 1/gm of
-       732 kΩ, 9.0 pF of gate and τ = 6.6 µs. The dummies add nothing there,
+       bus (doc/runs/vbp_pole.sp, schematic array at tt, provisional sizing)
+       gives 1/gm of 732 kΩ, 9.0 pF of gate and τ = 6.6 µs. The dummies add nothing there,
        because their gates are tied to VDD.
      - High
      - Not built yet. The rule for the part is that i(∞) of every event comes
@@ -244,8 +264,12 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        calibration of ``temper compare-dynamic`` runs 7→8 and 8→7 at every
        skew from −16 to +4 ns, and the two agree to 0.01 mV in v_xi and
        0.001 in γ_X (``make crossing``, commit 34c50a2). Its charge slope,
-       held against +I_u in CI, would read −I_u with the sign swapped. The
-       settle bench and the datasheet are open: block and its benches.
+       held against +I_u in CI, would read −I_u with the sign swapped. At the
+       procedure's sizing the slope reads 76 nA (tt) and 130 nA (ss_hot),
+       because node X leaves the CS's saturation within the gap, and it is a
+       listed miss, so a swapped sign would now print as a miss too and no
+       longer fail CI. The settle bench and the datasheet are open: block and
+       its benches.
    * - S3. The corner-crossing run uses a bench that a dead block passes.
      - The run at the crossings beyond the five corners (ss at −40 °C, ff at
        125 °C and 3.0 V, and the res/cap corners crossed with the opposite
@@ -257,3 +281,84 @@ built from a provisional sizing (W 6 µm, L 30 µm) until the procedure exists.
        the supply, rout, sat and settle benches run once at their limiting
        vout without mismatch, and each is judged against its row.
      - Open: block and its benches.
+   * - R11. The square-law window is off-centre, so a generator aimed at (14)
+       fails the sat row.
+     - The unit cell at ss_hot (3.0 V, 125 °C), vout 2.3 V and the provisional
+       sizing has, by PSP, its switch edge at VSWON 1.555 V and its CS edge at
+       1.953 V, with equal margins at 1.752 V. (14) puts the edges at 1.502
+       and 1.789 V and the midpoint at 1.645 V, where the switch keeps 62 mV
+       with no mismatch. A generator 43 mV below that midpoint leaves the
+       switch about 32 mV, so the row fails on the nominal cell. The
+       square-law V_OD of the CS (0.355 V) lies far above its vdss (0.259 V).
+     - High
+     - The window edges and the bias targets come from the kit's vdss at each
+       device's bias, and a nominal sweep of the unit cell at each corner
+       checks them.
+     - ``temper size`` takes both edges and the VSWON level from the PSP
+       saturation tables of the record (temper/static/saturation.py) and
+       writes the level of each corner into the sizing file. At the
+       procedure's sizing the midpoint of (14) lies 237 mV below that level at
+       ss_hot (1.515 against 1.752 V, doc/procedure.md, section PSP against
+       the square law). ``temper compare-edges`` (``make compare-edges``, a CI
+       stage after compare-cell) holds the procedure's window edges against a
+       nominal ngspice sweep of the unit cell at every corner. ``temper
+       static`` still prints the square-law windows only. The sat row itself
+       is open: block and its sat bench.
+   * - R12. The halved-CS patch passes the sat row at the provisional sizing.
+     - With the units at L 15 µm and the master at 30 µm, a unit carries
+       401.7 nA. At vout 2.3 V and VSWON 1.753 V the margins of the switch
+       and the CS are 161 and 85 mV at ss_hot, 140 and 107 mV at fs_hot and
+       257 and 133 mV at sf_cold, about 10 σ inside the 50 mV of the row.
+     - Medium
+     - None to the design. The patch is run on the procedure's sizing, whose
+       window is centred on the real edges, and if it still passes it is a
+       listed miss.
+     - Open: the halved_cs_sat fault of the block's sat bench. At the
+       procedure's sizing both devices keep 88.8 mV at the ss_hot level
+       (``temper size``). The patch doubles the current through the switch,
+       which moves the CS margin at ss_hot down by an estimated 60 mV, so the
+       CS would be left with about 29 mV, short of the row's 50 mV.
+   * - R13. The halved-CS patch catches sigma_i only by chance.
+     - With the master kept, σ/I grows by √2, so the patch is caught only if
+       the nominal fixed-seed figure lies above 0.424 %. With the 11.3 %
+       standard error of a 40-sample σ, no allowance gives both a 95 % chance
+       that the row passes on fresh seeds and a 95 % chance that the patch is
+       caught. An allowance of 1.19 gives 95 % and 92 %.
+     - Medium
+     - The allowance is chosen for the row and not for the fault. Both
+       figures are run in the issue that sizes the cell, and a patch that
+       passes is a listed miss.
+     - ``temper size`` takes the allowance 1.1829, √(q/39) for the 95 %
+       quantile q of a χ² of 39 degrees of freedom, and
+       tests/test_procedure_parts.py holds it. signoff's mc bench reads
+       0.4833 % at ff_cold on the procedure's sizing. The halved_cs_sigma
+       fault (units at L 10.59 µm, master kept, ``make promote layout``,
+       then the spec check) reads 0.6147 % at ff_cold and 0.6094 % at
+       sf_cold, so it is caught, by 2.5 % of the limit. σ/I grows by 1.27
+       rather than √2, because the width term of the 0.785 µm halves does not
+       change with the length, so on a fresh seed set the patch can pass
+       (doc/procedure.md, section Fault: halved CS length).
+   * - R14. The candidate follower cannot restore VSWON within the settle
+       row.
+     - A follower at 200 nA has at most 5.8 µS at 125 °C. With 3.3 pF its
+       time constant is at least 0.57 µs, so a 20 mV kick is still 12.9 mV
+       after 250 ns, and a decay to 1 % within 250 ns would need 2.1 µA of
+       bias, 4.7 times the budget.
+     - High
+     - The need is restated as the output error below 0.01·I_u within 250 ns
+       on both outputs, judged by the settle bench, and the steady shift at
+       the busy-loop activity inside the window budget. The generator and its
+       capacitor are chosen by the 0→15 disturbance run at ss_hot.
+     - Open: block and its benches (the VSWON generator, the settle bench).
+       The procedure sizes the window for a systematic generator error of
+       25 mV, the design target of spec/fbdac4.toml, which the block's
+       generator must meet.
+   * - R15. The settle bench at a 0.1 ns step alone overruns the CI budget.
+     - A 4 µs run of the bare switched array took 46.7 CPU-s at a 0.1 ns
+       step, so ten runs of 32 µs take 62 CPU-min before the drivers and the
+       extraction, and about 125 with them.
+     - Medium
+     - Events are placed one clock (500 ns) apart, the maximum step is 1 ns
+       and is checked once against a 0.1 ns run, and one full-block run is
+       timed before the bench's count is fixed.
+     - Open: block and its switching benches.
