@@ -86,9 +86,20 @@ scan in both directions.
 
 ## Figures of the provisional sizing
 
-The figures of the two tables below come from `temper dynamic` on commit 3082f5e (2026-12-22),
-with the calibration file committed there. A run on commit 34967bb (2026-12-23) prints the same
-figures.
+The figures of the two tables below are of the provisional sizing (CS W 6 µm as two halves of
+3 µm, L 30 µm, switches W 1 µm L 1 µm). They come from `temper dynamic` on commit 3082f5e
+(2026-12-22), with the calibration file committed there. A run on commit 34967bb (2026-12-23)
+prints the same figures.
+
+The array is now drawn at the procedure's sizing, a CS of W 1.57 µm as two halves of 0.785 µm and
+L 21.175 µm with switches of W 1 µm L 0.5 µm ([Design procedure of the current
+cell](procedure.md)). At that sizing `temper dynamic` on commit d7fc7f1 (2026-12-23) gives C_X of
+2.44 to 2.52 fF, P_X/P_o of 15.7 to 21.9 and a common γ_X of −0.937 to −0.955. The worst
+settling at the common γ_X is 2.97 to 4.12 ns and at γ_X = 0 it is 72.9 ns. The skew of the
+common γ_X is −10.14 ns at ss_hot, −10.15 ns at fs_hot, −10.57 ns at sf_cold, −10.68 ns at tt and
+−11.02 ns at ff_cold. The block has one skew, which `temper size` writes into the sizing file as
+−10.142 ns, the largest of the five, so that every other corner sits on the slow side of its
+optimum.
 
 | figure | tt | ss_hot | fs_hot | ff_cold | sf_cold |
 |---|---|---|---|---|---|
@@ -117,7 +128,7 @@ figures.
 
 The common optimum moves by 1.1 ns of skew over the corners, far more than the width of the
 full-scale optimum (see Predicted against simulated settling), so one fixed skew cannot sit at
-the optimum at every corner.
+the optimum at every corner. At the procedure's sizing it moves by 0.88 ns.
 
 P_X is five to eight times P_o here, because node X holds only about 5.6 fF. At γ_X = 0 every
 event settles at P_o alone, 46 ns for one unit and 73 ns for 15, measured from the end of the gate
@@ -146,10 +157,12 @@ this second reading for its settings, because the two disagree where the optimum
 
 ![v'_xi and γ_X against the skew, both directions, tt and ss_hot](dynamic-model/crossing.png)
 
-The curve and data/crossing_calibration.json, which holds all five corners, were written by
-`make crossing` on commit 34c50a2 (2026-12-22). A run of `make crossing` on commit 34967bb
-(2026-12-23) writes the same file and the same curve, byte for byte, and prints the same
-figures as the tables of this section and the next. Some points of the curve are given below.
+The committed curve and data/crossing_calibration.json, which holds all five corners, are of the
+procedure's sizing. They were written by `make crossing` in commit 0c0c915, and a run of
+`make crossing` on commit d7fc7f1 (2026-12-23) writes them again with VSWON up to 0.14 mV apart
+and the same block skew. The figures of the tables of this section and the next are of the
+provisional sizing and come from `make crossing` on commit 34c50a2 (2026-12-22). Some points of
+that curve are given below.
 
 | skew (ns) | v'_xi tt (mV) | γ_X tt, (28) | γ_X tt, charge | v'_xi ss_hot (mV) | γ_X ss_hot, (28) | γ_X ss_hot, charge |
 |---|---|---|---|---|---|---|
@@ -169,7 +182,10 @@ You read the curve as follows.
   nanosecond of gap, so its slope, γ_X·C_o·v_oi against the skew from −3 to −1 ns, is a second
   calculation of the calibration. The run gives 202.5 nA at tt and 205.6 nA at ss_hot against
   200 nA, and `temper compare-dynamic` fails when the slope is more than 15 % off I_u. A
-  calibration with its sign or frame swapped gives −200 nA.
+  calibration with its sign or frame swapped gives −200 nA. At the procedure's sizing the slope
+  reads 76 nA at tt and 130 nA at ss_hot, because in a gap of 1 to 3 ns node X, with only 2.5 fF,
+  rises far enough for the CS to leave saturation. Both are listed misses of the comparison, so
+  a swapped sign would print as a miss as well.
 - The reading of (28) falls behind the charge as the gap grows, to two thirds of it at tt and to
   less than half at ss_hot. As X rises, the CS leaves saturation (at ss_hot v'_xi stops near
   −230 mV) and the junctions of X grow, so the charge no longer follows C_X·v_xi.
@@ -227,8 +243,13 @@ optimum is far narrower than that. Part of the shortfall is P_X. The same run fi
 of X after t0, and at gaps of 8 to 12 ns it gives 8.2 to 8.8·10⁸ rad/s against 6.9·10⁸ from the
 record at tt, and 6.1 to 6.2·10⁸ against 5.7·10⁸ at ss_hot. At tt, p = 8.27 would move the
 optimum γ_X from −0.880 to −0.901, less than half of the 0.05. The block's one skew therefore
-cannot sit at the full-scale optimum, and the procedure must choose it with a margin from the
-cliff.
+cannot sit at the full-scale optimum, and the procedure chooses it on the slow side of the cliff
+at every corner, as the skew nearest zero of the five corners' common optima.
+
+At the procedure's sizing the misses remain for the 0→15 event, which settles at its predicted
+skew in 38.4 ns at tt and 46.2 ns at ss_hot against 14.6 and 14.8 ns predicted (`make crossing`
+on commit d7fc7f1, 2026-12-23). The 7→8 event there meets the time at its predicted skew at both
+corners.
 
 The output that loses the current is not helped by any skew. It decays with P_o alone from its
 own edge and settles at 47 ns for 7→8 and 74 ns for 0→15 in every row (the `other` figures of
