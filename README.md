@@ -8,10 +8,10 @@ differential output current is (2k − 15)·I_u for thermometer code k.
 temper is the Python tool for the unit current cell. It is built to size the cell by the
 extended procedure of *Mismatch and Dynamic Modeling of Current Sources in Current-Steering CMOS
 D/A Converters: An Extended Design Procedure* (Albiol, González, Alarcón), draw it and hand it
-over. Today it characterises the kit's hv devices, evaluates the static and the dynamic model of
-the cell, holds both models against ngspice, writes the netlists and the Magic layout of the
-unit-source array from a provisional sizing file, and checks the drawn array. It does not size
-the cell yet.
+over. Today it characterises the kit's hv devices, sizes the simple and the cascoded cell by the
+procedure, evaluates the static and the dynamic model of the cell, holds the models against
+ngspice and against sign-off, writes the netlists and the Magic layout of the unit-source array
+from the sizing file, and checks the drawn array.
 
 | cell | contents | views |
 |---|---|---|
@@ -19,9 +19,11 @@ the cell yet.
 | fbdac4 | the whole block (switches, drivers, bias, decoupling) | not drawn yet |
 
 The array's pins are VDD, VSS, VBP and X1 to X15, labelled on metal in the top cell. VBP is the
-gate bus, set by the diode-connected master. The sizing is provisional until the procedure
-writes design/fbdac4.sizing.json (W 6 µm as two halves of 3 µm, L 30 µm, I_u 200 nA). The array
-is described in [fbdac4_array: the unit-source array](doc/fbdac4_array.md).
+gate bus, set by the diode-connected master. `temper size` writes the sizing file
+design/fbdac4.sizing.json. Each unit and the master are one CS of W 1.57 µm, drawn as two halves
+of 0.785 µm, and L 21.175 µm at I_u 200 nA, and the switches are W 1 µm L 0.5 µm. The procedure is
+described in [Design procedure of the current cell](doc/procedure.md) and the array in
+[fbdac4_array: the unit-source array](doc/fbdac4_array.md).
 
 ## Set-up
 
@@ -45,12 +47,13 @@ python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
 then hold the packages of pyproject.toml. Two commands cover normal work:
 
 ```
-make         # netlists, layout, the own layout check, then the whole sign-off
+make         # the sizing, netlists, layout, the own layout check, then the whole sign-off
 make test    # the unit tests of temper
 ```
 
 `make test` needs ngspice and the PDK, because many tests run short ngspice decks. It takes
-about a minute (38 s on the machine and commit named under [Make targets](#make-targets)).
+about a minute and a half (89 s on the machine and commit named under
+[Make targets](#make-targets)).
 
 ## Commands of temper
 
@@ -60,6 +63,7 @@ its default.
 
 | command | what it does |
 |---|---|
+| `temper size [--spec FILE] [--limits FILE] [--record FILE] [--calibration FILE] [--out FILE] [--plot FILE]` | sizes the simple and the cascoded cell by the procedure, prints the figures of every corner, the binding row, the checks and the margin-based references of (15), and writes the sizing file (default design/fbdac4.sizing.json). `--plot` also writes the plot of CS area against overdrive. See [Design procedure of the current cell](doc/procedure.md). |
 | `temper netlist [--sizing FILE] [--out DIR]` | writes the schematic netlists of the array, the two unit cells and the switched array from the sizing file into DIR (default build/cells). The last three are for the tool's own decks and are not signed off. |
 | `temper layout [--sizing FILE] [--out DIR] [--script-dir DIR] [--script-only]` | writes the array's Magic Tcl from the placement into the script folder (`--script-dir`, default build/layout) and runs Magic, which writes fbdac4_array.gds into the GDS folder (`--out`, default build/gds). `--script-only` writes the Tcl and does not run Magic. |
 | `temper check-layout GDS [--tolerance-um X]` | checks the tap rings, the unit centroids (at most X from the array centre, default 0.1 µm) and the dummies of the drawn array |
@@ -69,8 +73,10 @@ its default.
 | `temper transient [options]` | runs the 7→8 and 0→15 events of the switched array into the integrator load model and the disturbance of VBP and VSWON, and prints settling times, v_xi, v_oi and the disturbance figures. Its options are listed below. |
 | `temper compare-inl [--work DIR] [--workers N]` | holds relation (3) against the INL yield of 20 000 DACs drawn from an ngspice Monte Carlo of the array |
 | `temper compare-cell [--work DIR] [--workers N]` | holds the output resistance and the optimum switch bias of the model against ngspice runs of the unit cells at tt |
+| `temper compare-edges` | holds the saturation window edges of the procedure against a nominal ngspice sweep of the unit cell at every corner |
 | `temper compare-sat [--work DIR] [--workers N]` | holds the saturation yield of (22) against an ngspice Monte Carlo of the switched array at three stress points |
 | `temper compare-dynamic [--work DIR] [--calibration FILE] [--plot FILE] [--workers N]` | calibrates γ_X against the D/DB skew and holds the settling times of (27) at the zero and the optimum setting against transients of the switched array at tt and ss_hot |
+| `temper compare-sigma [--signoff DIR] [--sizing FILE] [--record FILE] [--limits FILE] [--spec FILE]` | holds the model's σ/I of a unit at every corner against the sigma_i figures of the last sign-off run on the extracted array (report.json and spec/values.csv in DIR, default build/signoff/fbdac4), within three standard errors of a 40-sample σ (33.97 %), and prints each error against the 20 % of the stretch row predict_sigma |
 
 `temper static` and `temper dynamic` print a table for each cell, with the corners as columns
 and the unit in each row head. Every figure that a limit or target judges carries a verdict,
@@ -80,10 +86,10 @@ the table, and its reason is listed below the table. With `--lines`, both comman
 which is the form for scripts. `temper static --json FILE` also writes the figures to a file.
 The keys of the case files are listed in the two model guides.
 
-Every command that runs ngspice (characterise, transient and the four comparisons) takes
-`--workers N`, the number of ngspice runs at a time, each with one thread. The default is the
-number of CPUs that the process may use, so a `taskset` limit is respected. As runs finish,
-these commands print a progress line on stderr, for example
+The commands characterise, transient, compare-inl, compare-cell, compare-sat and compare-dynamic
+run ngspice, and each takes `--workers N`, the number of ngspice runs at a time, each with one
+thread. The default is the number of CPUs that the process may use, so a `taskset` limit is
+respected. As runs finish, these commands print a progress line on stderr, for example
 `temper compare-sat: 12 of 40 runs done, 8.3 s`.
 
 `temper transient` runs at one corner and takes the following options:
@@ -112,25 +118,29 @@ ngspice pass `WORKERS` on as `--workers`, for example `make compare-sat WORKERS=
 
 | target | what it does | time |
 |---|---|---|
+| `make size` | runs `temper size`, which rewrites design/fbdac4.sizing.json and the plot doc/procedure/area.png | about 10 s |
 | `make netlists` | writes build/cells/fbdac4_array.spice, the unit cells fbdac4_unit.spice and fbdac4_unit_cascoded.spice and the switched array fbdac4_switched.spice from the sizing file | under 1 s |
 | `make layout` | writes build/layout/fbdac4_array.tcl and runs Magic to build/gds/fbdac4_array.gds | about 1 s |
 | `make check-layout` | runs `temper check-layout` on the array's GDS (closed tap rings, unit centroids at the array centre within 0.1 µm, a full ring of dummies) | under 1 s |
-| `make characterise` | rewrites data/sg13g2_hv.json and the plots in doc/characterisation/ | about 50 s |
-| `make check-characterisation` | runs `temper characterise --check` | about 4 s |
+| `make characterise` | rewrites data/sg13g2_hv.json and the plots in doc/characterisation/ | about 30 s |
+| `make check-characterisation` | runs `temper characterise --check` | about 3 s |
 | `make static` | prints the static model of the design and writes build/static/fbdac4.json | under 1 s |
 | `make dynamic` | prints the dynamic model of the design | under 1 s |
-| `make transient` | runs `temper transient` at tt (the disturbance runs last 20 µs each) | about 22 min |
-| `make compare-inl` | runs `temper compare-inl` | about 3 s |
+| `make transient` | runs `temper transient` at tt (the disturbance runs last 20 µs each) | about 13 min |
+| `make compare-inl` | runs `temper compare-inl` | about 2 s |
 | `make compare-cell` | runs `temper compare-cell` | about 1 s |
-| `make compare-sat` | runs `temper compare-sat` | about 50 s |
-| `make compare-dynamic` | runs `temper compare-dynamic` | about 140 s |
-| `make crossing` | runs the same comparison at all five corners and rewrites data/crossing_calibration.json and doc/dynamic-model/crossing.png | about 280 s |
+| `make compare-edges` | runs `temper compare-edges` | |
+| `make compare-sat` | runs `temper compare-sat` | about 40 s |
+| `make compare-dynamic` | runs `temper compare-dynamic` | about 80 s |
+| `make crossing` | runs the same comparison at all five corners and rewrites data/crossing_calibration.json and doc/dynamic-model/crossing.png | about 190 s |
 | `make promote` | copies the built netlists over the committed ones in cells/ | |
-| `make signoff` | `signoff run signoff/fbdac4.toml` after building the views | |
+| `make signoff` | `signoff run signoff/fbdac4.toml` after building the views | about 90 s |
+| `make compare-sigma` | runs `temper compare-sigma` on the report of the last `make signoff` in build/signoff/fbdac4 | under 1 s |
 
-The times were measured with `/usr/bin/time make TARGET` on commit 34967bb on 2026-12-23, with
-8 workers, which was every CPU of that machine. Other runs shared the machine at the time (a
-load average of 6 to 15), so the times are approximate and can be shorter on a quiet machine.
+The times were measured with `/usr/bin/time make TARGET` on commit d7fc7f1 on 2026-12-23, one
+target after another, with 8 workers, which was every CPU of that machine. Other runs shared the
+machine during some of them (a load average of up to 16), so the times are approximate and can be
+shorter on a quiet machine. `make compare-edges` was not timed on that commit.
 
 Every generator writes under build/. The committed netlists in cells/ must equal the built ones,
 which signoff's rebuilt check compares. After a change to the sizing or the generator, you must
@@ -158,9 +168,11 @@ stages in order, each to its end even when an earlier one has failed:
 | check-characterisation | `make check-characterisation` |
 | compare-inl | `make compare-inl` |
 | compare-cell | `make compare-cell` |
+| compare-edges | `make compare-edges` |
 | compare-sat | `make compare-sat` |
 | compare-dynamic | `make compare-dynamic` |
 | signoff | `signoff run signoff/fbdac4.toml` |
+| compare-sigma | `make compare-sigma`, on the report of the signoff stage |
 
 It prints the time of each stage, the open items of signoff/pending and the total time, and it
 fails when any stage fails.
