@@ -40,7 +40,7 @@ site of the grid is not a dummy. Every place it reports is in µm.
 The bounding box below was read from the GDS that `make layout` wrote on commit d7fc7f1
 (2026-12-23), and the site pitch from the plan of the same commit. The area is the product of
 the two sides of the bounding box, which the area_array row judges. A site is 12.8 times longer
-than it is wide, so the 18 × 4 grid is about twice as wide as it is high.
+than it is wide, so the array, 18 sites high and 4 wide, is about twice as wide as it is high.
 
 | figure | value |
 |---|---|
