@@ -41,8 +41,8 @@ SETTLING = ("t_common_worst_ns", "t_zero_worst_ns")
 NOT_CALIBRATED = "the calibration holds no such corner"
 # ngspice settles far slower than predicted at the recommended skew, so the table prints that miss with it
 KNOWN_MISS = ("Known miss of the recommended skew: at the tool's own skew ngspice settles the 0->15 event in "
-              "52 to 54 ns against 19 to 20 ns predicted (tt and ss_hot, temper compare-dynamic on commit "
-              "34c50a2, doc/dynamic-model.md).")
+              "38 ns (tt) and 46 ns (ss_hot) against 15 ns predicted (temper compare-dynamic at the procedure's "
+              "sizing, committed with 0c0c915, doc/dynamic-model.md).")
 
 
 def heading(name):

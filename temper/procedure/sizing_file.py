@@ -8,8 +8,7 @@ from ..sizing import DEVICE
 
 GENERATOR = "`temper size` (temper/procedure); regenerate it, never edit it"
 HALVES = 2
-# A site is six to ten times longer than wide, so 16 x 2 sites (15 units and the master, two halves
-# each) make a near-square core
+# Core of 16 x 2 sites: 15 units and the master, two halves each
 CORE = {"rows": 16, "columns": 2}
 
 
