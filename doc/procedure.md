@@ -382,12 +382,15 @@ comes with the block's sat bench.
 - The generator's spread of 3 mV and systematic error of 25 mV are targets of spec/fbdac4.toml,
   not measured figures. At ss_hot the window leaves 0.3 mV beyond them, so a generator whose
   level errs by more than about 25 mV at the busy-loop activity fails the sat row there.
-- `temper static` still evaluates the windows by the square law and does not print the PSP edges
-  and the equal-margin level beside (10) and (14). At this sizing it reports the window of (13)
+- `temper static` evaluates the windows of (12) to (25) by the square law, and prints the PSP edges
+  and the equal-margin level beside (10) and (14). By the square law it reports the window of (13)
   as 33 mV at ss_hot, a spare of −86 mV after the sizing rule, and no R_out at ss_hot and fs_hot.
 - `make compare-cell` holds (10) against ngspice's equal-margin gate within 100 mV at tt. At this
-  sizing (10) lies 174 mV (vout 2.3 V) and 178 mV (vout 1.65 V) below ngspice, and the check fails
-  (`make compare-cell` on commit d7fc7f1, 2026-12-23).
+  sizing (10) lies 174 mV (vout 2.3 V) and 178 mV (vout 1.65 V) below ngspice, so both points are
+  listed misses of the comparison (`make compare-cell` on commit d7fc7f1, 2026-12-23). `make
+  compare-edges` holds the procedure's PSP edges against the same kind of sweep within 12 mV at
+  every corner at vout 2.3 V. At vout 1.0 V the switch edge lies past the switch table's V_SB of
+  1.6 V, so those 15 points are listed misses.
 - `temper compare-sigma` holds the static model's σ/I, not the procedure's. Both pass.
 - The fault halved_cs_sigma is caught by 2.5 % of the limit only, as given above.
 - The common optimum γ_X at this sizing is −0.94 to −0.96, which (28) can reach only with v'_xi of
