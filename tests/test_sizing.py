@@ -356,7 +356,7 @@ def test_garbled_input_path(generated, write_sizing, value):
 
 
 def test_input_on_a_machine_path(generated, write_sizing):
-    generated["inputs"]["spec"]["path"] = "/work/main/spec/fbdac4.toml"
+    generated["inputs"]["spec"]["path"] = "/srv/fbdac4/spec/fbdac4.toml"
     message = load_error(write_sizing(generated))
     assert " inputs spec: field 'path'" in message and "machine path" in message
 
