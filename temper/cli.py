@@ -9,6 +9,7 @@ from .characterise import mismatch, pelgrom, record, study, technology
 from .check import extract, layers, matching
 from .compare import cell as compare_cell, edges as compare_edges, inl as compare_inl, sat as compare_sat, sat_runs
 from .compare.common import CompareError
+from .block import vswon_check
 from .layout import array, magic
 from .static import case, inl, report
 from .static.device import ModelError
@@ -19,7 +20,7 @@ SIZING = "design/fbdac4.sizing.json"
 ERRORS = (sizing.SizingError, kit.KitError, placement.PlacementError, magic.LayoutError, extract.CheckError,
           layers.LayerError, spice.SpiceError, corners.CornerError, mismatch.MismatchError, pelgrom.PelgromError,
           record.RecordError, technology.TechnologyError, case.CaseError, ModelError, inl.InlError, CompareError,
-          DynamicError)
+          DynamicError, vswon_check.VswonError)
 
 
 def _netlist(args):
@@ -161,6 +162,10 @@ def _compare_dynamic(args):
 
     return compare_dynamic.compare(work=args.work, plot=args.plot, calibration=args.calibration,
                                    workers=args.workers, sizing_path=args.sizing, progress="compare-dynamic")
+
+
+def _vswon(args):
+    return vswon_check.main(work=args.work, workers=args.workers, progress="vswon")
 
 
 def _workers(text):
@@ -355,6 +360,13 @@ def main(argv=None):
     command.add_argument("--out", default=SIZING, help="sizing file to write")
     command.add_argument("--plot", help="also write the plot of CS area against overdrive to this PNG")
     command.set_defaults(run=_size)
+
+    # Add the VSWON generator's DC figures
+    command = commands.add_parser("vswon", help="level, Monte Carlo spread, shift under injected charge and current "
+                                                "of the VSWON generator at every corner")
+    command.add_argument("--work", type=Path, default=vswon_check.WORK, metavar="DIR")
+    _add_workers(command)
+    command.set_defaults(run=_vswon)
 
     # Add the comparison of the model's sigma/I with sign-off
     command = commands.add_parser("compare-sigma", help="predicted sigma/I at every corner against the Monte Carlo "

@@ -14,7 +14,7 @@ from pathlib import Path
 from . import kit
 from .corners import PROCESSES
 
-SEEDS = tuple(range(7001, 7001 + 480))
+SEEDS = tuple(range(7001, 7001 + 520))
 LIMIT_S = 1800
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
