@@ -9,7 +9,7 @@ from .characterise import mismatch, pelgrom, record, study, technology
 from .check import extract, layers, matching
 from .compare import cell as compare_cell, edges as compare_edges, inl as compare_inl, sat as compare_sat, sat_runs
 from .compare.common import CompareError
-from .block import vswon_check
+from .block import schematic, vswon_check
 from .layout import array, magic
 from .static import case, inl, report
 from .static.device import ModelError
@@ -25,7 +25,7 @@ ERRORS = (sizing.SizingError, kit.KitError, placement.PlacementError, magic.Layo
 
 def _netlist(args):
     design = sizing.load(args.sizing)
-    for path in netlist.write_all(design, args.sizing, Path(args.out)):
+    for path in [*netlist.write_all(design, args.sizing, Path(args.out)), schematic.write(design, args.sizing, args.out)]:
         print(f"temper netlist: wrote {path}")
 
 
