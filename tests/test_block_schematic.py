@@ -128,14 +128,7 @@ def test_byte_stable(committed, root, text):
     assert (root / "cells" / schematic.FILE).read_text() == text
 
 
-def test_written_by_netlist_command(run_temper, root, tmp_path):
-    result = run_temper("netlist", "--out", str(tmp_path))
-    assert result.returncode == 0, result.stderr
-    assert f"wrote {tmp_path / schematic.FILE}" in result.stdout
-    assert (tmp_path / schematic.FILE).read_text() == (root / "cells" / schematic.FILE).read_text()
-
-
-def test_missing_sizing_fails(run_temper, tmp_path):
+def test_missing_sizing_writes_no_block(run_temper, tmp_path):
     result = run_temper("netlist", "--sizing", str(tmp_path / "missing.json"), "--out", str(tmp_path))
     assert result.returncode != 0
     assert not (tmp_path / schematic.FILE).exists()

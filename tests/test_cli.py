@@ -14,7 +14,8 @@ def test_missing_sizing_exits_1(run_temper, tmp_path):
 def test_netlist_writes_file(run_temper, root, tmp_path):
     result = run_temper("netlist", "--out", str(tmp_path))
     assert result.returncode == 0, result.stderr
-    for name in ["fbdac4_array.spice", "fbdac4_unit.spice", "fbdac4_unit_cascoded.spice", "fbdac4_switched.spice"]:
+    for name in ["fbdac4_array.spice", "fbdac4_unit.spice", "fbdac4_unit_cascoded.spice", "fbdac4_switched.spice",
+                 "fbdac4.spice"]:
         written = (tmp_path / name).read_text()
         assert written == (root / "cells" / name).read_text(), name
         assert f"wrote {tmp_path / name}" in result.stdout
