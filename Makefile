@@ -8,7 +8,7 @@ SIZING = design/fbdac4.sizing.json
 WORKERS ?=
 WORKER_OPTION = $(if $(WORKERS),--workers $(WORKERS))
 
-.PHONY: all size sized netlists layout check-layout characterise check-characterisation static dynamic transient compare-inl compare-cell compare-edges compare-sat compare-dynamic compare-sigma crossing \
+.PHONY: all size sized netlists layout check-layout characterise check-characterisation static dynamic transient compare-inl compare-cell compare-edges compare-sat compare-dynamic compare-sigma crossing vswon \
 	signoff promote test clean
 
 all: size netlists layout check-layout signoff
@@ -27,6 +27,10 @@ netlists:
 
 layout:
 	$(TEMPER) layout --sizing $(SIZING) --script-dir build/layout --out build/gds
+
+# Run the VSWON generator's DC figures at every corner
+vswon:
+	$(TEMPER) vswon $(WORKER_OPTION)
 
 # Check rings, centroids and dummies of the drawn array
 check-layout:

@@ -3,10 +3,12 @@
 from itertools import combinations
 
 from temper import spice
+from temper.block import vswon_check
 from temper.characterise import mismatch
 from temper.compare import inl as inl_compare, sat_runs
 
-USERS = {"temper/characterise/mismatch.py", "temper/compare/inl.py", "temper/compare/sat_runs.py"}
+USERS = {"temper/characterise/mismatch.py", "temper/compare/inl.py", "temper/compare/sat_runs.py",
+         "temper/block/vswon_check.py"}
 
 
 def slices():
@@ -18,6 +20,7 @@ def slices():
             found[f"mismatch {purpose} {deck}"] = range(first, first + width)
     found["inl comparison"] = range(inl_compare.SEED_FIRST, inl_compare.SEED_FIRST + inl_compare.SAMPLES)
     found["sat margins"] = range(sat_runs.SEED_FIRST, sat_runs.SEED_FIRST + sat_runs.SAMPLES)
+    found["vswon generator"] = range(vswon_check.SEED_FIRST, vswon_check.SEED_FIRST + vswon_check.SAMPLES)
     return found
 
 
