@@ -26,24 +26,40 @@ class Device:
 
 
 # Divide the supply by a string of two NMOS diodes over one PMOS diode, which conducts without a bias
-# current, and buffer its node GATE by a PMOS follower whose drain is VSS. The follower's current rises
-# with the charge that the switches push into VSWON, so that charge leaves through it.
+# current, and buffer its node GATE by a flipped follower. The PMOS follower carries a fixed current
+# into DRAIN, where a mirrored sink takes it, and DRAIN drives the NMOS SHUNT from VSWON to VSS. The
+# charge that the switches push into VSWON leaves through the shunt, whose current rises with it while
+# the follower's stays, so that the level barely moves.
 STRING = (
-    Device("TOP1", "VDD", "VDD", "MID", "VSS", NMOS, 0.3, 10.0),
-    Device("TOP2", "MID", "MID", "GATE", "VSS", NMOS, 0.3, 10.0),
-    Device("BOTTOM", "VSS", "VSS", "GATE", "GATE", PMOS, 0.3, 10.0),
+    Device("TOP1", "VDD", "VDD", "MID", "VSS", NMOS, 0.37, 10.0),
+    Device("TOP2", "MID", "MID", "GATE", "VSS", NMOS, 0.37, 10.0),
+    Device("BOTTOM", "VSS", "VSS", "GATE", "GATE", PMOS, 0.3, 6.0),
 )
-FOLLOWER = Device("FOLLOWER", "VSS", "GATE", "VSWON", "VSWON", PMOS, 3.0, 10.0)
+FOLLOWER = (
+    Device("FOLLOWER", "DRAIN", "GATE", "VSWON", "VSWON", PMOS, 0.57, 10.0),
+    Device("SINKDIODE", "REF", "REF", "VSS", "VSS", NMOS, 1.0, 4.0),
+    Device("SINK", "DRAIN", "REF", "VSS", "VSS", NMOS, 1.0, 4.0),
+    Device("SHUNT", "VSWON", "DRAIN", "VSS", "VSS", NMOS, 1.0, 1.0),
+)
+# Share of a unit's width in the reference copy, which sets the follower's current
+REFERENCE_SHARE = 0.25
+# Guesses of the internal nodes for the operating point, V above VSS
+GUESS_V = {"DRAIN": 0.6, "REF": 0.6}
 
 
 def bias(design):
-    """The follower's source: a copy of a unit, its halves gated by VBP, carrying I_u into VSWON."""
+    """The shunt's source: a copy of a unit, its halves gated by VBP, carrying I_u into VSWON."""
     return [Device(f"BIAS{half}", "VSWON", "VBP", "VDD", "VDD", design.device, design.half_w_um, design.l_um)
             for half in "AB"[:design.halves]]
 
 
+def reference(design):
+    """A copy of a quarter of a unit gated by VBP, whose current the sink mirrors to the follower."""
+    return Device("REFERENCE", "REF", "VBP", "VDD", "VDD", design.device, design.w_um * REFERENCE_SHARE, design.l_um)
+
+
 def devices(design):
-    return [*bias(design), *STRING, FOLLOWER]
+    return [*bias(design), reference(design), *STRING, *FOLLOWER]
 
 
 def render(design, source):

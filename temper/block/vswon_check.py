@@ -56,7 +56,14 @@ def deck(design, corner, cell_file, seed=None):
         halves=design.master_halves, device=design.device, half_w_um=numbers.deck(round(design.master_half_w_um, 4)),
         l_um=numbers.deck(round(design.master_l_um, 4)), cell=vswon.CELL,
         vbp_guess_v=numbers.deck(corner.vdd - VBP_BELOW_V, 6), vswon_guess_v=numbers.deck(bias.vswon_v, 6),
-        gate_guess_v=numbers.deck(bias.vswon_v - GATE_BELOW_V, 6), injections=injections)
+        guesses=guesses(bias), injections=injections)
+
+
+def guesses(bias):
+    """Starting points of the generator's internal nodes, V."""
+    found = {"gate": numbers.deck(bias.vswon_v - GATE_BELOW_V, 6)}
+    found.update({node.lower(): numbers.deck(value, 6) for node, value in vswon.GUESS_V.items()})
+    return found
 
 
 def nominal_names():

@@ -15,7 +15,7 @@ xmaster{{ half }} vbp vbp vdd vdd {{ device }} w={{ half_w_um }}u l={{ l_um }}u 
 {% endfor %}
 iinject 0 vswon dc 0
 xgenerator vddgen 0 vbp vswon {{ cell }}
-.nodeset v(vbp)={{ vbp_guess_v }} v(vswon)={{ vswon_guess_v }} v(xgenerator.gate)={{ gate_guess_v }}
+.nodeset v(vbp)={{ vbp_guess_v }} v(vswon)={{ vswon_guess_v }}{% for node, value in guesses.items() %} v(xgenerator.{{ node }})={{ value }}{% endfor %}
 
 .control
 op
