@@ -36,9 +36,10 @@ STRING = (
     Device("BOTTOM", "VSS", "VSS", "GATE", "GATE", PMOS, 0.3, 6.0),
 )
 FOLLOWER = (
-    Device("FOLLOWER", "DRAIN", "GATE", "VSWON", "VSWON", PMOS, 0.57, 10.0),
-    Device("SINKDIODE", "REF", "REF", "VSS", "VSS", NMOS, 1.0, 4.0),
-    Device("SINK", "DRAIN", "REF", "VSS", "VSS", NMOS, 1.0, 4.0),
+    Device("FOLLOWER1", "FOLLOW", "GATE", "VSWON", "VSWON", PMOS, 1.14, 10.0),
+    Device("FOLLOWER2", "DRAIN", "GATE", "FOLLOW", "VSWON", PMOS, 1.14, 10.0),
+    Device("SINKDIODE", "REF", "REF", "VSS", "VSS", NMOS, 4.0, 10.0),
+    Device("SINK", "DRAIN", "REF", "VSS", "VSS", NMOS, 4.0, 10.0),
     Device("SHUNT", "VSWON", "DRAIN", "VSS", "VSS", NMOS, 1.0, 1.0),
 )
 # Share of a unit's width in the reference copy, which sets the follower's current
