@@ -20,29 +20,39 @@ The subcircuit `fbdac4_vswon` has four ports and is written from the table in
 | device | model | W, um | L, um | drain, gate, source, bulk |
 |---|---|---|---|---|
 | BIASA, BIASB | sg13_hv_pmos | 0.785 | 21.175 | VSWON, VBP, VDD, VDD |
-| TOP1 | sg13_hv_nmos | 0.3 | 10 | VDD, VDD, MID, VSS |
-| TOP2 | sg13_hv_nmos | 0.3 | 10 | MID, MID, GATE, VSS |
-| BOTTOM | sg13_hv_pmos | 0.3 | 10 | VSS, VSS, GATE, GATE |
-| FOLLOWER | sg13_hv_pmos | 3 | 10 | VSS, GATE, VSWON, VSWON |
+| REFERENCE | sg13_hv_pmos | 0.3925 | 21.175 | REF, VBP, VDD, VDD |
+| TOP1 | sg13_hv_nmos | 0.37 | 10 | VDD, VDD, MID, VSS |
+| TOP2 | sg13_hv_nmos | 0.37 | 10 | MID, MID, GATE, VSS |
+| BOTTOM | sg13_hv_pmos | 0.3 | 6 | VSS, VSS, GATE, GATE |
+| FOLLOWER1 | sg13_hv_pmos | 1.14 | 10 | FOLLOW, GATE, VSWON, VSWON |
+| FOLLOWER2 | sg13_hv_pmos | 1.14 | 10 | DRAIN, GATE, FOLLOW, VSWON |
+| SINKDIODE | sg13_hv_nmos | 4 | 10 | REF, REF, VSS, VSS |
+| SINK | sg13_hv_nmos | 4 | 10 | DRAIN, REF, VSS, VSS |
+| SHUNT | sg13_hv_nmos | 1 | 1 | VSWON, DRAIN, VSS, VSS |
 
 BIASA and BIASB are a copy of one unit source, the two halves of the sizing file's CS with their
-gates on VBP, so they carry I_u (200 nA) into VSWON at every corner. The FOLLOWER is a PMOS source
-follower from GATE to VSWON whose drain goes to VSS. GATE comes from a string of two NMOS diodes
-over one PMOS diode between VDD and VSS, which needs no bias current of its own. The string puts
-GATE near a third of VDD, and the mix of NMOS and PMOS diodes moves it with the difference of
-their thresholds. The follower at W/L 0.3 works near its zero-temperature-coefficient point, so
-that its VSG changes little from -40 to 125 C. The PMOS diode and the follower sit in wells of
-their own, tied to their sources. There is no capacitor in the subcircuit; the block adds its
-capacitor from VSWON to VDD.
+gates on VBP, so they carry I_u (200 nA) into VSWON at every corner. REFERENCE is a copy of a
+quarter of a unit, so it carries I_u/4, and SINKDIODE and SINK mirror that current into DRAIN.
+GATE comes from a string of two NMOS diodes over one PMOS diode between VDD and VSS, which needs
+no bias current of its own. The string puts GATE near a third of VDD, and the mix of NMOS and PMOS
+diodes moves it with the difference of their thresholds. FOLLOWER1 and FOLLOWER2 form one PMOS
+follower from GATE to VSWON, W/L 0.057, drawn as two devices in series so that its area, and not
+the kit's 10 um length, sets its mismatch. It carries the fixed I_u/4, so its VSG does not depend
+on what the switches push into VSWON. The PMOS diode and the follower sit in wells of their own,
+tied to their sources (the follower's to VSWON). There is no capacitor in the subcircuit; the
+block adds its capacitor from VSWON to VDD.
 
 ## Why it sinks the charge
 
 Each switch that turns on pushes its gate charge into VSWON, about 4.3 fC, and a busy loop at the
 2 MHz clock adds up to about 35 nA on average (130 nA for the 0 to 15 overload pattern). That charge
-has to leave through a device whose current rises with it. Here it is the follower: a higher VSWON
-raises its VSG, and its drain current to VSS grows by the injected current while the bias copy
-stays at I_u. A fixed current sink could not take a sustained current, and two replica branches in
-series would float. The price is the shift of the level, set by the follower's transconductance.
+has to leave through a device whose current rises with it. Here it is SHUNT: the follower and the
+sink form a flipped follower, in which a rise of VSWON raises the follower's VSG, lifts DRAIN and
+turns SHUNT on harder, so SHUNT takes the injected current to VSS while the follower keeps I_u/4
+and the bias copy keeps I_u. At rest SHUNT carries the difference, about 150 nA. A fixed current
+sink could not take a sustained current, and two replica branches in series would float. The loop
+makes the level's DC shift small, as the table below shows; whether it settles after a kick is
+part of the switching side.
 
 ## Running it
 
@@ -71,7 +81,7 @@ sizing procedure assumed.
 
 ## Figures
 
-This run was made on commit 88ac9ee on 2026-12-23 with the command above. Errors and shifts are
+This run was made on commit 8dcce30 on 2026-12-23 with the command above. Errors and shifts are
 in mV, the other rows in the unit given.
 
 | figure | tt | ss_hot | fs_hot | ff_cold | sf_cold |
@@ -79,29 +89,30 @@ in mV, the other rows in the unit given.
 | target `vswon_v`, V | 1.828 | 1.752 | 1.788 | 1.957 | 1.726 |
 | window low edge, V | 1.534 | 1.726 | 1.761 | 1.430 | 1.591 |
 | window high edge, V | 2.129 | 1.777 | 1.815 | 2.499 | 1.862 |
-| level, V | 1.862 | 1.732 | 1.760 | 1.952 | 1.721 |
-| error, mV | 33.5 | -19.5 | -27.7 | -4.9 | -4.7 |
-| error with 35 nA, mV | 54.7 | 6.2 | -2.4 | 13.0 | 12.7 |
-| Monte Carlo mean, V | 1.862 | 1.733 | 1.761 | 1.953 | 1.721 |
-| Monte Carlo sigma, mV | 3.08 | 3.07 | 3.09 | 3.10 | 2.98 |
-| shift with 35 nA, mV | 21.2 | 25.7 | 25.4 | 17.8 | 17.4 |
-| shift with 130 nA, mV | 68.0 | 86.6 | 84.9 | 57.0 | 58.5 |
-| current, uA | 0.264 | 0.237 | 0.256 | 0.338 | 0.221 |
+| level, V | 1.867 | 1.743 | 1.765 | 1.948 | 1.742 |
+| error, mV | 39.4 | -8.6 | -22.7 | -8.9 | 16.1 |
+| error with 35 nA, mV | 39.4 | -8.5 | -22.7 | -8.9 | 16.1 |
+| Monte Carlo mean, V | 1.869 | 1.744 | 1.766 | 1.949 | 1.743 |
+| Monte Carlo sigma, mV | 4.56 | 4.67 | 4.69 | 4.50 | 4.54 |
+| shift with 35 nA, mV | 0.03 | 0.03 | 0.03 | 0.02 | 0.02 |
+| shift with 130 nA, mV | 0.08 | 0.10 | 0.10 | 0.07 | 0.07 |
+| current, uA | 0.345 | 0.304 | 0.330 | 0.451 | 0.288 |
 
-The current check passes with 0.19 uA to spare. The other three checks fail. The level misses its
-25 mV budget by 8.5 mV at tt and by 2.7 mV at fs_hot. With 35 nA forced in it misses by 29.7 mV at
-tt. The spread misses its 3 mV by up to 0.10 mV at four corners.
+The current check passes with 0.105 uA to spare at tt; at ff_cold the generator takes 0.451 uA.
+The other three checks fail. The level misses its 25 mV budget by 14.4 mV at tt, with or without
+the 35 nA, and meets it at the other four corners. The spread misses its 3 mV by 1.5 to 1.7 mV at
+every corner.
 
 ## What is not yet shown
 
-- The level does not yet meet its budget at tt and fs_hot. The targets rise by about a third of a
-  volt for each volt of VDD and change little with temperature, while they follow the PMOS
-  threshold of the switch. The generator's level sits about 45 mV higher at tt, relative to the
-  other four corners, than the targets do.
-- The follower is at W/L 0.3, where its VSG barely moves with temperature but its
-  transconductance at 200 nA is low, so 35 nA shifts the level by 17 to 26 mV instead of the 5 to
-  7 mV of a follower in weak inversion. A follower in weak inversion drifts with temperature and
-  puts the hot corners about 70 mV apart from the cold ones.
-- The switching side: the kick that a 0 to 15 event puts on VSWON, the capacitor from VSWON to
-  VDD, and the output error within the settle row's 250 ns. The next issue adds these runs.
+- The level does not yet meet its budget at tt. The targets rise by about a third of a volt for
+  each volt of VDD and change little with temperature, while they follow the PMOS threshold of
+  the switch. The generator's level sits about 45 mV higher at tt, relative to the other four
+  corners, than the targets do, so no offset of the string or the follower puts all five corners
+  inside 25 mV.
+- The spread is above 3 mV. The string's devices are 2 to 4 um² each and their mismatch reaches
+  GATE directly; larger string devices, drawn in series, are the next step.
+- The switching side: the kick that a 0 to 15 event puts on VSWON, the stability and settling of
+  the flipped follower's loop with the capacitor from VSWON to VDD, and the output error within
+  the settle row's 250 ns. The next issue adds these runs.
 - The layout: the PMOS diode and the follower need wells of their own.
