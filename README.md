@@ -16,7 +16,7 @@ from the sizing file, and checks the drawn array.
 | cell | contents | views |
 |---|---|---|
 | fbdac4_array | 15 unit sources and the master, each one sg13_hv_pmos of the full length drawn as two parallel halves at point-symmetric sites, one ring of dummies, n-tap strips between device columns inside an n-tap ring on VDD, and a p-tap ring on VSS | cells/fbdac4_array.spice, build/gds/fbdac4_array.gds |
-| fbdac4 | the whole block (switches, drivers, bias, decoupling) | not drawn yet |
+| fbdac4 | the whole block: the array, 15 switch pairs with their drivers between VDD and VSWON, the VSWON generator and its decoupling to VDD; pins VDD, VSS, VBP, OUTP, OUTN, VSWON, D1 to D15, DB1 to DB15 | cells/fbdac4.spice (schematic; not laid out yet) |
 
 The array's pins are VDD, VSS, VBP and X1 to X15, labelled on metal in the top cell. VBP is the
 gate bus, set by the diode-connected master. `temper size` writes the sizing file
@@ -74,6 +74,7 @@ its default.
 | `temper compare-inl [--work DIR] [--workers N]` | holds relation (3) against the INL yield of 20 000 DACs drawn from an ngspice Monte Carlo of the array |
 | `temper compare-cell [--work DIR] [--workers N]` | holds the output resistance and the optimum switch bias of the model against ngspice runs of the unit cells at tt |
 | `temper compare-edges` | holds the saturation window edges of the procedure against a nominal ngspice sweep of the unit cell at every corner |
+| `temper vswon [--work DIR] [--workers N]` | runs the VSWON generator at every corner: its level against the sizing file's target, its shift with 35 and 130 nA forced in, its spread over 40 Monte Carlo samples and its current, each against the targets of spec/fbdac4.toml; exits 1 when a target is missed (see [The VSWON generator](doc/vswon-generator.md)) |
 | `temper compare-sat [--work DIR] [--workers N]` | holds the saturation yield of (22) against an ngspice Monte Carlo of the switched array at three stress points |
 | `temper compare-dynamic [--work DIR] [--calibration FILE] [--plot FILE] [--workers N]` | calibrates γ_X against the D/DB skew and holds the settling times of (27) at the zero and the optimum setting against transients of the switched array at tt and ss_hot |
 | `temper compare-sigma [--signoff DIR] [--sizing FILE] [--record FILE] [--limits FILE] [--spec FILE]` | holds the model's σ/I of a unit at every corner against the sigma_i figures of the last sign-off run on the extracted array (report.json and spec/values.csv in DIR, default build/signoff/fbdac4), within three standard errors of a 40-sample σ (33.97 %), and prints each error against the 20 % of the stretch row predict_sigma |
