@@ -1,30 +1,14 @@
 """Schematic netlist of the whole block"""
 
-from dataclasses import dataclass
 from pathlib import Path
 
 from .. import netlist, numbers, template
 from . import vswon
+from .vswon import NMOS, PMOS, Device
 
 CELL = "fbdac4"
 FILE = "fbdac4.spice"
-NMOS = "sg13_hv_nmos"
-PMOS = "sg13_hv_pmos"
 GENERATOR_INSTANCE = "XGENERATOR"
-
-
-@dataclass(frozen=True)
-class Device:
-    """One kit device of the block, sizes in um."""
-
-    name: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    model: str
-    w_um: float
-    l_um: float
 
 
 # Driver inverters between VDD and VSWON. The pull-down works with its source at VSWON and its bulk
