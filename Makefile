@@ -9,7 +9,7 @@ WORKERS ?=
 WORKER_OPTION = $(if $(WORKERS),--workers $(WORKERS))
 
 .PHONY: all size sized netlists layout check-layout characterise check-characterisation static dynamic transient compare-inl compare-cell compare-edges compare-sat compare-dynamic compare-sigma crossing vswon \
-	signoff promote test clean
+	sat-bench signoff promote test clean
 
 all: size netlists layout check-layout signoff
 
@@ -31,6 +31,10 @@ layout:
 # Run the VSWON generator's DC figures at every corner
 vswon:
 	$(TEMPER) vswon $(WORKER_OPTION)
+
+# Run signoff's sat bench on the netlist, header and folder that signoff hands it
+sat-bench:
+	$(PYTHON) -m temper.block.sat_bench
 
 # Check rings, centroids and dummies of the drawn array
 check-layout:
