@@ -150,3 +150,28 @@ def test_nominal_run_at_tt(tmp_path, root, committed):
     assert abs(level - committed.bias["tt"].vswon_v) < 0.1
     assert level < found["level_busy_v"] < found["level_overload_v"]
     assert 0.2 < found["current_ua"] < 0.45
+
+
+def test_forced_currents_follow_the_clock():
+    # 17.5 fC and 65 fC a clock at 2 MHz are 35 nA and 130 nA
+    assert vswon_check.injections_na(2e6) == pytest.approx({"busy": 35.0, "overload": 130.0})
+    assert vswon_check.injections_na(1e6) == pytest.approx({"busy": 17.5, "overload": 65.0})
+
+
+def test_clock_of_the_spec_is_read(root):
+    assert vswon_check.clock_hz(root / "spec" / "fbdac4.toml") == 2e6
+
+
+@pytest.mark.parametrize("text, message", [("bits = 4\n", "no readable clock_hz"), ("clock_hz = 'fast'\n", "not a finite"),
+                                           ("clock_hz = 0.0\n", "not positive"), ("clock_hz = -2e6\n", "not positive"),
+                                           ("clock_hz = [\n", "no readable clock_hz")])
+def test_missing_or_garbled_clock_fails(tmp_path, text, message):
+    path = tmp_path / "spec.toml"
+    path.write_text(text)
+    with pytest.raises(vswon_check.VswonError, match=message):
+        vswon_check.clock_hz(path)
+
+
+def test_missing_spec_fails_for_the_clock(tmp_path):
+    with pytest.raises(vswon_check.VswonError, match="file is missing"):
+        vswon_check.clock_hz(tmp_path / "none.toml")

@@ -11,8 +11,9 @@ SAMPLES = 40
 # Samples take spice.SEEDS[480:520], after the sat margins' slice
 SEED_FIRST = 480
 NOMINAL = "tt"
-# Charge forced into VSWON: the busy loop and the 0<->15 overload at the 2 MHz clock, nA
-INJECTIONS_NA = {"busy": 35.0, "overload": 130.0}
+# Charge that the switches push into VSWON each clock, fC: about four switches of 4.3 fC in a busy
+# loop, and fifteen in the 0<->15 overload pattern
+CHARGE_PER_CLOCK_FC = {"busy": 17.5, "overload": 65.0}
 # Starting points of the operating point: the follower's gate this far below VSWON
 GATE_BELOW_V = 0.8
 VBP_BELOW_V = 1.1
@@ -23,7 +24,7 @@ ROWS = (("target_v", "target", 1.0, "V"), ("low_v", "window low edge", 1.0, "V")
         ("high_v", "window high edge", 1.0, "V"), ("level_v", "level", 1.0, "V"),
         ("error_mv", "error", 1.0, "mV"), ("error_busy_mv", "error at the busy loop", 1.0, "mV"),
         ("mc_mean_v", "Monte Carlo mean", 1.0, "V"), ("mc_sigma_mv", "Monte Carlo sigma", 1.0, "mV"),
-        ("shift_busy_mv", "shift at 35 nA", 1.0, "mV"), ("shift_overload_mv", "shift at 130 nA", 1.0, "mV"),
+        ("shift_busy_mv", "shift at the busy loop", 1.0, "mV"), ("shift_overload_mv", "shift at the overload", 1.0, "mV"),
         ("current_ua", "current", 1.0, "uA"))
 
 
@@ -44,11 +45,33 @@ def targets(path=SPEC):
         raise VswonError(f"{path}: no readable [vswon] table ({error})") from error
 
 
-def deck(design, corner, cell_file, seed=None):
-    """One corner's deck: nominal with the injections, or one mismatch draw without them."""
+def clock_hz(path=SPEC):
+    """The modulator's clock of the design targets, Hz."""
+    path = Path(path)
+    try:
+        value = tomllib.loads(path.read_text())["clock_hz"]
+    except FileNotFoundError as error:
+        raise VswonError(f"{path}: file is missing") from error
+    except (tomllib.TOMLDecodeError, KeyError) as error:
+        raise VswonError(f"{path}: no readable clock_hz ({error})") from error
+    value = numbers.finite(value, f"{path} clock_hz", VswonError)
+    if value <= 0:
+        raise VswonError(f"{path}: clock_hz = {value:g} is not positive")
+    return value
+
+
+def injections_na(clock):
+    """Currents forced into VSWON at the clock, nA, by pattern."""
+    return {name: charge * 1e-15 * clock * 1e9 for name, charge in CHARGE_PER_CLOCK_FC.items()}
+
+
+def deck(design, corner, cell_file, seed=None, currents_na=None):
+    """One corner's deck: nominal with the injections (currents_na, default from the spec's clock), or
+    one mismatch draw without them."""
     bias = design.bias[corner.name]
+    currents_na = injections_na(clock_hz()) if currents_na is None and not seed else currents_na
     injections = [] if seed else [{"name": f"level_{name}_v", "current_na": numbers.deck(value, 6)}
-                                  for name, value in INJECTIONS_NA.items()]
+                                  for name, value in currents_na.items()]
     return template.render(
         "vswon_bench.sp.j2", corner=corner.name, mismatch=seed is not None, seed=seed,
         models=spice.models(corner.process, seed is not None), temperature_c=numbers.deck(corner.temp, 6),
@@ -67,17 +90,18 @@ def guesses(bias):
 
 
 def nominal_names():
-    return ("level_v", "current_ua", *(f"level_{name}_v" for name in INJECTIONS_NA))
+    return ("level_v", "current_ua", *(f"level_{name}_v" for name in CHARGE_PER_CLOCK_FC))
 
 
-def jobs(design, corner_list, cell_file, samples=SAMPLES):
+def jobs(design, corner_list, cell_file, samples=SAMPLES, currents_na=None):
     """The nominal run and the Monte Carlo samples of every corner, the same seeds at each."""
     seeds = spice.seed_slice(SEED_FIRST, samples, SAMPLES)
     found = []
     for corner in corner_list:
         if corner.name not in design.bias:
             raise VswonError(f"the sizing has no bias at corner {corner.name}")
-        found.append(spice.Job(f"{corner.name}_nominal", deck(design, corner, cell_file), nominal_names()))
+        found.append(spice.Job(f"{corner.name}_nominal", deck(design, corner, cell_file, currents_na=currents_na),
+                               nominal_names()))
         found += [spice.Job(f"{corner.name}_sample{index:02d}_seed{seed}", deck(design, corner, cell_file, seed),
                             ("level_v", "current_ua")) for index, seed in enumerate(seeds, 1)]
     return found
@@ -111,7 +135,7 @@ def checks(names, limits):
     return [
         verdict.Check(f"level within {table.short(budget)} mV of the target", "error_size_mv", verdict.MAX,
                       {name: budget for name in names}, "mV"),
-        verdict.Check(f"level at the busy loop (35 nA) within {table.short(budget)} mV of the target",
+        verdict.Check(f"level at the busy loop within {table.short(budget)} mV of the target",
                       "error_busy_size_mv", verdict.MAX, {name: budget for name in names}, "mV"),
         verdict.Check(f"Monte Carlo sigma at most {table.short(sigma)} mV", "mc_sigma_mv", verdict.MAX,
                       {name: sigma for name in names}, "mV"),
@@ -163,7 +187,7 @@ def run(work=WORK, workers=None, sizing_path=SIZING, limits=corners.LIMITS, spec
     work.mkdir(parents=True, exist_ok=True)
     cell_file = work / vswon.FILE
     cell_file.write_text(vswon.render(design, str(sizing_path)))
-    batch = jobs(design, corner_list, cell_file.resolve(), samples)
+    batch = jobs(design, corner_list, cell_file.resolve(), samples, injections_na(clock_hz(spec)))
     results = dict(zip((job.name for job in batch), spice.run_all(batch, work, workers, progress=progress)))
     found = {}
     for corner in corner_list:
@@ -178,6 +202,8 @@ def run(work=WORK, workers=None, sizing_path=SIZING, limits=corners.LIMITS, spec
 def main(work=WORK, workers=None, progress=None):
     """Run, print and judge; 0 when every check passes, 1 otherwise."""
     limits = targets()
+    clock = clock_hz()
     passed, lines = report_lines(run(work, workers, progress=progress), limits)
-    print("\n".join(lines))
+    currents = ", ".join(f"{name} {value:g} nA" for name, value in injections_na(clock).items())
+    print("\n".join([f"forced into VSWON at the {clock / 1e6:g} MHz clock: {currents}", *lines]))
     return 0 if passed else 1
