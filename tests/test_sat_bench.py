@@ -34,6 +34,15 @@ def header_text(corner="tt", vdd_v=3.3, temp_c=27, vout_v=2.3):
             f".temp {temp_c}\n.param vdd={vdd_v}\n.param vout={vout_v}\n")
 
 
+def write_inputs(folder, design, header=None):
+    """The block's netlist and a header in folder; returns their paths."""
+    netlist_path = folder / "cells.spice"
+    netlist_path.write_text(block_text(design))
+    header_path = folder / "header.spice"
+    header_path.write_text(header_text() if header is None else header)
+    return netlist_path, header_path
+
+
 def probe(figure, group, role="r", code=15):
     return sat_bench.Probe(figure, code, role, group, "x", "sg13_hv_pmos")
 
@@ -256,10 +265,7 @@ echo "margin_mv = $&margin_mv"
 
 @pytest.mark.ngspice
 def test_one_point_against_a_single_device(tmp_path, root, committed):
-    netlist_path = tmp_path / "cells.spice"
-    netlist_path.write_text(block_text(committed))
-    header = tmp_path / "header.spice"
-    header.write_text(header_text())
+    netlist_path, header = write_inputs(tmp_path, committed)
 
     # Run the bench's own deck with the terminal voltages of SW8 and CS8 printed after the first op
     listed = roles.roles(committed)
@@ -287,19 +293,17 @@ def test_one_point_against_a_single_device(tmp_path, root, committed):
     assert 20 < alone_sw < 1000 and 20 < alone_cs < 1000
 
 
-def bench_command(env, root):
+def bench_command(netlist_path, header, work, root):
+    """The bench as signoff starts it, from the project's root with its SIGNOFF_ variables."""
+    env = {"SIGNOFF_NETLIST": str(netlist_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_DIR": str(work)}
     return subprocess.run([sys.executable, "-m", "temper.block.sat_bench"], cwd=root,
                           env={**os.environ, **env}, capture_output=True, text=True, timeout=300)
 
 
 @pytest.mark.ngspice
 def test_the_bench_as_signoff_starts_it(tmp_path, root, committed):
-    netlist_path = tmp_path / "cells.spice"
-    netlist_path.write_text(block_text(committed))
-    header = tmp_path / "header.spice"
-    header.write_text(header_text())
-    result = bench_command({"SIGNOFF_NETLIST": str(netlist_path), "SIGNOFF_HEADER": str(header),
-                            "SIGNOFF_DIR": str(tmp_path)}, root)
+    netlist_path, header = write_inputs(tmp_path, committed)
+    result = bench_command(netlist_path, header, tmp_path, root)
     assert result.returncode == 0, result.stderr
     figures = spice.parse(result.stdout, ("margin_mv", "margin_cs_mv", "margin_master_mv", "margin_switch_mv",
                                           "margin_generator_mv", "gate_error_uv"))
@@ -310,12 +314,14 @@ def test_the_bench_as_signoff_starts_it(tmp_path, root, committed):
 
 @pytest.mark.ngspice
 def test_a_failed_simulation_exits_non_zero(tmp_path, root, committed):
-    netlist_path = tmp_path / "cells.spice"
-    netlist_path.write_text(block_text(committed))
-    header = tmp_path / "header.spice"
-    header.write_text(header_text().replace("mos_tt", "mos_none"))
-    result = bench_command({"SIGNOFF_NETLIST": str(netlist_path), "SIGNOFF_HEADER": str(header),
-                            "SIGNOFF_DIR": str(tmp_path)}, root)
+    netlist_path, header = write_inputs(tmp_path, committed, header_text().replace("mos_tt", "mos_none"))
+    result = bench_command(netlist_path, header, tmp_path, root)
     assert result.returncode != 0
     assert "margin_mv" not in result.stdout
     assert "sat bench: error" in result.stderr
+
+
+def test_missing_load_model_fails(tmp_path, root, committed):
+    netlist_path, header = write_inputs(tmp_path, committed)
+    with pytest.raises(sat_bench.BenchError, match="load model .* is missing"):
+        sat_bench.run(netlist_path, header, tmp_path, root / SOURCE, tmp_path / "none.sp")

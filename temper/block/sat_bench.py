@@ -137,6 +137,7 @@ def _read(path, what):
 
 def run(netlist_path, header, work, sizing_path=SIZING, load_model=LOAD_MODEL):
     """Run both codes on the netlist; figures by name and the worst probe."""
+    # Read the inputs
     design = sizing.load(sizing_path)
     text = _read(netlist_path, "netlist")
     _read(header, "header")
@@ -152,12 +153,15 @@ def run(netlist_path, header, work, sizing_path=SIZING, load_model=LOAD_MODEL):
         raise BenchError(f"{netlist_path}: {schematic.CELL} has ports {' '.join(ports)}, the bench expects "
                          f"{' '.join(expected)}")
 
+    # Find every device of the map and write the deck
     listed = roles.roles(design)
     found = match(devices, listed)
     full, zero = probes(found, listed, design.units), probes(found, listed, 0)
     full_gates, zero_gates = gates(listed, design.units), gates(listed, 0)
     text = deck(design, ports, Path(header).resolve(), Path(netlist_path).resolve(), Path(load_model).resolve(),
                 full, zero, full_gates, zero_gates)
+
+    # Run both codes
     expected = tuple(item.figure for item in full + zero + full_gates + zero_gates)
     figures = spice.run_all([spice.Job("sat", text, expected)], work, workers=1, progress="sat-bench")[0]
     return summary(figures, full + zero, full_gates + zero_gates)
