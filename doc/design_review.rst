@@ -7,8 +7,11 @@ the unit cell by the procedure (``temper size``), and writes, draws and checks
 its unit-source array. The table below holds the faults found in the one
 design-review round that was held on the design before any part was built (R1
 to R10 and one near-miss). Three further cases (S1 to S3) come from a second
-reading of the design, made without simulation, and R11 to R15 from a review of
-the block plan that ran short ngspice decks of the unit cell.
+reading of the design, made without simulation, R11 to R15 from a review of
+the block plan that ran short ngspice decks of the unit cell, G1 to G5 from a
+review of the generator plan that ran operating points, AC sweeps and
+transients of the block's schematic, and V1 to V4 from a review of a series
+split of the unit source, which was withdrawn before it was built.
 Figures credited to arithmetic come from the kit's model cards or from the
 procedure paper's equations, and the rest come from short ngspice runs of the
 kit's models. Equation numbers are those of *Mismatch and Dynamic Modeling of
@@ -21,7 +24,9 @@ not built yet, the row says open and names that part. The array is built from
 the procedure's sizing, a CS of W 1.57 µm as two halves of 0.785 µm and
 L 21.175 µm with switches of W 1 µm and L 0.5 µm (*Design procedure of the
 current cell*, doc/procedure.md). Runs named without a commit below were made on
-commit d7fc7f1 (2026-12-23).
+commit d7fc7f1 (2026-12-23), except the figures of the sat bench and of the
+halved_cs_sat fault, which come from ``signoff run signoff/fbdac4.toml`` on
+commit 7a5bd3b (2026-12-23, *The sat bench*, doc/sat-bench.md).
 
 .. list-table:: Findings and their coverage
    :header-rows: 1
@@ -50,7 +55,9 @@ commit d7fc7f1 (2026-12-23).
        sg13_hv_pmos halves of W 0.785 µm and L 21.175 µm, and the device counts
        in tests/test_netlist.py. ``temper check-layout`` traces every drawn half
        from VDD to its labelled drain, so a segment in series would fail it.
-       The sat row itself is open: block and its benches.
+       The sat bench judges every CS half of the block on its own margin,
+       with no segment rule, and reads the CS at 78.3 mV or more at every
+       corner on the schematic (doc/sat-bench.md).
    * - R2. A 20 µm cap on the length leaves σ/I too close to 0.6 % at the
        cold corners.
      - K' rises 1.37 to 1.41 times from tt to the cold corners, so σ/I at the
@@ -153,7 +160,10 @@ commit d7fc7f1 (2026-12-23).
        procedure's sizing 0.3 mV is left at ss_hot, the narrowest corner.
        tests/test_procedure.py holds the window just open and just closed at
        the generator's budget, and tests/test_windows.py holds the count. The
-       sat row itself is open: block and its sat bench.
+       sat bench judges the row on the block's schematic, 2 400 bounds and
+       more a corner, and misses it at fs_hot (47.2 mV, one switch of one
+       sample of 40, doc/sat-bench.md), because the VSWON generator misses
+       its budget there.
    * - R7. The settling target was 1 % of the step, but the row asks for 1 %
        of a unit.
      - On the 0→15 and 15→0 events, 1 % of a unit is 1/1500 of the step. At
@@ -211,7 +221,12 @@ commit d7fc7f1 (2026-12-23).
      - The settle bench runs at every corner with the real drivers, and the
        driver test reads the gate level of the on switch and its fall time at
        every corner. A PMOS pull-down is the fallback.
-     - Open: block and its benches.
+     - The block's pull-down is an hv nmos of W 1 µm and L 0.45 µm, twice
+       the width of the pull-up. The sat bench prints the largest distance of
+       a switch gate from its rail (VSWON for an on switch, VDD for an off
+       one) at both codes in every run of the row, and reads at most
+       0.29 µV at the five corners on the schematic (doc/sat-bench.md). The
+       fall time is open: the switching benches.
    * - Near-miss. The units' CS length is halved.
      - At the master's gate voltage a halved length doubles the unit current,
        so idd fails, and raises σ/I by about √2 at equal overdrive. The
@@ -221,8 +236,8 @@ commit d7fc7f1 (2026-12-23).
        halved_cs_sigma passes it is listed as a miss.
      - The halved_cs_sigma fault of signoff/fbdac4.toml halves the units'
        length and keeps the master, and it fails sigma_i at the procedure's
-       sizing (see R13). The halved_cs_sat fault is open: block and its sat
-       bench.
+       sizing (see R13). The halved_cs_sat fault plants the same patch
+       against the sat row, see R12.
    * - S1. The settle bench can take a slowly drifting current as i(∞).
      - Events are 1 µs apart and i(∞) has no defined source, so it reads
        naturally as the value just before the next event. With about 9 pF of
@@ -277,10 +292,15 @@ commit d7fc7f1 (2026-12-23).
        upper limit on idd. A block that draws no current passes it, so the run
        shows nothing about whether the block works at those crossings.
      - Medium
-     - Not built yet. The rule for the part is that at each listed crossing
-       the supply, rout, sat and settle benches run once at their limiting
-       vout without mismatch, and each is judged against its row.
-     - Open: block and its benches.
+     - The rule for the part is that at each listed crossing the supply,
+       rout, sat and settle benches run once at their limiting vout without
+       mismatch, and each is judged against its row.
+     - The supply, rout and sat benches of signoff/fbdac4.toml now judge the
+       block's schematic at the five corners, each against its row, and the
+       sat bench fails a block whose devices leave saturation or whose
+       operating point does not converge. The run at the crossings is open:
+       the crossings as design points of spec/fbdac4.toml, and the settle
+       bench.
    * - R11. The square-law window is off-centre, so a generator aimed at (14)
        fails the sat row.
      - The unit cell at ss_hot (3.0 V, 125 °C), vout 2.3 V and the provisional
@@ -302,8 +322,12 @@ commit d7fc7f1 (2026-12-23).
        the square law). ``temper compare-edges`` (``make compare-edges``, a CI
        stage after compare-cell) holds the procedure's window edges against a
        nominal ngspice sweep of the unit cell at every corner. ``temper
-       static`` still prints the square-law windows only. The sat row itself
-       is open: block and its sat bench.
+       static`` still prints the square-law windows only. The sat bench
+       judges the row with PSP's vdss at each device's own bias on the
+       block's schematic, with the real generator: the row misses at fs_hot
+       by 2.8 mV (47.2 mV, the on switch, vout 2.3 V) and holds with 56.0 mV
+       at ss_hot (doc/sat-bench.md), because the generator sits 22.7 mV
+       below its target at fs_hot (doc/vswon-generator.md).
    * - R12. The halved-CS patch passes the sat row at the provisional sizing.
      - With the units at L 15 µm and the master at 30 µm, a unit carries
        401.7 nA. At vout 2.3 V and VSWON 1.753 V the margins of the switch
@@ -313,11 +337,12 @@ commit d7fc7f1 (2026-12-23).
      - None to the design. The patch is run on the procedure's sizing, whose
        window is centred on the real edges, and if it still passes it is a
        listed miss.
-     - Open: the halved_cs_sat fault of the block's sat bench. At the
-       procedure's sizing both devices keep 88.8 mV at the ss_hot level
-       (``temper size``). The patch doubles the current through the switch,
-       which moves the CS margin at ss_hot down by an estimated 60 mV, so the
-       CS would be left with about 29 mV, short of the row's 50 mV.
+     - The halved_cs_sat fault of signoff/fbdac4.toml plants the patch at
+       the procedure's sizing and runs the sat row alone. It puts the row at
+       −57.6 mV (a CS half at ss_hot, vout 2.3 V, sample 21), with 187 of the
+       400 runs under 50 mV. signoff credits no catch, because the row
+       already misses without the patch (47.2 mV at fs_hot), so the fault is
+       listed in signoff/pending until the row is met (doc/sat-bench.md).
    * - R13. The halved-CS patch catches sigma_i only by chance.
      - With the master kept, σ/I grows by √2, so the patch is caught only if
        the nominal fixed-seed figure lies above 0.424 %. With the 11.3 %
@@ -362,3 +387,95 @@ commit d7fc7f1 (2026-12-23).
        and is checked once against a 0.1 ns run, and one full-block run is
        timed before the bench's count is fixed.
      - Open: block and its switching benches.
+   * - G1. The flipped follower oscillates with the capacitor to VDD.
+     - At tt, 3.3 V, vout 1.65 V and code 0, a 0.65 fC kick (130 nA for 5 ns)
+       into VSWON grows into a limit cycle of +33/−168 mV with a 3.5 µs
+       period, and the OUTN current error reaches +19 nA against 2 nA. The
+       same happens at the other four corners, with 1 pF and with 30 pF. Both
+       DRAIN (about 1 GΩ) and VSWON are high-impedance nodes, so the loop has
+       no phase margin, and no DC check can see it.
+     - High
+     - The output stage is designed for phase margin, or with VSWON as its
+       only high-impedance node, and is proven by a small-kick transient of
+       at least 30 µs at every corner and crossing, an AC output impedance
+       and the 0→15 kick.
+     - Open: the tracking VSWON generator. The committed generator is the one
+       that oscillates; the sat bench and ``temper vswon`` read it at DC only.
+   * - G2. The proposed generator has no current left for its X reference.
+     - idd at ff_cold is 3.649 µA, of which the generator takes 0.449 µA. A
+       replica at I_u on top would give 3.849 µA, over the 3.8 µA of the row.
+     - High
+     - The generator is budgeted branch by branch with idd judged at
+       ff_cold. The follower's bias can be cut, because the switches only
+       push charge in, and the replica's current can be shared with the
+       output stage.
+     - The supply bench judges idd at every corner on the schematic (worst
+       3.650 µA at ff_cold). The budget of a new generator is open: the
+       tracking VSWON generator.
+   * - G3. The replica's own mismatch is outside the ±30 mV split.
+     - One replica switch (W 1 µm, L 0.5 µm) has σ(VSG) of about 6.6 mV,
+       common to all 15 cells, and the worst of 40 samples is about 15 mV.
+       With its drain at VSS, DIBL puts its VSG 17 to 19 mV below that of a
+       switch at vout 2.3 V.
+     - High
+     - The replica is a series-parallel array of switch-sized devices (2 × 2
+       or more) with its drain held near 2.3 V, and the ±30 mV is split
+       again with its measured σ.
+     - Open: the tracking VSWON generator.
+   * - G4. The drain-side rule reads a stacked CS about 40 mV worse than it
+       is.
+     - At ss, 125 °C, 3.0 V and X at 2.55 V, a single CS of W 1.57 µm and
+       L 21.175 µm keeps 86.6 mV, while the same CS as three 7.06 µm segments
+       judged by its drain-side segment keeps 43.1 mV and fails the row,
+       although the stack leaves saturation within 10 mV of the single
+       device.
+     - Medium
+     - A stack with one gate is one device, whose edge is the vdss of the
+       equivalent single device, checked once against the stack's own I–V.
+     - The sat bench finds the series stacks of the block by their nets and
+       judges each by its drain-side segment, the pessimistic reading, which
+       the generator's follower passes with more than 270 mV at every corner
+       (doc/sat-bench.md, tests/test_sat_bench.py for the stack rule). The
+       unit sources are single devices, so the rule does not touch them. The
+       equivalent-device edge is open: the window command and the crossings.
+   * - G5. The runs that choose the generator come after its figures are
+       used.
+     - The generator would be chosen on DC figures, the procedure would
+       record them, and the 0→15 disturbance run that chooses the circuit
+       and its capacitor would come only with the switching benches, so G1
+       and G4 would send both back.
+     - Medium
+     - The small-kick stability run and the 0→15 kick move forward to the
+       generator's own work, and the stack rule is set in the sat bench
+       before the procedure takes the generator's figures.
+     - The sat bench and its stack rule exist before the generator is
+       replaced. The stability runs are open: the tracking VSWON generator.
+   * - V1. A series stack of two segments does not follow the area law.
+     - The source-side segment, in triode, weighs 0.31 and the drain-side one
+       0.70 in the stack's current, so the V_T variance is 1.16 times the
+       area law: at ff_cold a stack of 2 × (1.42 × 9.62 µm) reads σ/I
+       0.515 % against 0.481 % for the committed halves.
+     - Medium
+     - The parallel halves stay.
+     - Signoff LVS of fbdac4_array and the device counts of
+       tests/test_netlist.py hold every unit as two parallel halves of the
+       full length.
+   * - V2. At the size that meets the target, the segments leave the kit's
+       range.
+     - With the weights of V1 the stack needs 30.2 to 31.3 µm² for 0.49 %,
+       and each segment of two would be 10.1 to 10.3 µm long, past the
+       PCell's 10 µm.
+     - Low
+     - The length past the PCell's range is stated as a modelling
+       assumption.
+     - doc/procedure.md lists the CS length of 21.175 µm, past the kit's
+       stated range of 0.4 to 10 µm, as an extrapolation of the model. The
+       datasheet is open: hand-over views.
+   * - V3 and V4. Unequal segment weights move the centroids, and the middle
+       nodes need more routing lanes.
+     - Point-symmetric sites would put each unit's V_T-weighted centre 2.3 to
+       7.4 µm off the array's centre, which ``temper check-layout`` cannot
+       see, and every column would need 16 more lanes.
+     - Low
+     - None: the series split was withdrawn, so neither arises.
+     - Not applicable while the units stay single devices.

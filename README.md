@@ -52,8 +52,7 @@ make test    # the unit tests of temper
 ```
 
 `make test` needs ngspice and the PDK, because many tests run short ngspice decks. It takes
-about a minute and a half (89 s on the machine and commit named under
-[Make targets](#make-targets)).
+about three minutes (165 s in the CI run of commit 7a5bd3b on 8 cores).
 
 ## Commands of temper
 
@@ -74,7 +73,7 @@ its default.
 | `temper compare-inl [--work DIR] [--workers N]` | holds relation (3) against the INL yield of 20 000 DACs drawn from an ngspice Monte Carlo of the array |
 | `temper compare-cell [--work DIR] [--workers N]` | holds the output resistance and the optimum switch bias of the model against ngspice runs of the unit cells at tt |
 | `temper compare-edges` | holds the saturation window edges of the procedure against a nominal ngspice sweep of the unit cell at every corner |
-| `temper vswon [--work DIR] [--workers N]` | runs the VSWON generator at every corner: its level against the sizing file's target, its shift with 35 and 130 nA forced in, its spread over 40 Monte Carlo samples and its current, each against the targets of spec/fbdac4.toml; exits 1 when a target is missed (see [The VSWON generator](doc/vswon-generator.md)) |
+| `temper vswon [--work DIR] [--workers N]` | runs the VSWON generator at every corner: its level against the sizing file's target, its shift with the charge of a busy loop and of the 0↔15 overload forced in at the `clock_hz` of spec/fbdac4.toml (35 and 130 nA at 2 MHz), its spread over 40 Monte Carlo samples and its current, each against the targets of spec/fbdac4.toml; exits 1 when a target is missed (see [The VSWON generator](doc/vswon-generator.md)) |
 | `temper compare-sat [--work DIR] [--workers N]` | holds the saturation yield of (22) against an ngspice Monte Carlo of the switched array at three stress points |
 | `temper compare-dynamic [--work DIR] [--calibration FILE] [--plot FILE] [--workers N]` | calibrates γ_X against the D/DB skew and holds the settling times of (27) at the zero and the optimum setting against transients of the switched array at tt and ss_hot |
 | `temper compare-sigma [--signoff DIR] [--sizing FILE] [--record FILE] [--limits FILE] [--spec FILE]` | holds the model's σ/I of a unit at every corner against the sigma_i figures of the last sign-off run on the extracted array (report.json and spec/values.csv in DIR, default build/signoff/fbdac4), within three standard errors of a 40-sample σ (33.97 %), and prints each error against the 20 % of the stretch row predict_sigma |
@@ -92,6 +91,14 @@ run ngspice, and each takes `--workers N`, the number of ngspice runs at a time,
 thread. The default is the number of CPUs that the process may use, so a `taskset` limit is
 respected. As runs finish, these commands print a progress line on stderr, for example
 `temper compare-sat: 12 of 40 runs done, 8.3 s`.
+
+signoff's sat bench is a command of its own, `python -m temper.block.sat_bench` (run by signoff as
+`make -s sat-bench`), because signoff starts it 400 times in a sign-off and the command line of
+temper takes about a second to load. It reads the netlist, the header and the folder that signoff
+hands it in `SIGNOFF_NETLIST`, `SIGNOFF_HEADER` and `SIGNOFF_DIR`, and the options `--netlist`,
+`--header`, `--work` and `--sizing` take their place when you run it yourself. It makes exactly
+one ngspice run, so it takes no `--workers`, and it prints its progress line on stderr and its
+figures on stdout. [The sat bench](doc/sat-bench.md) describes what it judges.
 
 `temper transient` runs at one corner and takes the following options:
 
@@ -135,13 +142,18 @@ ngspice pass `WORKERS` on as `--workers`, for example `make compare-sat WORKERS=
 | `make compare-dynamic` | runs `temper compare-dynamic` | about 80 s |
 | `make crossing` | runs the same comparison at all five corners and rewrites data/crossing_calibration.json and doc/dynamic-model/crossing.png | about 190 s |
 | `make promote` | copies the built netlists over the committed ones in cells/ | |
-| `make signoff` | `signoff run signoff/fbdac4.toml` after building the views | about 90 s |
+| `make vswon` | runs `temper vswon` | about 8 s |
+| `make sat-bench` | runs the sat bench on what the `SIGNOFF_` variables name (signoff runs it) | about 2 s |
+| `make signoff` | `signoff run signoff/fbdac4.toml` after building the views | about 18 min |
 | `make compare-sigma` | runs `temper compare-sigma` on the report of the last `make signoff` in build/signoff/fbdac4 | under 1 s |
 
 The times were measured with `/usr/bin/time make TARGET` on commit d7fc7f1 on 2026-12-23, one
 target after another, with 8 workers, which was every CPU of that machine. Other runs shared the
 machine during some of them (a load average of up to 16), so the times are approximate and can be
-shorter on a quiet machine. `make compare-edges` was not timed on that commit.
+shorter on a quiet machine. `make compare-edges` was not timed on that commit. `make vswon` was
+timed on commit 541896d with `WORKERS=6`, and `make sat-bench` is one run of the bench. The time of
+`make signoff` is that of the signoff stage of CI on commit 7a5bd3b on 8 cores (1098 s), of which
+948 s are the faults: the halved_cs_sat fault reruns the 400 runs of the sat bench one at a time.
 
 Every generator writes under build/. The committed netlists in cells/ must equal the built ones,
 which signoff's rebuilt check compares. After a change to the sizing or the generator, you must

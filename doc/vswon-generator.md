@@ -3,7 +3,7 @@
 Every on switch of fbdac4 has its gate at VSWON, so VSWON sets where the switch and the current
 source sit in their saturation windows. This guide describes the generator that makes VSWON from
 the kit's devices, the command that measures its DC side, and what its figures show. The switching
-side (the kick of a 0 to 15 event and its recovery) is not shown yet; the next issue adds it.
+side (the kick of a 0 to 15 event and its recovery) is not shown yet.
 
 ## The circuit
 
@@ -63,8 +63,10 @@ Run the generator at every corner of `signoff/fbdac4.limits.toml` with
 ```
 
 or `make vswon`. The command writes the subcircuit and one deck per run into `build/vswon`
-(`--work DIR` moves it). At each corner it runs one nominal deck, with operating points at 0, 35
-and 130 nA forced into VSWON, and 40 Monte Carlo decks with the kit's mismatch models on the seeds
+(`--work DIR` moves it). At each corner it runs one nominal deck, with operating points at no
+forced current and at the currents that a busy loop (17.5 fC a clock) and the 0 to 15 overload
+pattern (65 fC a clock) push into VSWON at the `clock_hz` of `spec/fbdac4.toml`, 35 and 130 nA at
+2 MHz, and 40 Monte Carlo decks with the kit's mismatch models on the seeds
 `spice.SEEDS[480:520]`. Each operating point starts from a `.nodeset`, and a log in which ngspice
 fell back to a transient operating point is refused. The command prints `corner_name = value`
 lines, the table below and a PASS or FAIL line for each check, and it exits 1 when a check fails.
@@ -75,13 +77,14 @@ sizing procedure assumed.
 | check | limit |
 |---|---|
 | level against the sizing file's `vswon_v`, at every corner | within 25 mV |
-| level with 35 nA forced in, against `vswon_v`, at every corner | within 25 mV |
+| level at the busy loop (35 nA forced in), against `vswon_v`, at every corner | within 25 mV |
 | standard deviation of the level over the 40 samples, at every corner | at most 3 mV |
 | current from VDD at tt | at most 0.45 uA |
 
 ## Figures
 
-This run was made on commit 8dcce30 on 2026-12-23 with the command above. Errors and shifts are
+This run was made with `make vswon WORKERS=6` on commit 541896d on 2026-12-23, and gave the
+figures of the first run on commit 8dcce30. Errors and shifts are
 in mV, the other rows in the unit given.
 
 | figure | tt | ss_hot | fs_hot | ff_cold | sf_cold |
@@ -91,17 +94,24 @@ in mV, the other rows in the unit given.
 | window high edge, V | 2.129 | 1.777 | 1.815 | 2.499 | 1.862 |
 | level, V | 1.867 | 1.743 | 1.765 | 1.948 | 1.742 |
 | error, mV | 39.4 | -8.6 | -22.7 | -8.9 | 16.1 |
-| error with 35 nA, mV | 39.4 | -8.5 | -22.7 | -8.9 | 16.1 |
+| error at the busy loop, mV | 39.4 | -8.5 | -22.7 | -8.9 | 16.1 |
 | Monte Carlo mean, V | 1.869 | 1.744 | 1.766 | 1.949 | 1.743 |
 | Monte Carlo sigma, mV | 4.56 | 4.67 | 4.69 | 4.50 | 4.54 |
-| shift with 35 nA, mV | 0.03 | 0.03 | 0.03 | 0.02 | 0.02 |
-| shift with 130 nA, mV | 0.08 | 0.10 | 0.10 | 0.07 | 0.07 |
+| shift at the busy loop (35 nA), mV | 0.03 | 0.03 | 0.03 | 0.02 | 0.02 |
+| shift at the overload (130 nA), mV | 0.08 | 0.10 | 0.10 | 0.07 | 0.07 |
 | current, uA | 0.345 | 0.304 | 0.330 | 0.451 | 0.288 |
 
 The current check passes with 0.105 uA to spare at tt; at ff_cold the generator takes 0.451 uA.
 The other three checks fail. The level misses its 25 mV budget by 14.4 mV at tt, with or without
 the 35 nA, and meets it at the other four corners. The spread misses its 3 mV by 1.5 to 1.7 mV at
 every corner.
+
+## In the block's sat row
+
+The sat bench (*The sat bench*, doc/sat-bench.md) judges the on switches at the level that this
+generator sets. At fs_hot the level lies 22.7 mV below its target and only 4 mV above the window's
+low edge in the table, and the sat_margin row misses there, at 47.2 mV for the on switch of one
+sample of 40 at vout 2.3 V. At ss_hot, 8.6 mV below its target, the row holds with 56.0 mV.
 
 ## What is not yet shown
 
@@ -114,5 +124,5 @@ every corner.
   GATE directly; larger string devices, drawn in series, are the next step.
 - The switching side: the kick that a 0 to 15 event puts on VSWON, the stability and settling of
   the flipped follower's loop with the capacitor from VSWON to VDD, and the output error within
-  the settle row's 250 ns. The next issue adds these runs.
+  the settle row's 250 ns. These runs are not made yet.
 - The layout: the PMOS diode and the follower need wells of their own.
