@@ -267,7 +267,7 @@ echo "margin_mv = $&margin_mv"
 def test_one_point_against_a_single_device(tmp_path, root, committed):
     netlist_path, header = write_inputs(tmp_path, committed)
 
-    # Run the bench's own deck with the terminal voltages of SW8 and CS8 printed after the first op
+    # Print the terminal voltages of SW8 and CS8 at code 15
     listed = roles.roles(committed)
     found = sat_bench.match(flatten.devices(netlist_path.read_text(), schematic.CELL), listed)
     full, zero = sat_bench.probes(found, listed, 15), sat_bench.probes(found, listed, 0)

@@ -7,7 +7,7 @@ from .. import netlist, placement
 from . import schematic, vswon
 from .flatten import JOIN
 
-# Groups of the devices that carry a current at DC, in the order the bench reports them
+# Groups of conducting devices, in report order
 GROUPS = ("cs", "master", "switch", "generator")
 IDLE = "idle"
 

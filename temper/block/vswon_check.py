@@ -11,8 +11,7 @@ SAMPLES = 40
 # Samples take spice.SEEDS[480:520], after the sat margins' slice
 SEED_FIRST = 480
 NOMINAL = "tt"
-# Charge that the switches push into VSWON each clock, fC: about four switches of 4.3 fC in a busy
-# loop, and fifteen in the 0<->15 overload pattern
+# Charge that the switches push into VSWON each clock, fC
 CHARGE_PER_CLOCK_FC = {"busy": 17.5, "overload": 65.0}
 # Starting points of the operating point: the follower's gate this far below VSWON
 GATE_BELOW_V = 0.8

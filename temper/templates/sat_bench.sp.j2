@@ -1,5 +1,4 @@
 * sat: saturation margins of {{ cell }} at codes {{ full }} and 0
-* Bench elements (supplies, IREF, the data sources and the load model) are not part of the signed-off block.
 .include {{ header }}
 .include {{ netlist }}
 .include {{ load_model }}
