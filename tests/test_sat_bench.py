@@ -114,8 +114,8 @@ def test_only_the_drain_end_of_the_follower_stack_is_judged(committed):
     assert len(judged) == len(vswon.devices(committed)) - 2  # the bias halves share a role, FOLLOWER1 is idle
 
 
-def row(name, drain, gate, source, model="sg13_hv_pmos"):
-    return (name, "generator", model, drain, gate, source, (0, 15))
+def row(name, drain, gate, source, model="sg13_hv_pmos", group="generator"):
+    return roles.Role(name, group, model, drain, gate, source, (0, 15), 1)
 
 
 def test_a_three_segment_stack_has_two_inner_nets():
@@ -131,6 +131,21 @@ def test_a_three_segment_stack_has_two_inner_nets():
 ])
 def test_other_shapes_are_not_stacks(rows):
     assert roles.stack_middles(rows, ("VDD", "OUT")) == set()
+
+
+def test_halves_merge_into_one_role_with_their_count():
+    merged = roles.merge([row("A", "N1", "G", "VDD"), row("B", "VDD", "G", "N1"), row("C", "OUT", "G", "VDD")])
+    assert [(role.name, role.count) for role in merged] == [("A+B", 2), ("C", 1)]
+
+
+def test_same_nets_in_two_groups_fail():
+    with pytest.raises(roles.RoleError, match="A and B have the same nets"):
+        roles.merge([row("A", "N1", "G", "VDD"), row("B", "N1", "G", "VDD", group="switch")])
+
+
+def test_one_name_for_two_sets_of_nets_fails():
+    with pytest.raises(roles.RoleError, match="role A stands for devices of different nets"):
+        roles.merge([row("A", "N1", "G", "VDD"), row("A", "N2", "G", "VDD")])
 
 
 def test_a_port_is_never_a_stack_middle():

@@ -1,7 +1,7 @@
 """Devices of the block by their nets"""
 
 from collections import Counter
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from .. import netlist, placement
 from . import schematic, vswon
@@ -40,22 +40,22 @@ def _array(design, both):
     for device in netlist.devices(design, sites):
         label = device.name.split("_")[0]
         if label.startswith("D"):
-            yield "dummy", IDLE, design.device, "VDD", "VDD", "VDD", ()
+            yield Role("dummy", IDLE, design.device, "VDD", "VDD", "VDD", (), 1)
         elif label == "M":
-            yield "master", "master", design.device, device.drain, device.gate, "VDD", both
+            yield Role("master", "master", design.device, device.drain, device.gate, "VDD", both, 1)
         else:
-            yield f"cs{label[1:]}", "cs", design.device, device.drain, device.gate, "VDD", both
+            yield Role(f"cs{label[1:]}", "cs", design.device, device.drain, device.gate, "VDD", both, 1)
 
 
 def _switches(design):
     for device in schematic.switches(design):
         codes = (design.units,) if device.drain == "OUTP" else (0,)
-        yield device.name.lower(), "switch", device.model, device.drain, device.gate, device.source, codes
+        yield Role(device.name.lower(), "switch", device.model, device.drain, device.gate, device.source, codes, 1)
 
 
 def _idle(devices, kind):
     for device in devices:
-        yield f"{kind}_{device.name}", IDLE, device.model, device.drain, device.gate, device.source, ()
+        yield Role(f"{kind}_{device.name}", IDLE, device.model, device.drain, device.gate, device.source, (), 1)
 
 
 def _generator_net(net):
@@ -65,7 +65,7 @@ def _generator_net(net):
 def _generator(design, both):
     for device in vswon.devices(design):
         nets = [_generator_net(net) for net in (device.drain, device.gate, device.source)]
-        yield f"generator_{device.name}", "generator", device.model, *nets, both
+        yield Role(f"generator_{device.name}", "generator", device.model, *nets, both, 1)
 
 
 def stack_middles(rows, ports):
@@ -73,16 +73,37 @@ def stack_middles(rows, ports):
     ends = Counter()
     gates = set()
     for row in rows:
-        ends.update((row[3], row[5]))
-        gates.add(row[4])
+        ends.update((row.drain, row.source))
+        gates.add(row.gate)
     found = set()
     for net, count in ends.items():
         if count != 2 or net in gates or net in ports:
             continue
-        below = [row for row in rows if row[3] == net]
-        above = [row for row in rows if row[5] == net]
-        if len(below) == 1 and len(above) == 1 and below[0][2] == above[0][2] and below[0][4] == above[0][4]:
+        below = [row for row in rows if row.drain == net]
+        above = [row for row in rows if row.source == net]
+        if (len(below) == 1 and len(above) == 1 and below[0].model == above[0].model
+                and below[0].gate == above[0].gate):
             found.add(net)
+    return found
+
+
+def merge(rows):
+    """One role for each set of nets, counting its devices; devices that share nets must share a group."""
+    merged, names, counts = {}, {}, Counter()
+    for row in rows:
+        key = signature(row.model, row.drain, row.gate, row.source)
+        if key in merged and merged[key].group != row.group:
+            raise RoleError(f"{merged[key].name} and {row.name} have the same nets, so a netlist cannot tell "
+                            f"them apart")
+        merged.setdefault(key, row)
+        names.setdefault(key, [])
+        if row.name not in names[key]:
+            names[key].append(row.name)
+        counts[key] += 1
+    found = [replace(row, name="+".join(names[key]), count=counts[key]) for key, row in merged.items()]
+    repeated = [name for name, count in Counter(role.name for role in found).items() if count > 1]
+    if repeated:
+        raise RoleError(f"role {repeated[0]} stands for devices of different nets")
     return found
 
 
@@ -97,21 +118,6 @@ def roles(design):
     rows = [*_array(design, both), *_switches(design), *_idle(schematic.drivers(design.units), "driver"),
             *_idle(schematic.decoupling(), "decap"), *_generator(design, both)]
     middles = stack_middles(rows, schematic.ports(design.units))
-    rows = [(f"{row[0]}_stacked", IDLE, *row[2:6], ()) if row[3] in middles else row for row in rows]
-
-    # Merge the devices that share their nets, which must share their group too
-    merged, names, counts = {}, {}, Counter()
-    for row in rows:
-        key = signature(*row[2:6])
-        if key in merged and merged[key][1] != row[1]:
-            raise RoleError(f"{merged[key][0]} and {row[0]} have the same nets, so a netlist cannot tell them apart")
-        merged.setdefault(key, row)
-        names.setdefault(key, [])
-        if row[0] not in names[key]:
-            names[key].append(row[0])
-        counts[key] += 1
-    found = [Role("+".join(names[key]), *row[1:], counts[key]) for key, row in merged.items()]
-    repeated = [name for name, count in Counter(role.name for role in found).items() if count > 1]
-    if repeated:
-        raise RoleError(f"role {repeated[0]} stands for devices of different nets")
-    return found
+    rows = [replace(row, name=f"{row.name}_stacked", group=IDLE, codes=()) if row.drain in middles else row
+            for row in rows]
+    return merge(rows)
