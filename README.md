@@ -188,4 +188,7 @@ stages in order, each to its end even when an earlier one has failed:
 | compare-sigma | `make compare-sigma`, on the report of the signoff stage |
 
 It prints the time of each stage, the open items of signoff/pending and the total time, and it
-fails when any stage fails.
+fails when any stage fails. On a clean clone with an empty HOME, CI took 1514 s on 8 cores
+(commit 7a5bd3b) and 2942 s on 2 cores (`taskset -c 0,1`, commit 120b242), both on 2026-12-23.
+The signoff stage is the larger part (1098 s and 1961 s), and within it the faults, because the
+halved_cs_sat fault runs the 400 runs of the sat bench one at a time.
