@@ -49,20 +49,22 @@ def probe(figure, group, role="r", code=15):
 
 # Flattening
 def test_inner_nets_take_the_instance_path():
-    found = flatten.devices(CELL_TEXT, "top")
+    found = flatten.read(CELL_TEXT, "top")[1]
     assert [(device.path, device.drain, device.gate, device.source, device.bulk) for device in found] == [
         (("XI", "XN1"), "P", "G", "XI_MID", "VSS"), (("XI", "XN2"), "XI_MID", "G", "Q", "VSS")]
 
 
 def test_parasitics_are_skipped_and_ports_read():
-    assert flatten.ports(CELL_TEXT, "top") == ["P", "Q", "VSS", "G"]
-    assert len(flatten.devices(CELL_TEXT, "top")) == 2
+    ports, found = flatten.read(CELL_TEXT, "top")
+    assert ports == ["P", "Q", "VSS", "G"]
+    assert len(found) == 2
 
 
 @pytest.mark.parametrize("text, message", [
     (CELL_TEXT.replace("C1 P Q 1f", "V1 P Q 1"), "V1 is not a subcircuit instance"),
     (CELL_TEXT.replace("XI P Q G VSS inner", "XI P Q G VSS other"), "neither a subcircuit of the netlist nor a kit MOS"),
     (CELL_TEXT.replace(".ends inner\n", ""), "opens inside INNER"),
+    (CELL_TEXT.replace(".subckt top P Q VSS G", ".subckt"), "has no name"),
     (CELL_TEXT.replace(".ends top\n", ""), "TOP has no .ends"),
     (CELL_TEXT.replace("XI P Q G VSS inner", "XI P Q G inner"), "has 3 nets, inner has 4 ports"),
     (CELL_TEXT.replace("A G MID VSS", "A G MID"), "has 3 nets, a kit MOS has 4"),
@@ -70,16 +72,16 @@ def test_parasitics_are_skipped_and_ports_read():
 ])
 def test_garbled_netlists_fail(text, message):
     with pytest.raises(flatten.NetlistError, match=message):
-        flatten.devices(text, "top")
+        flatten.read(text, "top")[1]
 
 
 def test_missing_cell_fails():
     with pytest.raises(flatten.NetlistError, match="no subcircuit fbdac4"):
-        flatten.devices(CELL_TEXT, "fbdac4")
+        flatten.read(CELL_TEXT, "fbdac4")[1]
 
 
 def test_the_block_flattens_to_its_devices(committed):
-    found = flatten.devices(block_text(committed), schematic.CELL)
+    found = flatten.read(block_text(committed), schematic.CELL)[1]
     assert len(found) == 72 + 30 + 60 + schematic.DECAP_COUNT + len(vswon.devices(committed))
     shunt = next(device for device in found if device.path == ("XGENERATOR", "XSHUNT"))
     assert (shunt.drain, shunt.gate, shunt.source) == ("VSWON", "XGENERATOR_DRAIN", "VSS")
@@ -156,7 +158,7 @@ def test_a_port_is_never_a_stack_middle():
 # Matching the netlist against the map
 def test_the_committed_block_matches(committed):
     listed = roles.roles(committed)
-    found = sat_bench.match(flatten.devices(block_text(committed), schematic.CELL), listed)
+    found = sat_bench.match(flatten.read(block_text(committed), schematic.CELL)[1], listed)
     assert [device.path for device in found["cs8"]] == [("XARRAY", "XU8_A"), ("XARRAY", "XU8_B")]
     full = sat_bench.probes(found, listed, 15)
     zero = sat_bench.probes(found, listed, 0)
@@ -167,7 +169,7 @@ def test_the_committed_block_matches(committed):
 
 
 def test_a_device_with_drain_and_source_swapped_is_found(committed):
-    devices = flatten.devices(block_text(committed), schematic.CELL)
+    devices = flatten.read(block_text(committed), schematic.CELL)[1]
     devices = [replace(device, drain=device.source, source=device.drain) if device.path == ("XSW8",) else device
                for device in devices]
     found = sat_bench.match(devices, roles.roles(committed))
@@ -175,14 +177,14 @@ def test_a_device_with_drain_and_source_swapped_is_found(committed):
 
 
 def test_a_missing_half_fails(committed):
-    devices = [device for device in flatten.devices(block_text(committed), schematic.CELL)
+    devices = [device for device in flatten.read(block_text(committed), schematic.CELL)[1]
                if device.path != ("XARRAY", "XU8_B")]
     with pytest.raises(sat_bench.BenchError, match="role cs8 .* has 1 devices in the netlist, the block has 2"):
         sat_bench.match(devices, roles.roles(committed))
 
 
 def test_an_unknown_device_fails(committed):
-    devices = flatten.devices(block_text(committed), schematic.CELL)
+    devices = flatten.read(block_text(committed), schematic.CELL)[1]
     devices.append(replace(devices[0], path=("XEXTRA",), drain="OUTP"))
     with pytest.raises(sat_bench.BenchError, match="XEXTRA .* has no role"):
         sat_bench.match(devices, roles.roles(committed))
@@ -284,7 +286,7 @@ def test_one_point_against_a_single_device(tmp_path, root, committed):
 
     # Print the terminal voltages of SW8 and CS8 at code 15
     listed = roles.roles(committed)
-    found = sat_bench.match(flatten.devices(netlist_path.read_text(), schematic.CELL), listed)
+    found = sat_bench.match(flatten.read(netlist_path.read_text(), schematic.CELL)[1], listed)
     full, zero = sat_bench.probes(found, listed, 15), sat_bench.probes(found, listed, 0)
     text = sat_bench.deck(committed, schematic.ports(15), header, netlist_path, root / sat_bench.LOAD_MODEL, full,
                           zero)

@@ -144,7 +144,8 @@ def test_nominal_run_at_tt(tmp_path, root, committed):
                   if item.name == "tt")
     cell_file = tmp_path / vswon.FILE
     cell_file.write_text(vswon.render(committed, "design/fbdac4.sizing.json"))
-    job = spice.Job("tt_nominal", vswon_check.deck(committed, corner, cell_file), vswon_check.nominal_names())
+    job = spice.Job("tt_nominal", vswon_check.deck(committed, corner, cell_file,
+                                                        vswon_check.injections_na(2e6)), vswon_check.nominal_names())
     found = spice.run(job, tmp_path / job.name)
     level = found["level_v"]
     assert abs(level - committed.bias["tt"].vswon_v) < 0.1

@@ -50,10 +50,10 @@ def subcircuits(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            if name is not None:
-                raise NetlistError(f".subckt {words[1]} opens inside {name}")
             if len(words) < 2:
                 raise NetlistError("a .subckt line has no name")
+            if name is not None:
+                raise NetlistError(f".subckt {words[1]} opens inside {name}")
             name = words[1].upper()
             if name in found:
                 raise NetlistError(f"subcircuit {name} is defined twice")
@@ -106,18 +106,10 @@ def _walk(cells, name, nets, prefix, depth):
                                f"nor a kit MOS")
 
 
-def devices(text, cell):
-    """Every kit MOS of `cell`, its nets named from the top cell down."""
+def read(text, cell):
+    """Port names of `cell` in upper case, and every kit MOS of it, its nets named from the top cell down."""
     cells = subcircuits(text)
     if cell.upper() not in cells:
         raise NetlistError(f"the netlist has no subcircuit {cell}")
     ports = cells[cell.upper()][0]
-    return list(_walk(cells, cell.upper(), {port: port for port in ports}, (), 0))
-
-
-def ports(text, cell):
-    """Port names of `cell`, in upper case."""
-    cells = subcircuits(text)
-    if cell.upper() not in cells:
-        raise NetlistError(f"the netlist has no subcircuit {cell}")
-    return cells[cell.upper()][0]
+    return ports, list(_walk(cells, cell.upper(), {port: port for port in ports}, (), 0))

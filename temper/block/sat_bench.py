@@ -144,8 +144,7 @@ def run(netlist_path, header, work, sizing_path=SIZING, load_model=LOAD_MODEL):
     if not Path(load_model).is_file():
         raise BenchError(f"load model {load_model} is missing")
     try:
-        devices = flatten.devices(text, schematic.CELL)
-        ports = flatten.ports(text, schematic.CELL)
+        ports, devices = flatten.read(text, schematic.CELL)
     except flatten.NetlistError as error:
         raise BenchError(f"{netlist_path}: {error}") from error
     expected = schematic.ports(design.units)

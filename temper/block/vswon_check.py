@@ -64,11 +64,10 @@ def injections_na(clock):
     return {name: charge * 1e-15 * clock * 1e9 for name, charge in CHARGE_PER_CLOCK_FC.items()}
 
 
-def deck(design, corner, cell_file, seed=None, currents_na=None):
-    """One corner's deck: nominal with the injections (currents_na, default from the spec's clock), or
-    one mismatch draw without them."""
+def deck(design, corner, cell_file, currents_na, seed=None):
+    """One corner's deck: nominal with the currents currents_na forced in by turn, or one mismatch draw
+    without them."""
     bias = design.bias[corner.name]
-    currents_na = injections_na(clock_hz()) if currents_na is None and not seed else currents_na
     injections = [] if seed else [{"name": f"level_{name}_v", "current_na": numbers.deck(value, 6)}
                                   for name, value in currents_na.items()]
     return template.render(
@@ -92,16 +91,16 @@ def nominal_names():
     return ("level_v", "current_ua", *(f"level_{name}_v" for name in CHARGE_PER_CLOCK_FC))
 
 
-def jobs(design, corner_list, cell_file, samples=SAMPLES, currents_na=None):
+def jobs(design, corner_list, cell_file, currents_na, samples=SAMPLES):
     """The nominal run and the Monte Carlo samples of every corner, the same seeds at each."""
     seeds = spice.seed_slice(SEED_FIRST, samples, SAMPLES)
     found = []
     for corner in corner_list:
         if corner.name not in design.bias:
             raise VswonError(f"the sizing has no bias at corner {corner.name}")
-        found.append(spice.Job(f"{corner.name}_nominal", deck(design, corner, cell_file, currents_na=currents_na),
+        found.append(spice.Job(f"{corner.name}_nominal", deck(design, corner, cell_file, currents_na),
                                nominal_names()))
-        found += [spice.Job(f"{corner.name}_sample{index:02d}_seed{seed}", deck(design, corner, cell_file, seed),
+        found += [spice.Job(f"{corner.name}_sample{index:02d}_seed{seed}", deck(design, corner, cell_file, {}, seed),
                             ("level_v", "current_ua")) for index, seed in enumerate(seeds, 1)]
     return found
 
@@ -177,7 +176,7 @@ def report_lines(by_corner, limits):
     return all(passed for passed, _ in found), lines + [line for _, line in found]
 
 
-def run(work=WORK, workers=None, sizing_path=SIZING, limits=corners.LIMITS, spec=SPEC, samples=SAMPLES,
+def run(currents_na, work=WORK, workers=None, sizing_path=SIZING, limits=corners.LIMITS, samples=SAMPLES,
         progress=None):
     """Figures of every corner, by corner name, from runs in work."""
     design = sizing.load(sizing_path)
@@ -186,7 +185,7 @@ def run(work=WORK, workers=None, sizing_path=SIZING, limits=corners.LIMITS, spec
     work.mkdir(parents=True, exist_ok=True)
     cell_file = work / vswon.FILE
     cell_file.write_text(vswon.render(design, str(sizing_path)))
-    batch = jobs(design, corner_list, cell_file.resolve(), samples, injections_na(clock_hz(spec)))
+    batch = jobs(design, corner_list, cell_file.resolve(), currents_na, samples)
     results = dict(zip((job.name for job in batch), spice.run_all(batch, work, workers, progress=progress)))
     found = {}
     for corner in corner_list:
@@ -202,7 +201,8 @@ def main(work=WORK, workers=None, progress=None):
     """Run, print and judge; 0 when every check passes, 1 otherwise."""
     limits = targets()
     clock = clock_hz()
-    passed, lines = report_lines(run(work, workers, progress=progress), limits)
-    currents = ", ".join(f"{name} {value:g} nA" for name, value in injections_na(clock).items())
+    currents_na = injections_na(clock)
+    passed, lines = report_lines(run(currents_na, work, workers, progress=progress), limits)
+    currents = ", ".join(f"{name} {value:g} nA" for name, value in currents_na.items())
     print("\n".join([f"forced into VSWON at the {clock / 1e6:g} MHz clock: {currents}", *lines]))
     return 0 if passed else 1
