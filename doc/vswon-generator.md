@@ -83,9 +83,9 @@ sizing procedure assumed.
 
 ## Figures
 
-This run was made with `make vswon WORKERS=6` on commit 541896d on 2026-12-23, and gave the
-figures of the first run on commit 8dcce30. Errors and shifts are
-in mV, the other rows in the unit given.
+This run was made with `make vswon WORKERS=8` on commit 45c9082 on 2026-12-23. It gave the same
+table as the runs on commits 541896d and 8dcce30. Errors and shifts are in mV, the other rows in
+the unit given.
 
 | figure | tt | ss_hot | fs_hot | ff_cold | sf_cold |
 |---|---|---|---|---|---|
