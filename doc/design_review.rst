@@ -160,8 +160,8 @@ commit 7a5bd3b (2026-12-23, *The sat bench*, doc/sat-bench.md).
        procedure's sizing 0.3 mV is left at ss_hot, the narrowest corner.
        tests/test_procedure.py holds the window just open and just closed at
        the generator's budget, and tests/test_windows.py holds the count. The
-       sat bench judges the row on the block's schematic, 2 400 bounds and
-       more a corner, and misses it at fs_hot (47.2 mV, one switch of one
+       sat bench judges the row on the block's schematic, every conducting
+       device of each of the 40 samples at both outputs, and misses it at fs_hot (47.2 mV, one switch of one
        sample of 40, doc/sat-bench.md), because the VSWON generator misses
        its budget there.
    * - R7. The settling target was 1 % of the step, but the row asks for 1 %
