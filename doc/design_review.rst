@@ -56,8 +56,9 @@ commit 7a5bd3b (2026-12-23, *The sat bench*, doc/sat-bench.md).
        in tests/test_netlist.py. ``temper check-layout`` traces every drawn half
        from VDD to its labelled drain, so a segment in series would fail it.
        The sat bench judges every CS half of the block on its own margin,
-       with no segment rule, and reads the CS at 78.3 mV or more at every
-       corner on the schematic (doc/sat-bench.md).
+       with no segment rule, and reads the CS at 78.3 mV or more at the
+       five corners on the schematic (*The sat bench*, Figures on the
+       schematic).
    * - R2. A 20 µm cap on the length leaves σ/I too close to 0.6 % at the
        cold corners.
      - K' rises 1.37 to 1.41 times from tt to the cold corners, so σ/I at the

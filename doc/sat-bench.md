@@ -123,8 +123,10 @@ The row misses at fs_hot by 2.8 mV: the on switch of unit 10 in sample 27 keeps 
 vout 2.3 V. At ss_hot the same switch keeps 56.0 mV, and every other corner leaves 143 mV or more.
 The misses lie with the switch at the top of the output range, where the switch's edge is the low
 edge of the VSWON window, because the generator sits below its target at the hot corners
-(*The VSWON generator*, doc/vswon-generator.md). The CS keeps at least 78.3 mV everywhere, the
-master and the generator several hundred millivolts. Every switch gate sits within 0.3 µV of
+(*The VSWON generator*, doc/vswon-generator.md). The CS keeps at least 78.3 mV at these five
+corners, the master and the generator several hundred millivolts. At the 3.0 V crossings of the
+ranges, which the table leaves out, the row fails, on the on switch at ff and tt at 125 °C and on
+the current source at ss at −40 °C. Every switch gate sits within 0.3 µV of
 its rail, VSWON for an on switch and VDD for an off one, so the drivers reach their rails at DC at
 every corner.
 

@@ -2,8 +2,9 @@
 
 Every on switch of fbdac4 has its gate at VSWON, so VSWON sets where the switch and the current
 source sit in their saturation windows. This guide describes the generator that makes VSWON from
-the kit's devices, the command that measures its DC side, and what its figures show. The switching
-side (the kick of a 0 to 15 event and its recovery) is not shown yet.
+the kit's devices, the command that measures its DC side, and what its figures show. The committed
+generator is not stable. Its flipped follower oscillates with the capacitor from VSWON to VDD at
+every corner while a code is held, so VSWON and both output currents never settle.
 
 ## The circuit
 
@@ -51,8 +52,8 @@ sink form a flipped follower, in which a rise of VSWON raises the follower's VSG
 turns SHUNT on harder, so SHUNT takes the injected current to VSS while the follower keeps I_u/4
 and the bias copy keeps I_u. At rest SHUNT carries the difference, about 150 nA. A fixed current
 sink could not take a sustained current, and two replica branches in series would float. The loop
-makes the level's DC shift small, as the table below shows; whether it settles after a kick is
-part of the switching side.
+makes the level's DC shift small, as the table below shows, but the loop has no phase margin and
+oscillates.
 
 ## Running it
 
@@ -83,9 +84,9 @@ sizing procedure assumed.
 
 ## Figures
 
-This run was made with `make vswon WORKERS=8` on commit 45c9082 on 2026-12-23. It gave the same
-table as the runs on commits 541896d and 8dcce30. Errors and shifts are in mV, the other rows in
-the unit given.
+These are DC operating points, which the block leaves when the loop oscillates. This run was made
+with `make vswon WORKERS=8` on commit 45c9082 on 2026-12-23. It gave the same table as the runs on
+commits 541896d and 8dcce30. Errors and shifts are in mV, the other rows in the unit given.
 
 | figure | tt | ss_hot | fs_hot | ff_cold | sf_cold |
 |---|---|---|---|---|---|
@@ -122,7 +123,6 @@ sample of 40 at vout 2.3 V. At ss_hot, 8.6 mV below its target, the row holds wi
   inside 25 mV.
 - The spread is above 3 mV. The string's devices are 2 to 4 um² each and their mismatch reaches
   GATE directly; larger string devices, drawn in series, are the next step.
-- The switching side: the kick that a 0 to 15 event puts on VSWON, the stability and settling of
-  the flipped follower's loop with the capacitor from VSWON to VDD, and the output error within
-  the settle row's 250 ns. These runs are not made yet.
+- A stable output stage. Until there is one, the kick of a 0 to 15 event and the output error
+  within 250 ns cannot be met.
 - The layout: the PMOS diode and the follower need wells of their own.
